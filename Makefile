@@ -1,0 +1,32 @@
+# ARMOS build: RTL for the co-simulated sequencer, then benches through signoff
+
+CONFIG := signoff/armos.toml
+TT := tt_027C_1v80
+CYCLE_COUNTS := 2048 256
+SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
+
+.PHONY: all rtl sequence test sim clean
+
+all: sequence
+
+rtl: $(SEQ_VVP)
+
+build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
+
+# Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
+sequence: rtl
+	signoff sim $(CONFIG) sequence --corner $(TT)
+
+# One bench at one corner while designing, e.g. make sim BENCH=channel CORNER=ss_n20C_1v62
+BENCH ?= channel
+CORNER ?= $(TT)
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,85 @@
+* Whole channel with its wake-up logic: shared body of the sequence benches
+.include ../cells/armos_channel.sp
+.include ../cells/armos_bias.sp
+.include ../cells/armos_vtoi.sp
+.include ../cells/armos_drive_amp.sp
+.include ../cells/armos_chsel.sp
+.include ../cells/armos_integ.sp
+.include ../cells/armos_comp.sp
+.include ../cells/armos_fbsw.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8 vddd=1.8
+.param rsens=20000 rext=49.9k
+.param tclk=200n tstart=1u
+.param tstop={tstart + (3*(cycles + 64) + 12)*tclk}
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* bench clock, enable and reference
+VCLK clk_src 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+RCLK clk_src clk 50
+VEN en_src 0 pwl(0 0 {tstart} 0 {tstart + 1n} {vddd})
+REN en_src en 50
+VVREF vref_src 0 0.2
+RVREF vref_src vref 1k
+
+* sensor and external resistor with their pads
+RSENS sns 0 {rsens}
+CSNS sns 0 10p
+RREXT rext 0 {rext}
+CREXT rext 0 10p
+VPROBE_RSENS rsens_value 0 {rsens}
+VPROBE_REXT rext_value 0 {rext}
+
+* analog channel
+XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
+
+* wake-up logic in Icarus
+ABRIDGE_IN [clk en q] [clk_d en_d q_d] bridge_in
+.model bridge_in adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=50p fall_delay=50p
+ASEQ [clk_d en_d q_d] [ena_d sel_open_d sel_ext_d sel_sns_d int_rst_d n0_11 n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 next_11 next_10 next_9 next_8 next_7 next_6 next_5 next_4 next_3 next_2 next_1 next_0 nsns_11 nsns_10 nsns_9 nsns_8 nsns_7 nsns_6 nsns_5 nsns_4 nsns_3 nsns_2 nsns_1 nsns_0 ready_d] sequencer
+ABRIDGE_OUT [ena_d sel_open_d sel_ext_d sel_sns_d int_rst_d] [ena_l sel_open_l sel_ext_l sel_sns_l int_rst_l] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
+
+* The logic's own output cells drive the analog inputs.
+XBUF1 ena_l 0 0 vddd vddd ena sky130_fd_sc_hd__buf_2
+XBUF2 sel_open_l 0 0 vddd vddd sel_open sky130_fd_sc_hd__buf_2
+XBUF3 sel_ext_l 0 0 vddd vddd sel_ext sky130_fd_sc_hd__buf_2
+XBUF4 sel_sns_l 0 0 vddd vddd sel_sns sky130_fd_sc_hd__buf_2
+XBUF5 int_rst_l 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
+
+* wire load estimate
+CWENA ena 0 30f
+CWSEL1 sel_open 0 20f
+CWSEL2 sel_ext 0 20f
+CWSEL3 sel_sns 0 20f
+CWRST int_rst 0 20f
+
+* counts, observed as 0 or 1 V for the measures
+ABRIDGE_COUNT [n0_11 n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 next_11 next_10 next_9 next_8 next_7 next_6 next_5 next_4 next_3 next_2 next_1 next_0 nsns_11 nsns_10 nsns_9 nsns_8 nsns_7 nsns_6 nsns_5 nsns_4 nsns_3 nsns_2 nsns_1 nsns_0 ready_d] [n0_v11 n0_v10 n0_v9 n0_v8 n0_v7 n0_v6 n0_v5 n0_v4 n0_v3 n0_v2 n0_v1 n0_v0 next_v11 next_v10 next_v9 next_v8 next_v7 next_v6 next_v5 next_v4 next_v3 next_v2 next_v1 next_v0 nsns_v11 nsns_v10 nsns_v9 nsns_v8 nsns_v7 nsns_v6 nsns_v5 nsns_v4 nsns_v3 nsns_v2 nsns_v1 nsns_v0 ready] bridge_count
+.model bridge_count dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+
+.tran 2n {tstop}
+
+.control
+set num_threads=1
+save ready rsens_value rext_value n0_v11 n0_v10 n0_v9 n0_v8 n0_v7 n0_v6 n0_v5 n0_v4 n0_v3 n0_v2 n0_v1 n0_v0 next_v11 next_v10 next_v9 next_v8 next_v7 next_v6 next_v5 next_v4 next_v3 next_v2 next_v1 next_v0 nsns_v11 nsns_v10 nsns_v9 nsns_v8 nsns_v7 nsns_v6 nsns_v5 nsns_v4 nsns_v3 nsns_v2 nsns_v1 nsns_v0
+run
+let last = length(time) - 1
+let n0_counts = round(2048*v(n0_v11)[last] + 1024*v(n0_v10)[last] + 512*v(n0_v9)[last] + 256*v(n0_v8)[last] + 128*v(n0_v7)[last] + 64*v(n0_v6)[last] + 32*v(n0_v5)[last] + 16*v(n0_v4)[last] + 8*v(n0_v3)[last] + 4*v(n0_v2)[last] + 2*v(n0_v1)[last] + 1*v(n0_v0)[last])
+let next_counts = round(2048*v(next_v11)[last] + 1024*v(next_v10)[last] + 512*v(next_v9)[last] + 256*v(next_v8)[last] + 128*v(next_v7)[last] + 64*v(next_v6)[last] + 32*v(next_v5)[last] + 16*v(next_v4)[last] + 8*v(next_v3)[last] + 4*v(next_v2)[last] + 2*v(next_v1)[last] + 1*v(next_v0)[last])
+let nsns_counts = round(2048*v(nsns_v11)[last] + 1024*v(nsns_v10)[last] + 512*v(nsns_v9)[last] + 256*v(nsns_v8)[last] + 128*v(nsns_v7)[last] + 64*v(nsns_v6)[last] + 32*v(nsns_v5)[last] + 16*v(nsns_v4)[last] + 8*v(nsns_v3)[last] + 4*v(nsns_v2)[last] + 2*v(nsns_v1)[last] + 1*v(nsns_v0)[last])
+let ready_level = v(ready)[last]
+let rext_ohm = v(rext_value)[last]
+let rsens_ohm = v(rsens_value)[last]
+let r_ohm = rext_ohm*(next_counts - n0_counts)/(nsns_counts - n0_counts)
+let r_error_pct = 100*(r_ohm/rsens_ohm - 1)
+* A sequence that never raised READY fails its row.
+if ready_level < 0.5
+  let r_error_pct = 1000
+end
+print n0_counts next_counts nsns_counts ready_level r_ohm r_error_pct
+.endc

@@ -1,0 +1,66 @@
+ARMOS channel start-up on a slow supply ramp with the analog enabled
+.include ../cells/armos_channel.sp
+.include ../cells/armos_bias.sp
+.include ../cells/armos_vtoi.sp
+.include ../cells/armos_drive_amp.sp
+.include ../cells/armos_chsel.sp
+.include ../cells/armos_integ.sp
+.include ../cells/armos_comp.sp
+.include ../cells/armos_fbsw.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8 vddd=1.8
+.param tramp=20u tend=60u
+
+* supplies ramp together
+VDDA vdda 0 pwl(0 0 {tramp} {vdd})
+VDDD vddd 0 pwl(0 0 {tramp} {vddd})
+VVREF vref_src 0 0.2
+RVREF vref_src vref 1k
+
+* sensor and external resistor with their pads
+RSENS sns 0 100k
+CSNS sns 0 10p
+RREXT rext 0 49.9k
+CREXT rext 0 10p
+
+* Enable, sensor select and integrator reset are held high by the logic's cells; the clock rests low.
+XBUF1 vddd 0 0 vddd vddd ena sky130_fd_sc_hd__buf_2
+XBUF2 0 0 0 vddd vddd sel_open sky130_fd_sc_hd__buf_2
+XBUF3 0 0 0 vddd vddd sel_ext sky130_fd_sc_hd__buf_2
+XBUF4 vddd 0 0 vddd vddd sel_sns sky130_fd_sc_hd__buf_2
+XBUF5 vddd 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
+XBUF6 0 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+
+XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
+CQ q 0 10f
+
+.tran 5n {tend}
+
+.control
+set num_threads=1
+save i(vdda) v(xch.vcm) v(sns)
+run
+let ivdd = -i(vdda)
+meas tran idd_final avg ivdd from=55u to=60u
+meas tran vcm_final avg v(xch.vcm) from=55u to=60u
+meas tran sns_final avg v(sns) from=55u to=60u
+
+* last time any of them is outside 1% of its final value
+let bad = (abs(ivdd/idd_final - 1) > 0.01) | (abs(v(xch.vcm)/vcm_final - 1) > 0.01) | (abs(v(sns)/sns_final - 1) > 0.01)
+let k = length(time) - 1
+while k > 0
+  if bad[k] > 0.5
+    break
+  end
+  let k = k - 1
+end
+let t_last = time[k]
+let t_start_us = (t_last - 20e-6)*1e6
+if t_start_us < 0
+  let t_start_us = 0
+end
+let idd_ua = idd_final*1e6
+print t_start_us idd_ua vcm_final sns_final
+.endc
+.end

@@ -1,0 +1,25 @@
+* ARMOS analog channel: the seven leaf cells wired as the analog top
+.subckt armos_channel VDDA VSSA ENA CLK VREF SNS REXT SEL_OPEN SEL_EXT SEL_SNS INT_RST Q
+
+XBIAS VDDA VSSA ENA ib_drv ib_vi vcm armos_bias
+XVTOI VDDA VSSA ENA VREF ib_vi iref sum ib_int armos_vtoi
+XDRIVE VDDA VSSA ENA ib_drv VREF sense gate armos_drive_amp
+XCHSEL VDDA VSSA gate sense sum SNS REXT SEL_OPEN SEL_EXT SEL_SNS armos_chsel
+XINTEG VDDA VSSA ENA ib_int vcm sum out INT_RST armos_integ
+XCOMP VDDA VSSA ENA CLK out vcm Q qb armos_comp
+XFBSW VDDA VSSA vcm iref Q qb sum armos_fbsw
+
+* wire load estimate
+* Routes between cells across a core of about 250 um by 200 um, 0.1 fF/um on metal 2.
+CWSUM sum VSSA 30f
+CWVCM vcm VSSA 40f
+CWIREF iref VSSA 15f
+CWGATE gate VSSA 20f
+CWSENSE sense VSSA 20f
+CWOUT out VSSA 15f
+CWQ Q VSSA 10f
+CWQB qb VSSA 10f
+CWIBD ib_drv VSSA 20f
+CWIBV ib_vi VSSA 20f
+CWIBI ib_int VSSA 20f
+.ends armos_channel
