@@ -32,8 +32,8 @@ XMC2 vp ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1
 XMS1a kick VSSA pm VDDA sky130_fd_pr__pfet_01v8 L=20 W=0.55 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ two at the longest L, about 0.2 uA of pull-up
 XMS1b pm VSSA pu VDDA sky130_fd_pr__pfet_01v8 L=20 W=0.55 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ second half of the weak pull-up
 XMS4 pu enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the pull-up in power-down
-XMS2 kick vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x core unit, overpowers XMS1 once running
-XMS3 vp kick vn VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injects from vp into vn
+XMS2 kick vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x core unit, overpowers XMS1 above a tenth of the core current
+XMS3 vp kick vn VSSA sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose, a strong one clamps vp to vn and holds the core near 40 nA at ss
 XMS5 kick enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up off in power-down
 
 * bias outputs, 1 uA sinks
