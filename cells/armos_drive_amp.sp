@@ -36,12 +36,14 @@ XMS5 OUT IB_DRV VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 p
 XMS6 OUT IB_DRV VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit copy of XMBD, 6 uA in all
 
 * compensation
-XRZ stage1 null_node VSSA sky130_fd_pr__res_high_po W=0.35 L=50 $ nulling resistor, zero moved into the left half plane
+XRZ stage1 null_node VSSA sky130_fd_pr__res_high_po W=0.35 L=50 $ about 46 kOhm, twice 1/gm of XM5, so the zero sits in the left half plane near 2 MHz
 XCC1 null_node OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ Cc unit, 1.27 pF
 XCC2 null_node OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ Cc unit, 1.27 pF
 XCC3 null_node OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ Cc unit, 1.27 pF
 
 * power-down clamps
+* Both stage1 and OUT are held at VSSA, so Cc starts near its settled voltage and at enable the
+* gate rises on the second-stage current instead of slewing on Cc.
 XMOFFX stage1 enable_b VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, holds XM5 off
 XMOFFO OUT enable_b VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls OUT and the cascode gate low
 
@@ -53,4 +55,8 @@ CW4 diode VSSA 5f
 CW5 OUT VSSA 10f
 CW6 enable_b VSSA 2f
 CW7 null_node VSSA 3f
+CW8 source_p VSSA 3f
+CW9 source_n VSSA 3f
+CW10 diode_low VSSA 2f
+CW11 stage1_low VSSA 2f
 .ends armos_drive_amp

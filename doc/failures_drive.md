@@ -1,0 +1,21 @@
+# Drive amplifier and channel select: failures met during design
+
+These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. Two of them are still open and are listed last.
+
+## Fixed
+
+**Low loop gain at ff and 85 °C (47 dB).** The first input pair used pfet_01v8_lvt. Its threshold falls to about 0.26 V at the fast hot corner, so with the gates at 0.2 V the drains could not rise to the 0.65 V of the NMOS mirror and the pair sat in triode. We moved to a standard-threshold pair in weak inversion (W/L = 10) with each well tied to its own source. Its threshold near 1 V leaves the drains room at every corner, and the loop gain is now 79 to 84 dB.
+
+**Power-down current of 22 nA (amplifier) and 37 nA (channel select) at ff, 85 °C and 1.98 V.** The bias mirror units were lvt devices, and the select inverters and switches were at minimum length. Both leak tens of nA with zero gate drive when hot. The mirror is now standard threshold, and the logic and switches use L = 0.5 µm. The currents dropped to 0.06 nA and 0.04 nA.
+
+**Offset sigma of 1.2 mV over 20 kit mismatch samples.** With a single L = 20 µm NMOS load the load's gm/Id (7.8) was above the degenerated pair's (about 6), so the load dominated. nfet_01v8 is not binned above L = 20 µm, so the load is now two devices of L = 20 µm in series, and the pair grew to 360 µm² a side. The same 20 samples now give 0.79 mV.
+
+**Phase margin of 54° at ff with 100 kΩ.** Shrinking the second-stage device for zero systematic offset lowered its gm, and the 19 kΩ nulling resistor then left a right-half-plane zero. The resistor is now about 46 kΩ, twice 1/gm of XM5, and the worst margin is 62.8°.
+
+**Slower wake-up with a smaller Cc.** Cutting Cc from 3.8 pF to 2.5 pF raised the crossover to 260 to 400 kHz but stretched the wake-up settling by about 1 µs. At enable the gate overshoots and the pad voltage with it, and the follower cannot pull the pad down. The excess charge only leaves through the sensor (100 kΩ with 10 pF, a 1 µs time constant). We kept 3.8 pF.
+
+## Open
+
+**armos_bias does not start fully at ss and −20 °C in transient.** After an ENA step its core settles at about 42 nA instead of the 0.71 µA that its operating point gives, with the start-up node still high. The wakeup bench therefore reads 19.8 µs at ss_n20C_1v62 against 8 µs, and the sensor current has not settled by the end of the run. The same bench with a bench current sink of 1 µA (0.7 µA at ss) reads 5.8 µs (6.0 µs). The cell was copied unchanged and the fix belongs to the bias core.
+
+**Miller-limited slew of 0.25 V/µs at ss when the loop changes from the open input to Rext.** The gate of the newly selected cascode must rise from about 0.4 V to 0.9 V while the input difference can never exceed 0.2 V (VREF against a pad at 0 V). A transconductor that stays linear up to 0.2 V can then only slew at about 0.2 V times the unity-gain angular frequency, which is 0.25 V/µs at 180 kHz. The degeneration raises the current available at 0.2 V but cannot go past that bound. The change still settles to 0.05% in 5.5 µs, inside the 12.8 µs of SETTLE. At wake-up the gate rises at 9 to 13 V/µs, because both amplifier nodes start from VSSA and Cc needs almost no new charge. Reaching 0.5 V/µs in the channel change needs an input stage whose current grows faster than linearly (an adaptive tail), and with a 0.2 V common mode and 1.62 V that leaves too little headroom for a degenerated standard-threshold pair.
