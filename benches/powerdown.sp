@@ -38,7 +38,7 @@ XBUF5 0 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
 XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
 CQ q 0 10f
 
-.tran 1n 6u
+.tran 10n 6u
 
 .control
 set num_threads=1

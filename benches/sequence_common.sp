@@ -62,16 +62,16 @@ CWRST int_rst 0 20f
 ABRIDGE_COUNT [n0_11 n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 next_11 next_10 next_9 next_8 next_7 next_6 next_5 next_4 next_3 next_2 next_1 next_0 nsns_11 nsns_10 nsns_9 nsns_8 nsns_7 nsns_6 nsns_5 nsns_4 nsns_3 nsns_2 nsns_1 nsns_0 ready_d] [n0_v11 n0_v10 n0_v9 n0_v8 n0_v7 n0_v6 n0_v5 n0_v4 n0_v3 n0_v2 n0_v1 n0_v0 next_v11 next_v10 next_v9 next_v8 next_v7 next_v6 next_v5 next_v4 next_v3 next_v2 next_v1 next_v0 nsns_v11 nsns_v10 nsns_v9 nsns_v8 nsns_v7 nsns_v6 nsns_v5 nsns_v4 nsns_v3 nsns_v2 nsns_v1 nsns_v0 ready] bridge_count
 .model bridge_count dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 
-.tran 2n {tstop}
+.tran 10n {tstop}
 
 .control
 set num_threads=1
 save ready rsens_value rext_value n0_v11 n0_v10 n0_v9 n0_v8 n0_v7 n0_v6 n0_v5 n0_v4 n0_v3 n0_v2 n0_v1 n0_v0 next_v11 next_v10 next_v9 next_v8 next_v7 next_v6 next_v5 next_v4 next_v3 next_v2 next_v1 next_v0 nsns_v11 nsns_v10 nsns_v9 nsns_v8 nsns_v7 nsns_v6 nsns_v5 nsns_v4 nsns_v3 nsns_v2 nsns_v1 nsns_v0
 run
 let last = length(time) - 1
-let n0_counts = round(2048*v(n0_v11)[last] + 1024*v(n0_v10)[last] + 512*v(n0_v9)[last] + 256*v(n0_v8)[last] + 128*v(n0_v7)[last] + 64*v(n0_v6)[last] + 32*v(n0_v5)[last] + 16*v(n0_v4)[last] + 8*v(n0_v3)[last] + 4*v(n0_v2)[last] + 2*v(n0_v1)[last] + 1*v(n0_v0)[last])
-let next_counts = round(2048*v(next_v11)[last] + 1024*v(next_v10)[last] + 512*v(next_v9)[last] + 256*v(next_v8)[last] + 128*v(next_v7)[last] + 64*v(next_v6)[last] + 32*v(next_v5)[last] + 16*v(next_v4)[last] + 8*v(next_v3)[last] + 4*v(next_v2)[last] + 2*v(next_v1)[last] + 1*v(next_v0)[last])
-let nsns_counts = round(2048*v(nsns_v11)[last] + 1024*v(nsns_v10)[last] + 512*v(nsns_v9)[last] + 256*v(nsns_v8)[last] + 128*v(nsns_v7)[last] + 64*v(nsns_v6)[last] + 32*v(nsns_v5)[last] + 16*v(nsns_v4)[last] + 8*v(nsns_v3)[last] + 4*v(nsns_v2)[last] + 2*v(nsns_v1)[last] + 1*v(nsns_v0)[last])
+let n0_counts = floor(2048*v(n0_v11)[last] + 1024*v(n0_v10)[last] + 512*v(n0_v9)[last] + 256*v(n0_v8)[last] + 128*v(n0_v7)[last] + 64*v(n0_v6)[last] + 32*v(n0_v5)[last] + 16*v(n0_v4)[last] + 8*v(n0_v3)[last] + 4*v(n0_v2)[last] + 2*v(n0_v1)[last] + 1*v(n0_v0)[last] + 0.5)
+let next_counts = floor(2048*v(next_v11)[last] + 1024*v(next_v10)[last] + 512*v(next_v9)[last] + 256*v(next_v8)[last] + 128*v(next_v7)[last] + 64*v(next_v6)[last] + 32*v(next_v5)[last] + 16*v(next_v4)[last] + 8*v(next_v3)[last] + 4*v(next_v2)[last] + 2*v(next_v1)[last] + 1*v(next_v0)[last] + 0.5)
+let nsns_counts = floor(2048*v(nsns_v11)[last] + 1024*v(nsns_v10)[last] + 512*v(nsns_v9)[last] + 256*v(nsns_v8)[last] + 128*v(nsns_v7)[last] + 64*v(nsns_v6)[last] + 32*v(nsns_v5)[last] + 16*v(nsns_v4)[last] + 8*v(nsns_v3)[last] + 4*v(nsns_v2)[last] + 2*v(nsns_v1)[last] + 1*v(nsns_v0)[last] + 0.5)
 let ready_level = v(ready)[last]
 let rext_ohm = v(rext_value)[last]
 let rsens_ohm = v(rsens_value)[last]

@@ -1,0 +1,4 @@
+ARMOS channel, one 256-cycle count of a 20 kOhm sensor
+.param select_sensor=1
+.include channel_common.sp
+.end

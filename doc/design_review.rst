@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, and
+reported faults that they could show with a failing case. The table keeps each finding, the fix that went into the
+plan, and the bench or run that now covers it. Figures from these runs are in the datasheet and in the closing
+notes of each sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The integrator's amplifier cannot carry the feedback current. On the open input each cycle with Q high
+       pushes Iref less the pedestal (13.9 uA at tt, 15.8 uA at ff) into the amplifier's output for 200 ns, more
+       than a class-A folded cascode on a 32 uA budget delivers, and its constant-gm bias sags at ss and -20 C.
+     - serious
+     - Class-AB output stage biased from IB_INT, a copy of Iref that tracks Rref. Sinks at least 21 uA and
+       sources at least 14 uA at every corner on at most 30 uA of quiescent current.
+     - Bench ``channel_open`` prints ``sum_dev_mv``, the largest SUM excursion from VCM at the end of a cycle on
+       the open input, and ``channel`` prints it at 20 kOhm. The integrator step bench ``integ_step`` prints it
+       for a forced step of the corner's Iref.
+   * - The dumped reference current has nowhere to go. VCM comes from a 1 uA divider of about 450 kOhm, and up to
+       13.9 uA of dump current would drag it, SUM and the comparator threshold by volts.
+     - serious
+     - armos_fbsw keeps a dump node of its own, held at VCM by a flipped voltage follower that sinks at least
+       20 uA on at most 3 uA. VCM drives gates only.
+     - Benches ``channel`` and ``channel_open`` print ``vcm_dev_mv`` (peak-to-peak VCM over the count) and
+       ``dump_dev_mv`` (largest dump-node distance from VCM), at every corner.
+   * - The wake-up row measured from the EN pin reads about 845 us, because the sequence converts the open input
+       and Rext before it selects the sensor.
+     - serious
+     - The row is the analog wake-up, from the ENA edge with SEL_SNS held. Channel changes inside the sequence
+       have their own budget: settled to 0.05% within SETTLE = 12.8 us.
+     - Bench ``wakeup`` (row wakeup_us) at every corner. Bench ``chsel_change`` prints the channel-change
+       settling time.
+   * - The wake-up budget left out slewing of the drive amplifier. A deselected cascode gate starts at 0 V and
+       must rise about 0.75 V, which a plain Miller stage does at 0.1 to 0.5 V/us at ss and -20 C.
+     - serious
+     - Slew of at least 0.5 V/us at ss and -20 C. The budget is bias 1.5 us, slew 1.5 us, linear settling 3 us
+       and a margin of 2 us.
+     - Bench ``wakeup`` prints ``t_slew_us`` and ``t_settle_us`` apart, at every corner.
+   * - CI's wall time is set by the sequence run alone, which the plan's own figures put at 35 to 42 minutes.
+     - serious
+     - Time 100 cycles of the real channel first and keep the sequence under 25 minutes with lean netlists and
+       only the measured nodes saved. Otherwise split it at the integrator resets.
+     - The time of 100 channel cycles and of each bench is recorded in the datasheet.
+   * - Power-up with EN already high leaves the logic unreset, so READY can sit high over garbage counts.
+     - minor
+     - EN low is the logic's reset and must be held for two clocks after VDDD is valid. A sequence starts only
+       on a synchronised rising edge of EN, which clears READY and the counts. Unused states return to idle.
+     - The logic's self-checking bench (not built yet, listed as open).
+   * - The gain-error budget had no margin at ff with an Iref/128 pedestal.
+     - minor
+     - Pedestal of Iref/256. The budget is taken as mean plus 3 sigma, about 3.6%.
+     - Row gain_error_mismatch_pct at every corner.
+   * - The reference margin is worst at high resistors and 85 C, outside the locked corners (Iref of 11.9 uA).
+     - minor
+     - The budget states 11.9 uA there. The crossing runs include high resistors at 85 C.
+     - Channel bench at that crossing, run outside CI.
+   * - The integrator's swing was exceeded at ff with the low capacitor corner.
+     - minor
+     - Cint = 9 pF, output range VCM - 0.45 V to VCM + 0.3 V at 1.62 V.
+     - Bench ``integ_step`` and ``channel_open`` at ff.
+   * - Leakage of the off cascodes does not cancel in the calibration, because N0 sees two off channels and the
+       other counts one.
+     - minor
+     - At most 4 nA for each deselected cascode at ff and 85 C.
+     - Bench ``channel`` prints ``rext_leak_na``, the current into the deselected REXT pad.
