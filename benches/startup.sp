@@ -47,7 +47,7 @@ meas tran vcm_final avg v(xch.vcm) from=55u to=60u
 meas tran sns_final avg v(sns) from=55u to=60u
 
 * last time any of them is outside 1% of its final value
-let bad = (abs(ivdd/idd_final - 1) > 0.01) | (abs(v(xch.vcm)/vcm_final - 1) > 0.01) | (abs(v(sns)/sns_final - 1) > 0.01)
+let bad = (abs(ivdd/idd_final - 1) gt 0.01) | (abs(v(xch.vcm)/vcm_final - 1) gt 0.01) | (abs(v(sns)/sns_final - 1) gt 0.01)
 let k = length(time) - 1
 while k > 0
   if bad[k] > 0.5
