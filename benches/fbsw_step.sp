@@ -37,8 +37,6 @@ save i(VFBSWSENSE) i(VIREFSENSE) v(vcm) v(xfbsw.dump)
 tran 0.02n 3.1u 0 0.05n
 
 * twelve whole periods from mid Q-high to mid Q-high
-let t_start = 0.7u
-let t_stop = 3.1u
 let periods = 12
 meas tran q_sum integ i(VFBSWSENSE) from=0.7u to=3.1u
 meas tran q_ref integ i(VIREFSENSE) from=0.7u to=3.1u
@@ -46,13 +44,17 @@ meas tran iref_avg avg i(VIREFSENSE) from=0.7u to=3.1u
 meas tran dump_hi max v(xfbsw.dump) from=0.7u to=3.1u
 meas tran dump_lo min v(xfbsw.dump) from=0.7u to=3.1u
 meas tran vcm_avg avg v(vcm) from=0.7u to=3.1u
+meas tran dump_end1 find v(xfbsw.dump) at=2.649u
+meas tran dump_end2 find v(xfbsw.dump) at=2.849u
 
 * each period holds one rising and one falling transition
 let qerr_fc = (q_sum - q_ref/2)/(2*periods)*1e15
 let dump_dev_mv = 1e3*max(abs(dump_hi - vcm_avg), abs(dump_lo - vcm_avg))
+let dump_settled_mv = 1e3*max(abs(dump_end1 - vcm_avg), abs(dump_end2 - vcm_avg))
 let iref_ua = iref_avg*1e6
 echo "qerr_fc = $&qerr_fc"
 echo "dump_dev_mv = $&dump_dev_mv"
+echo "dump_settled_mv = $&dump_settled_mv"
 echo "iref_ua = $&iref_ua"
 .endc
 .end

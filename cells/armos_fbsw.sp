@@ -5,8 +5,8 @@
 * steering pair
 * The pair sits in its own n-well tied to IREF, so the switches see no body
 * effect and the common source stays within 50 mV of VCM at 1.62 V.
-XMS_SUM SUM GSUM IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 14 uA at about 30 mV drop, small for low channel charge
-XMS_DUMP DUMP GDUMP IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the SUM switch
+XMS_SUM SUM GSUM IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 uA at about 70 mV drop, small for low channel charge
+XMS_DUMP DUMP GDUMP IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the SUM switch
 
 * gate drivers
 * Each gate falls through a strong NMOS and rises through a weak PMOS, so the
@@ -21,22 +21,24 @@ XMD_SHP GSHUNT QB VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as
 * dump regulator amplifier
 XMR_T1 TAILR VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 1 of 2, its gate on VCM sets the bias and turns it off in power-down
 XMR_T2 TAILR VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 2 of 2
-XMR_INP RDIODE DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ WL 16 um2, low Vt leaves tail headroom at VCM 0.81 V
-XMR_INN ROUT VCM TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches the DUMP side
-XMR_LD RDIODE RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole above 50 MHz
-XMR_LO ROUT RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole above 50 MHz
+XMR_INP RDIODE DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ WL 32 um2, low Vt leaves tail headroom at VCM 0.81 V, long L for low DIBL offset
+XMR_INN ROUT VCM TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches the DUMP side
+XMR_LD RDIODE RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
+XMR_LO ROUT RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
 
 * shunt, enabled with the dump switch
 * The shunt only conducts while the dump switch is closed. In the other phase
 * its gate keeps the level that sank Iref, so the next dump phase starts with
 * the right current and the dump node holds its charge near VCM.
-XMR_EN SHDRN GSHUNT DUMP DUMP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the dump switch on a copy of its driver, opens and closes with it
-XMR_SH SHDRN ROUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks over 20 uA with its gate below 0.8 V
+XMR_EN SHDRN GSHUNT DUMP DUMP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the dump switch on a copy of its driver, opens and closes with it
+XMR_SH SHDRN ROUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks over 20 uA at ss and -20 C, long enough to lift its gate and lower its gm
 
 * regulator compensation
-XRZ ROUT RZ VSSA sky130_fd_pr__res_high_po w=0.69 l=40 $ zero resistor, about 20 kOhm
-XCZ RZ VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole and hold capacitor, about 1 pF
-XCD DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dump decoupling, about 0.5 pF, sets the loop crossover
+XRZ ROUT RZ VSSA sky130_fd_pr__res_high_po w=0.69 l=80 $ zero resistor, about 40 kOhm
+XCZ1 RZ VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole and hold capacitor unit, about 1 pF
+XCZ2 RZ VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole and hold capacitor unit
+XCD1 DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dump decoupling unit, about 1 pF, holds the node through the edges
+XCD2 DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dump decoupling unit
 
 * wire load estimate
 CW_GS GSUM VSSA 3f
