@@ -4,9 +4,9 @@
 
 * steering pair
 * The pair sits in its own n-well tied to IREF, so the switches see no body
-* effect and the common source stays within 50 mV of VCM at 1.62 V.
-XMS_SUM SUM GSUM IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 uA at about 70 mV drop, small for low channel charge
-XMS_DUMP DUMP GDUMP IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the SUM switch
+* effect and the common source stays within 80 mV of VCM at 1.62 V.
+XMS_SUM SUM GSUM IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 80 mV drop at ss, small for low channel charge
+XMS_DUMP DUMP GDUMP IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the SUM switch
 
 * gate drivers
 * Each gate falls through a strong NMOS and rises through a weak PMOS, so the
@@ -30,7 +30,7 @@ XMR_LO ROUT RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as
 * The shunt only conducts while the dump switch is closed. In the other phase
 * its gate keeps the level that sank Iref, so the next dump phase starts with
 * the right current and the dump node holds its charge near VCM.
-XMR_EN SHDRN GSHUNT DUMP DUMP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the dump switch on a copy of its driver, opens and closes with it
+XMR_EN SHDRN GSHUNT DUMP DUMP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driven like the dump switch, opens and closes with it
 XMR_SH SHDRN ROUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks over 20 uA at ss and -20 C, long enough to lift its gate and lower its gm
 
 * regulator compensation

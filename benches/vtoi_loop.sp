@@ -1,0 +1,57 @@
+* vtoi_loop: loop gain of the armos_vtoi reference loop with its real loads
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armos_vtoi.sp
+.include ../cells/armos_fbsw.sp
+.param vdd=1.8
+
+* supplies and bias
+VDD vdda 0 {vdd}
+VENA ena 0 {vdd}
+VREFSRC vref_src 0 DC 0.2 AC 1
+RVREF vref_src vref 1k
+IBVI ib_vi 0 1u
+RVCM_TOP vdda vcm 900k
+RVCM_BOT vcm 0 900k
+CVCM vcm 0 20p
+
+* summing node held at VCM, integrator bias load
+ESUM sum 0 vcm 0 1
+VINT ib_int 0 {vdd/2}
+
+* reference loaded by the steering pair, Q high
+XVTOI vdda 0 ena vref ib_vi iref_out sum ib_int armos_vtoi
+VIREFSENSE iref_out iref 0
+XFBSW vdda 0 vcm iref vdda 0 sum armos_fbsw
+
+.control
+set num_threads=1
+save v(vref) v(xvtoi.vfb) i(VIREFSENSE)
+
+* Iref from a transient average
+tran 10n 10u
+meas tran iref_avg avg i(VIREFSENSE) from=5u to=10u
+meas tran vfb_avg avg v(xvtoi.vfb) from=5u to=10u
+meas tran vref_avg avg v(vref) from=5u to=10u
+let iref_ua = iref_avg*1e6
+let vos_mv = 1e3*(vfb_avg - vref_avg)
+echo "iref_ua = $&iref_ua"
+echo "vos_mv = $&vos_mv"
+
+* The loop is a unity follower from VREF to the Rref node, so the loop gain
+* follows from the closed-loop response as T = H/(1-H). The amplifier's
+* common-mode gain is the only error term.
+ac dec 40 10 1g
+let h = v(xvtoi.vfb)/v(vref)
+let loop_gain = h/(1 - h)
+let loop_db = db(loop_gain)
+let loop_deg = 180/pi*cph(loop_gain)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg when loop_db=0 fall=1
+let pm_deg = 180 + phase_deg
+let ugf_khz = ugf_hz/1e3
+let dc_gain_db = loop_db[0]
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end
