@@ -44,6 +44,8 @@ meas tran iref_avg avg i(VIREFSENSE) from=0.7u to=3.1u
 meas tran dump_hi max v(xfbsw.dump) from=0.7u to=3.1u
 meas tran dump_lo min v(xfbsw.dump) from=0.7u to=3.1u
 meas tran vcm_avg avg v(vcm) from=0.7u to=3.1u
+
+* dump node at the end of two dump phases
 meas tran dump_end1 find v(xfbsw.dump) at=2.649u
 meas tran dump_end2 find v(xfbsw.dump) at=2.849u
 

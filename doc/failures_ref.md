@@ -1,0 +1,40 @@
+# Design failures in armos_vtoi and armos_fbsw
+
+These are the failures we met while bringing up the reference and the feedback switch, with the cause and the fix for each. The figures come from the vtoi_loop, fbsw_step and ref_current benches at the three locked corners.
+
+## armos_vtoi
+
+**No headroom with standard PMOS.** The first mirror and bias diode used pfet_01v8. Its threshold grows with length, and a 1 uA diode of W/L 2/2 needed a Vsg of 1.15 V at tt. At 1.62 V and -20 C the mirror gate would have left the follower drain below its source. The mirror, its cascodes, the IB_VI diode and the tail now use pfet_01v8_lvt.
+
+**Input pair against the follower gate.** A pair at W/L 5/20 in standard Vt put the tail at 1.61 V at tt, which leaves no tail headroom at 1.62 V. A low-Vt pair in weak inversion would sit about 0.75 V up, under the follower gate (about 0.8 V), so the output side would leave saturation. The pair is now standard Vt at L = 2 um, which holds the tail near 1.3 V and keeps 0.3 V or more across the output device at every corner.
+
+**Load length outside the model bins.** An NMOS load of L = 40 um stopped ngspice with no valid model. The kit's nfet_01v8 bins end at L = 20 um, so the load is W/L 3/20.
+
+**Offset above budget.** With the pair at W·L = 80 um² a 30-sample mismatch run gave σ(Vos) = 1.07 mV. Doubling the pair to W·L = 160 um² (W = 80 um, 16 fingers) brought it to 0.78 mV. The larger pair cost about 3 degrees of margin, which a larger Ccomp (0.7 pF) returned.
+
+**Pedestal 25 % high.** The Iref/64 PMOS at W = 0.75 um gave IPED = 68 nA at tt against 54.6 nA, because the narrow device carries more per micron than the 6 um fingers. At W = 0.6 um it gives 54 nA at tt, 44 nA at ss and 66 nA at ff, so about ±10 % of Iref/256 across corners remains.
+
+**Loop gain without a break point.** The whole loop (follower gate and Rref node) lies inside the cell, so a bench cannot insert an inductor break without editing the cell. The bench reads the closed-loop response H from VREF to the Rref node and takes T = H/(1 - H). A private copy with an inductor break at the pair's inverting gate gave 62.6 deg and 2.39 MHz where the bench gave 62.0 deg and 2.37 MHz.
+
+## armos_fbsw
+
+**Flipped voltage follower offset.** A flipped voltage follower holds its output one Vgs away from its input gate. With VCM on gates only, the gate level VCM - Vsg (or VCM + Vgs) can only come from a chain of matched followers and diodes, and at 1.62 V that chain runs out of headroom. The inner loop of such a follower also needs its gate node capacitance far above the output capacitance times gm2/gm1 to stay damped, which is far too slow for 14 uA steps on under 3 uA of bias. The dump node is therefore held by a shunt-feedback follower whose input is a low-Vt NMOS pair (VCM against the dump node) driving an NMOS shunt, and the tail takes its bias from two long devices with their gates on VCM.
+
+**Always-on shunt.** With the shunt always connected, it kept sinking Iref after each dump phase and dragged the dump node 0.2 to 0.5 V below VCM, and with a large decoupling capacitor the loop fell into a relaxation oscillation (0.64 to 0.96 V at tt). The shunt now sits behind a PMOS switch that is driven like the dump switch. Between dump phases its gate keeps the level that sank Iref, so each dump phase starts with the right current.
+
+**Miller capacitor during hold.** A Miller capacitor from the shunt gate to the dump node made a positive loop while the shunt was disconnected, and the floating dump node ran down by about 0.5 V in one phase. The compensation is now a series RC from the shunt gate to VSSA (40 kOhm, 2 pF) with 2 pF on the dump node, which gives 54 to 58 deg in the dump phase.
+
+**Unequal gate loads.** The shunt switch first shared GDUMP, which slowed the dump gate's rising edge against the SUM gate. The error was -3.1 fC per transition at tt, and it fell to -2.2 fC once the shunt switch had its own copy of the dump driver.
+
+**Channel charge at ff.** With 4 um switches and 0.5 pF on the dump node the error was -4.3 fC per transition at ff, from channel charge and from the dump node sagging while both switches conducted. Switches of 3 um and 2 pF of dump decoupling bring it to -1.25 fC at ff, with the common source 80 mV above VCM at ss.
+
+## Open items
+
+| Item | Value | Budget |
+|---|---|---|
+| Dump node peak deviation during an edge | 17 mV tt, 9 mV ss, 23 mV ff | a few mV |
+| Dump node deviation at the end of a dump phase | 2.7 mV tt, 0.2 mV ss, 6.2 mV ff | 5 mV |
+| IPED over corners | 44 to 66 nA against Iref/256 | Iref/256 |
+| IREF leakage with ENA low at ff, 85 C | 6.7 nA | no current |
+
+The ff settling error is a systematic offset of the regulator pair, from the different drain voltages of its two sides. The edge peaks are set by the 2 pF decoupling and the regulator's 5 to 10 MHz crossover, and they settle well before the next edge, so they do not show in the charge error.
