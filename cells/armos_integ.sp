@@ -1,0 +1,94 @@
+* armos_integ: folded-cascode integrator with class-AB output and 9 pF Cint
+.subckt armos_integ VDDA VSSA ENA IB_INT VCM SUM OUT INT_RST
+
+* enable and reset inverters
+XMEN disable ENA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic inverter, minimum size
+XMEP disable ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter, 2x for balanced edges
+XMRN reset_bar INT_RST VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic inverter, minimum size
+XMRP reset_bar INT_RST VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter, 2x for balanced edges
+
+* bias receiver and mirrors
+XMB0 IB_INT IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes IB_INT (Iref/8), long L for mirror matching
+XMB1 bias_p IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy feeding the PMOS source diode
+XMB2 bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit diode, 1 IB
+XMB3 casc_p IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half IB for the PMOS cascode bias
+XMB4 casc_p casc_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, sets about 0.15 V across XM3 and XM4
+XMB5 casc_n bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half IB for the NMOS cascode bias
+XMB6 casc_n casc_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=2 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, sits about 0.15 V above the cascode Vgs
+
+* class-AB gate bias stacks
+XMB7 class_p IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half IB through the PMOS stack
+XMS1 stack_p stack_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of the output PMOS at 1/6 width, sets about 9 uA quiescent
+XMS2 class_p class_p stack_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the control PMOS at 2x width, as it runs at 2x current
+XMB8 class_n bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half IB through the NMOS stack
+XMS3 class_n class_n stack_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the control NMOS at 2x width
+XMS4 stack_n stack_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the output NMOS at 1/8 width, sets about 9 uA quiescent
+
+* input pair and tail
+XMT tail IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ tail, 4 IB
+XM1 fold_left SUM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ inverting input, weak inversion for gm/Id, lvt for tail headroom at 1.62 V
+XM2 fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ non-inverting input, matches XM1
+
+* folded cascode
+XM3 fold_left bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 4 IB: 2 IB for the input device, 2 IB down the fold
+XM4 fold_right bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XM3
+XM5 branch_left casc_p fold_left VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS cascode, short L for a fast fold pole
+XM6 gate_p casc_p fold_right VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM5
+XM7 branch_left casc_n mirror_left VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS cascode of the mirror
+XM8 gate_n casc_n mirror_right VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM7
+XM9 mirror_left branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, 2 IB, short L keeps its pole well above the unity-gain frequency
+XM10 mirror_right branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM9
+
+* class-AB control
+XMA1 gate_n class_p gate_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries half of the 1 IB branch
+XMA2 gate_p class_n gate_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries half of the 1 IB branch
+
+* output stage
+XMO1 OUT gate_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ moderate inversion keeps Vsg above 0.3 V at ff and 85 C for cascode headroom, sources 14 uA with margin
+XMO2 OUT gate_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide for 21 uA sink at low gate drive
+
+* Miller compensation with nulling resistors
+* Rz sits well above 1/gm of the output devices, so the zero is in the left half plane and adds phase
+* near the unity-gain frequency. Compensation into the cascode sources rang near 100 MHz with this light load.
+XRZ1 OUT zero_p VSSA sky130_fd_pr__res_high_po w=0.69 l=93 $ 45 kOhm, puts the zero near the output pole
+XRZ2 OUT zero_n VSSA sky130_fd_pr__res_high_po w=0.69 l=93 $ matches XRZ1
+XCC1 zero_p gate_p sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF, about 40 MHz unity gain with the pair gm
+XCC2 zero_n gate_n sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF, matches XCC1
+
+* integrating capacitor
+XCI1 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cint unit, 1.8 pF
+XCI2 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cint unit, 1.8 pF
+XCI3 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cint unit, 1.8 pF
+XCI4 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cint unit, 1.8 pF
+XCI5 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cint unit, 1.8 pF
+
+* reset switch
+XMR1 OUT INT_RST SUM VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt so it conducts at VCM with 1.62 V, long L against off leakage, wide to settle Cint in about 1 us
+XMR2 OUT reset_bar SUM VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at the fast corners, long L: at 0.15 um it leaks 40 nA/um at ff and 85 C
+
+* power-down clamps
+XMD1 IB_INT disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD2 bias_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD3 casc_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD4 class_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD5 casc_n disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD6 class_n disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD7 branch_left disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+* Both output gates go low when disabled, so the output PMOS parks OUT at VDDA. The lvt output and control
+* PMOS leak tens of nA per um at ff and 85 C, and this keeps full VDDA off them.
+XMD8 gate_p disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD9 gate_n disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+
+* wire load estimate
+CW1 SUM VSSA 20f
+CW2 OUT VSSA 20f
+CW3 fold_left VSSA 3f
+CW4 fold_right VSSA 3f
+CW5 gate_p VSSA 5f
+CW6 gate_n VSSA 5f
+CW7 IB_INT VSSA 10f
+CW8 VCM VSSA 5f
+* Cint bottom plate to substrate, on OUT
+CW9 OUT VSSA 150f
+
+.ends armos_integ
