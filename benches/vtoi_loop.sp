@@ -1,7 +1,9 @@
-* vtoi_loop: loop gain of the armos_vtoi reference loop with its real loads
+ARMOS V-to-I reference loop gain with its real neighbours
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armos_bias.sp
 .include ../cells/armos_vtoi.sp
 .include ../cells/armos_fbsw.sp
+.include ../cells/armos_integ.sp
 .param vdd=1.8
 
 * supplies and bias
@@ -9,27 +11,22 @@ VDD vdda 0 {vdd}
 VENA ena 0 {vdd}
 VREFSRC vref_src 0 DC 0.2 AC 1
 RVREF vref_src vref 1k
-IBVI ib_vi 0 1u
-RVCM_TOP vdda vcm 900k
-RVCM_BOT vcm 0 900k
-CVCM vcm 0 20p
+XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
+* stands in for the drive amplifier's bias input
+XDRVLOAD ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* summing node held at VCM, integrator bias load
-ESUM sum 0 vcm 0 1
-VINT ib_int 0 {vdd/2}
-
-* reference loaded by the steering pair, Q high
-XVTOI vdda 0 ena vref ib_vi iref_out sum ib_int armos_vtoi
-VIREFSENSE iref_out iref 0
+* reference loaded by the steering pair with Q high, SUM held by the integrator in reset
+XVTOI vdda 0 ena vref ib_vi iref sum ib_int armos_vtoi
 XFBSW vdda 0 vcm iref vdda 0 sum armos_fbsw
+XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
 
 .control
 set num_threads=1
-save v(vref) v(xvtoi.vfb) i(VIREFSENSE)
+save v(vref) v(xvtoi.vfb) @r.xvtoi.xrref1.rbody[i]
 
 * Iref from a transient average
 tran 10n 10u
-meas tran iref_avg avg i(VIREFSENSE) from=5u to=10u
+meas tran iref_avg avg @r.xvtoi.xrref1.rbody[i] from=5u to=10u
 meas tran vfb_avg avg v(xvtoi.vfb) from=5u to=10u
 meas tran vref_avg avg v(vref) from=5u to=10u
 let iref_ua = iref_avg*1e6
