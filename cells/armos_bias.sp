@@ -2,8 +2,8 @@
 .subckt armos_bias VDDA VSSA ENA IB_DRV IB_VI VCM
 
 * enable inverter
-XMIN1 enb ENA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives four gates
-XMIP1 enb ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x for equal edges
+XMIN1 enb ENA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives four gates, L=0.5 for low leakage hot
+XMIP1 enb ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x for equal edges
 
 * core
 * Weak-inversion beta multiplier, I = n*UT*ln(8)/Rs, about 1 uA at tt.
@@ -24,17 +24,17 @@ XMP1 vp vp VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=
 XMP2 vn vp VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XMP1
 
 * power-down clamps
-XMC1 vn enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the NMOS gates off
-XMC2 vp ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS gates off
+XMC1 vn enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the NMOS gates off
+XMC2 vp ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS gates off
 
 * start-up
 * A weak pull-up on kick turns XMS3 on until the core current pulls kick low through XMS2.
 XMS1a kick VSSA pm VDDA sky130_fd_pr__pfet_01v8 L=20 W=0.55 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ two at the longest L, about 0.2 uA of pull-up
 XMS1b pm VSSA pu VDDA sky130_fd_pr__pfet_01v8 L=20 W=0.55 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ second half of the weak pull-up
-XMS4 pu enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the pull-up in power-down
+XMS4 pu enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the pull-up in power-down
 XMS2 kick vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x core unit, overpowers XMS1 above a tenth of the core current
 XMS3 vp kick vn VSSA sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose, a strong one clamps vp to vn and holds the core near 40 nA at ss
-XMS5 kick enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up off in power-down
+XMS5 kick enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up off in power-down
 
 * bias outputs, 1 uA sinks
 XMO1 IB_DRV vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the core unit
@@ -42,7 +42,7 @@ XMO2 IB_VI vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 
 
 * VCM divider
 * 2 x 900 kOhm of res_high_po keep the divider at 1 uA; VCM drives gates only.
-XMD1 dtop enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 kOhm against 900 kOhm
+XMD1 dtop enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 900 kOhm, L=0.5 for low leakage when off
 XRD1 dtop d1 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg, four segments of 225 kOhm
 XRD2 d1 d2 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg
 XRD3 d2 d3 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg
@@ -51,7 +51,7 @@ XRD5 VCM d5 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg, same segmen
 XRD6 d5 d6 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
 XRD7 d6 d7 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
 XRD8 d7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
-XMD2 VCM enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ discharges VCM in power-down
+XMD2 VCM enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ discharges VCM in power-down
 XCD1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, tau 0.45 us with the divider, absorbs comparator kickback
 
 * wire load estimate
