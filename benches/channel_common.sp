@@ -43,6 +43,7 @@ CSNS sns 0 10p
 RREXT rext 0 {rext}
 CREXT rext 0 10p
 VPROBE_RSENS rsens_value 0 {rsens}
+VPROBE_SELECT select_value 0 {select_sensor}
 
 XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
 * logic input and wire load estimate
@@ -52,48 +53,34 @@ CQ q 0 10f
 
 .control
 set num_threads=1
-save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(rsens_value) v(xch.xvtoi.vfb) @r.xch.xvtoi.xrref1.rbody[i]
+set wr_singlescale
+set wr_vecnames
+save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(xch.xvtoi.vfb) @r.xch.xvtoi.xrref1.rbody[i]
 run
 
-* figures over the counted cycles
+* averages over the counted cycles
 let t0 = 70*200e-9 + 100e-9
 let t1 = t0 + 256*200e-9
 meas tran idd_avg avg i(vdda) from=$&t0 to=$&t1
 meas tran rtop_avg avg v(xch.xvtoi.vfb) from=$&t0 to=$&t1
 meas tran irref_avg avg @r.xch.xvtoi.xrref1.rbody[i] from=$&t0 to=$&t1
-meas tran vcm_pp pp v(xch.vcm) from=$&t0 to=$&t1
-let dump_error = abs(v(xch.xfbsw.dump) - v(xch.vcm))
-meas tran dump_max max dump_error from=$&t0 to=$&t1
 meas tran rext_avg avg v(rext) from=$&t0 to=$&t1
-let rsens_ohm = v(rsens_value)[length(time) - 1]
+let iref_ua = abs(irref_avg)*1e6
+let idd_ua = -idd_avg*1e6
+let rext_leak_na = rext_avg/49.9e3*1e9
+print iref_ua idd_ua rext_leak_na
 
-* Q at each falling edge, and SUM against VCM at the end of each cycle
-linearize v(q) v(xch.sum) v(xch.vcm)
-* linearize makes a new plot, so the figures above are read back as tran1.name
-let t0 = 70*200e-9 + 100e-9
-let n_counts = 0
-let sum_dev = 0
-let k = 0
-while k < 256
-  let edge = floor((t0 + 100e-9 + k*200e-9)/10e-9 + 0.5)
-  if v(q)[edge] > 0.9
-    let n_counts = n_counts + 1
-  end
-  let late = floor((t0 + 190e-9 + k*200e-9)/10e-9 + 0.5)
-  let dev = abs(v(xch.sum)[late] - v(xch.vcm)[late])
-  if dev > sum_dev
-    let sum_dev = dev
-  end
-  let k = k + 1
-end
-
-let iref_ua = abs(tran1.irref_avg)*1e6
-let rref_ohm = tran1.rtop_avg/abs(tran1.irref_avg)
-let gain_error_pct = 100*(n_counts/(256*rref_ohm/tran1.rsens_ohm) - 1)
-let idd_ua = -tran1.idd_avg*1e6
-let sum_dev_mv = sum_dev*1e3
-let vcm_dev_mv = tran1.vcm_pp*1e3
-let dump_dev_mv = tran1.dump_max*1e3
-let rext_leak_na = tran1.rext_avg/49.9e3*1e9
-print n_counts gain_error_pct iref_ua rref_ohm idd_ua sum_dev_mv vcm_dev_mv dump_dev_mv rext_leak_na
+* waveforms for the count and the deviations, computed by measure.py
+let zero = 0*time
+let q = v(q)
+let sum_node = v(xch.sum)
+let vcm = v(xch.vcm)
+let dump = v(xch.xfbsw.dump)
+let vdda_level = v(vdda)
+let t_count = zero + t0
+let cycles = zero + 256
+let rref_ohm = zero + rtop_avg/abs(irref_avg)
+let rsens_ohm = v(rsens_value)
+let select_sensor = v(select_value)
+wrdata channel.txt q sum_node vcm dump vdda_level t_count cycles rref_ohm rsens_ohm select_sensor
 .endc

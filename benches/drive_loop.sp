@@ -36,6 +36,8 @@ VINJ inn sense dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save inn sense gate sns i(vdda)
 op
 let idd_ua = -i(vdda)*1e6
@@ -44,16 +46,14 @@ let pad_v = v(sns)
 print idd_ua gate_v pad_v
 ac dec 50 1 100meg
 let loop = -v(sense)/v(inn)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg when loop_db=0
-meas ac gain_db find loop_db at=10
 let amp = -v(gate)/v(inn)
 let amp_db = db(amp)
 meas ac amp_gain_db find amp_db at=10
-let ugf_khz = ugf/1e3
-let pm_deg = 180 + phase_ugf
-print gain_db amp_gain_db ugf_khz pm_deg
+print amp_gain_db
+
+* measure.py finds the crossover and the phase margin
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop.txt loop_re loop_im
 .endc
 .end

@@ -75,11 +75,13 @@ let nsns_counts = floor(2048*v(nsns_v11)[last] + 1024*v(nsns_v10)[last] + 512*v(
 let ready_level = v(ready)[last]
 let rext_ohm = v(rext_value)[last]
 let rsens_ohm = v(rsens_value)[last]
-let r_ohm = rext_ohm*(next_counts - n0_counts)/(nsns_counts - n0_counts)
-let r_error_pct = 100*(r_ohm/rsens_ohm - 1)
-* A sequence that never raised READY fails its row.
-if ready_level < 0.5
-  let r_error_pct = 1000
-end
-print n0_counts next_counts nsns_counts ready_level r_ohm r_error_pct
+print n0_counts next_counts nsns_counts ready_level
+
+* R and its error are computed by measure.py from these values
+echo "ready $&ready_level" > sequence.txt
+echo "n0 $&n0_counts" >> sequence.txt
+echo "next $&next_counts" >> sequence.txt
+echo "nsns $&nsns_counts" >> sequence.txt
+echo "rsens_value $&rsens_ohm" >> sequence.txt
+echo "rext_value $&rext_ohm" >> sequence.txt
 .endc

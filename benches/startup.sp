@@ -15,6 +15,7 @@ ARMOS channel start-up on a slow supply ramp with the analog enabled
 * supplies ramp together
 VDDA vdda 0 pwl(0 0 {tramp} {vdd})
 VDDD vddd 0 pwl(0 0 {tramp} {vddd})
+VPROBE_TRAMP tramp_value 0 {tramp}
 VVREF vref_src 0 0.2
 RVREF vref_src vref 1k
 
@@ -39,28 +40,16 @@ CQ q 0 10f
 
 .control
 set num_threads=1
-save i(vdda) v(xch.vcm) v(sns)
+set wr_singlescale
+set wr_vecnames
+save i(vdda) v(xch.vcm) v(sns) v(tramp_value)
 run
-let ivdd = -i(vdda)
-meas tran idd_final avg ivdd from=55u to=60u
-meas tran vcm_final avg v(xch.vcm) from=55u to=60u
-meas tran sns_final avg v(sns) from=55u to=60u
 
-* last time any of them is outside 1% of its final value
-let bad = (abs(ivdd/idd_final - 1) gt 0.01) | (abs(v(xch.vcm)/vcm_final - 1) gt 0.01) | (abs(v(sns)/sns_final - 1) gt 0.01)
-let k = length(time) - 1
-while k > 0
-  if bad[k] > 0.5
-    break
-  end
-  let k = k - 1
-end
-let t_last = time[k]
-let t_start_us = (t_last - 20e-6)*1e6
-if t_start_us < 0
-  let t_start_us = 0
-end
-let idd_ua = idd_final*1e6
-print t_start_us idd_ua vcm_final sns_final
+* measure.py takes the last time any of these is outside 1% of its final value
+let idd = -i(vdda)
+let vcm = v(xch.vcm)
+let sns = v(sns)
+let t_ramp = v(tramp_value)
+wrdata startup.txt idd vcm sns t_ramp
 .endc
 .end

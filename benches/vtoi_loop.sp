@@ -22,6 +22,8 @@ XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(xvtoi.vfb) @r.xvtoi.xrref1.rbody[i]
 
 * Iref from a transient average
@@ -40,15 +42,10 @@ echo "vos_mv = $&vos_mv"
 ac dec 40 10 1g
 let h = v(xvtoi.vfb)/v(vref)
 let loop_gain = h/(1 - h)
-let loop_db = db(loop_gain)
-let loop_deg = 180/pi*cph(loop_gain)
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg when loop_db=0 fall=1
-let pm_deg = 180 + phase_deg
-let ugf_khz = ugf_hz/1e3
-let dc_gain_db = loop_db[0]
-echo "pm_deg = $&pm_deg"
-echo "ugf_khz = $&ugf_khz"
-echo "dc_gain_db = $&dc_gain_db"
+
+* measure.py finds the crossover and the phase margin
+let loop_re = real(loop_gain)
+let loop_im = imag(loop_gain)
+wrdata loop.txt loop_re loop_im
 .endc
 .end

@@ -33,6 +33,8 @@ XBUF5 vddd 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
 
 * sensor and external resistor with their pads
 RSENS sns 0 {rsens}
+VPROBE_RSENS rsens_value 0 {rsens}
+VPROBE_TENA tena_value 0 {tena}
 CSNS sns 0 10p
 RREXT rext 0 49.9k
 CREXT rext 0 10p
@@ -44,29 +46,16 @@ CQ q 0 10f
 
 .control
 set num_threads=1
-save v(sns) v(xch.gate)
+set wr_singlescale
+set wr_vecnames
+save v(sns) v(xch.gate) v(rsens_value) v(tena_value)
 run
 
-* The pad voltage over the fixed sensor is the sensor current.
-meas tran pad_final avg v(sns) from=22u to=24u
-meas tran gate_final avg v(xch.gate) from=22u to=24u
-let pad_error = abs(v(sns) - pad_final) - 0.005*pad_final
-meas tran t_done when pad_error=0 cross=last
-let gate_10 = 0.1*gate_final
-let gate_20 = 0.2*gate_final
-let gate_80 = 0.8*gate_final
-let gate_90 = 0.9*gate_final
-meas tran t_g10 when v(xch.gate)=gate_10 rise=1
-meas tran t_g20 when v(xch.gate)=gate_20 rise=1
-meas tran t_g80 when v(xch.gate)=gate_80 rise=1
-meas tran t_g90 when v(xch.gate)=gate_90 rise=1
-
-let t_wake_us = (t_done - 2e-6)*1e6
-let t_bias_us = (t_g10 - 2e-6)*1e6
-let t_slew_us = (t_g90 - t_g10)*1e6
-let t_settle_us = (t_done - t_g90)*1e6
-let slew_vus = 0.6*gate_final/(t_g80 - t_g20)/1e6
-let i_sensor_ua = pad_final/100e3*1e6
-print t_wake_us t_bias_us t_slew_us t_settle_us slew_vus i_sensor_ua
+* The pad voltage over the fixed sensor is the sensor current; measure.py finds the settling and slewing times.
+let sns = v(sns)
+let gate = v(xch.gate)
+let t_enable = v(tena_value)
+let rsens_value = v(rsens_value)
+wrdata wakeup.txt sns gate t_enable rsens_value
 .endc
 .end

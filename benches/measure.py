@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Figures of the ARMOS benches, computed from the waveforms that each deck writes with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_PERIOD = 200e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path} has no header of vector names")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise MeasureError(f"{path}: {data.shape} values do not fit the {len(names)} names of its header")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def sample(time, values, at):
+    at = np.atleast_1d(at)
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise MeasureError(f"sample times {at.min():g} to {at.max():g} s lie outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return np.interp(at, time, values)
+
+
+def count_ones(time, q, first_sample, cycles, threshold, period=CLOCK_PERIOD):
+    """Ones among the latch outputs sampled once a cycle, as the logic counts them on the falling edge."""
+    levels = sample(time, q, first_sample + period * np.arange(cycles))
+    return int(np.sum(levels > threshold))
+
+
+def gain_error_pct(count, cycles, rref, rsens):
+    """Uncalibrated count against the ideal cycles*Rref/R."""
+    if rref <= 0 or rsens <= 0:
+        raise MeasureError(f"resistances must be positive (Rref {rref:g}, R {rsens:g})")
+    return 100 * (count / (cycles * rref / rsens) - 1)
+
+
+def host_resistance(n0, next_count, nsns, rext):
+    """R = Rext*(NEXT-N0)/(NSNS-N0), as the host computes it."""
+    if nsns == n0:
+        raise MeasureError("the sensor count equals the open-input count, so R is undefined")
+    return rext * (next_count - n0) / (nsns - n0)
+
+
+def largest_deviation(time, values, reference, start, stop):
+    """Largest |values - reference| inside [start, stop]."""
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasureError(f"no points between {start:g} and {stop:g} s")
+    return float(np.max(np.abs(values[window] - reference[window])))
+
+
+def settling_time(time, values, final, tolerance, start):
+    """Time from start until values last leave final*(1 +- tolerance); the run must end inside the band."""
+    outside = np.abs(values - final) > tolerance * abs(final)
+    if outside[-1]:
+        raise MeasureError("the waveform ends outside its settling band")
+    after = time >= start
+    late = np.nonzero(outside & after)[0]
+    if len(late) == 0:
+        return 0.0
+    index = late[-1]
+    # crossing into the band, between the last point outside and the next one
+    edge = np.abs(values[index:index + 2] - final) - tolerance * abs(final)
+    crossing = time[index] + (time[index + 1] - time[index]) * edge[0] / (edge[0] - edge[1])
+    return float(crossing - start)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin and unity-gain frequency of a complex loop gain T(f), positive T meaning negative feedback
+    at low frequency."""
+    magnitude = np.abs(loop)
+    above = magnitude >= 1
+    if not above[0]:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    if above[-1]:
+        raise MeasureError("the loop gain never falls below one")
+    index = np.nonzero(~above)[0][0] - 1
+    fraction = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
+    unity = math.exp(math.log(frequency[index]) + fraction * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+    phase = np.unwrap(np.angle(loop))
+    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return 180 + math.degrees(crossing), unity
+
+
+def read_values(path):
+    """Lines of 'name value', as a deck writes them with echo: {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().split("\n"):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values[words[0].lower()] = float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: unreadable line '{line}'") from None
+        if len(words) != 2:
+            raise MeasureError(f"{path}: unreadable line '{line}'")
+    return values
+
+
+def scalar(waves, name):
+    if name not in waves:
+        raise MeasureError(f"vector {name} was not written")
+    return float(waves[name][-1])
+
+
+# benches
+
+def channel(folder):
+    waves = read_waves(folder / "channel.txt")
+    time = waves["time"]
+    start = scalar(waves, "t_count")
+    cycles = int(scalar(waves, "cycles"))
+    stop = start + cycles * CLOCK_PERIOD
+    vdd = float(np.max(waves["vdda_level"]))
+    count = count_ones(time, waves["q"], start + CLOCK_PERIOD / 2, cycles, vdd / 2)
+    cycle_ends = start + CLOCK_PERIOD * (np.arange(cycles) + 0.95)
+    sum_error = sample(time, waves["sum_node"], cycle_ends) - sample(time, waves["vcm"], cycle_ends)
+    rref = scalar(waves, "rref_ohm")
+    figures = {
+        "n_counts": count,
+        "sum_dev_mv": 1e3 * float(np.max(np.abs(sum_error))),
+        "vcm_dev_mv": 1e3 * float(np.ptp(waves["vcm"][(time >= start) & (time <= stop)])),
+        "dump_dev_mv": 1e3 * largest_deviation(time, waves["dump"], waves["vcm"], start, stop),
+    }
+    if scalar(waves, "select_sensor") > 0.5:
+        figures["gain_error_pct"] = gain_error_pct(count, cycles, rref, scalar(waves, "rsens_ohm"))
+    return figures
+
+
+def sequence(folder):
+    waves = read_values(folder / "sequence.txt")
+    missing = {"ready", "n0", "next", "nsns", "rsens_value", "rext_value"} - set(waves)
+    if missing:
+        raise MeasureError(f"sequence.txt lacks {', '.join(sorted(missing))}")
+    if waves["ready"] < 0.5:
+        raise MeasureError("READY never rose")
+    counts = {name: int(round(waves[name])) for name in ("n0", "next", "nsns")}
+    rsens = waves["rsens_value"]
+    resistance = host_resistance(counts["n0"], counts["next"], counts["nsns"], waves["rext_value"])
+    return {"n0_counts": counts["n0"], "next_counts": counts["next"], "nsns_counts": counts["nsns"],
+            "r_ohm": resistance, "r_error_pct": 100 * (resistance / rsens - 1)}
+
+
+def first_rise(time, values, level):
+    """Time at which values first reach level, interpolated."""
+    above = np.nonzero(values >= level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"the waveform never reaches {level:g}")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    low, high = values[index - 1], values[index]
+    return float(time[index - 1] + (time[index] - time[index - 1]) * (level - low) / (high - low))
+
+
+def wakeup(folder):
+    waves = read_waves(folder / "wakeup.txt")
+    time, pad, gate = waves["time"], waves["sns"], waves["gate"]
+    enable = scalar(waves, "t_enable")
+    end = time >= time[-1] - 2e-6
+    pad_final, gate_final = float(np.mean(pad[end])), float(np.mean(gate[end]))
+    g10, g20, g80, g90 = (first_rise(time, gate, share * gate_final) for share in (0.1, 0.2, 0.8, 0.9))
+    wake = settling_time(time, pad, pad_final, 0.005, enable)
+    return {"t_wake_us": 1e6 * wake, "t_bias_us": 1e6 * (g10 - enable), "t_slew_us": 1e6 * (g90 - g10),
+            "t_settle_us": 1e6 * (enable + wake - g90), "slew_vus": 0.6 * gate_final / (g80 - g20) / 1e6,
+            "i_sensor_ua": 1e6 * pad_final / scalar(waves, "rsens_value")}
+
+
+def startup(folder):
+    waves = read_waves(folder / "startup.txt")
+    time = waves["time"]
+    ramp_end = scalar(waves, "t_ramp")
+    end = time >= time[-1] - 5e-6
+    times = [settling_time(time, waves[name], float(np.mean(waves[name][end])), 0.01, ramp_end) for name in ("idd", "vcm", "sns")]
+    return {"t_start_us": 1e6 * max(times), "idd_ua": 1e6 * float(np.mean(waves["idd"][end]))}
+
+
+def loop(folder):
+    waves = read_waves(folder / "loop.txt")
+    gain = waves["loop_re"] + 1j * waves["loop_im"]
+    margin, unity = phase_margin(waves["frequency"], gain)
+    return {"pm_deg": margin, "ugf_khz": unity / 1e3, "loop_gain_db": 20 * math.log10(abs(gain[0]))}
+
+
+BENCHES = {"channel": channel, "sequence": sequence, "wakeup": wakeup, "startup": startup, "loop": loop}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,235 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+PERIOD = measure.CLOCK_PERIOD
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.broadcast_to(columns[name], np.shape(columns["time"])) for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def latch_wave(bits, start, vdd=1.8, points=40):
+    """Q as the latch drives it: each decision holds from just after a rising edge to the next one."""
+    time = start + np.linspace(0, len(bits) * PERIOD, len(bits) * points, endpoint=False)
+    index = np.minimum(((time - start - 2e-9) // PERIOD).astype(int), len(bits) - 1)
+    return time, vdd * np.asarray(bits)[np.maximum(index, 0)]
+
+
+# counting
+
+def test_count_ones_known_pattern():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1] * 32
+    time, q = latch_wave(bits, 10e-6)
+    assert measure.count_ones(time, q, 10e-6 + PERIOD / 2, len(bits), 0.9) == sum(bits)
+
+
+def test_count_ones_samples_each_cycle_once():
+    bits = [1] * 100 + [0] * 156
+    time, q = latch_wave(bits, 0.0)
+    assert measure.count_ones(time, q, PERIOD / 2, 256, 0.9) == 100
+    assert measure.count_ones(time, q, PERIOD / 2, 128, 0.9) == 100
+
+
+def test_count_ones_outside_the_run_fails():
+    time, q = latch_wave([1, 0] * 10, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.count_ones(time, q, PERIOD / 2, 40, 0.9)
+
+
+# arithmetic
+
+def test_gain_error_known_answer():
+    # 256 cycles, Rref 14.29 k and R 20 k give 182.912 ideal counts
+    assert measure.gain_error_pct(184, 256, 14290, 20000) == pytest.approx(100 * (184 / 182.912 - 1), rel=1e-9)
+    assert measure.gain_error_pct(182.912, 256, 14290, 20000) == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_error_sign_and_swapped_resistors():
+    assert measure.gain_error_pct(190, 256, 14290, 20000) > 0
+    assert measure.gain_error_pct(170, 256, 14290, 20000) < 0
+    assert measure.gain_error_pct(184, 256, 20000, 14290) < -40
+
+
+def test_gain_error_rejects_zero_resistance():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_pct(184, 256, 0, 20000)
+
+
+def test_host_resistance_known_ratios():
+    # ideal counts for Rref 14.29 k and 2048 cycles, with the Iref/256 pedestal
+    def count(resistance):
+        return 2048 * (14290 / resistance + 1 / 256) if resistance else 8
+
+    n0 = count(None)
+    for sensor in (20e3, 49.9e3, 100e3):
+        assert measure.host_resistance(n0, count(49.9e3), count(sensor), 49.9e3) == pytest.approx(sensor, rel=1e-12)
+
+
+def test_host_resistance_order_matters():
+    assert measure.host_resistance(8, 594, 1471, 49.9e3) == pytest.approx(49.9e3 * 586 / 1463)
+    assert measure.host_resistance(8, 1471, 594, 49.9e3) == pytest.approx(49.9e3 * 1463 / 586)
+
+
+def test_host_resistance_undefined():
+    with pytest.raises(measure.MeasureError):
+        measure.host_resistance(8, 594, 8, 49.9e3)
+
+
+# deviations and settling
+
+def test_largest_deviation_picks_the_worst_of_either_sign():
+    time = np.linspace(0, 1, 101)
+    reference = np.full_like(time, 0.9)
+    for first, second in ((0.02, -0.05), (-0.05, 0.02)):
+        values = reference.copy()
+        values[30] += first
+        values[60] += second
+        assert measure.largest_deviation(time, values, reference, 0, 1) == pytest.approx(0.05)
+
+
+def test_largest_deviation_respects_its_window():
+    time = np.linspace(0, 1, 101)
+    values = np.zeros_like(time)
+    values[5] = 1.0
+    assert measure.largest_deviation(time, values, np.zeros_like(time), 0.1, 1) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.largest_deviation(time, values, values, 2, 3)
+
+
+def test_settling_time_first_order():
+    tau, start = 1e-6, 2e-6
+    time = np.linspace(0, 20e-6, 20001)
+    values = np.where(time < start, 0, 0.2 * (1 - np.exp(-(time - start) / tau)))
+    assert measure.settling_time(time, values, 0.2, 0.005, start) == pytest.approx(tau * math.log(200), rel=1e-3)
+    assert measure.settling_time(time, values, 0.2, 0.01, start) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settling_time_from_above():
+    time = np.linspace(0, 10e-6, 10001)
+    values = 0.2 * (1 + np.exp(-time / 1e-6))
+    assert measure.settling_time(time, values, 0.2, 0.005, 0) == pytest.approx(1e-6 * math.log(200), rel=1e-3)
+
+
+def test_settling_time_unsettled_run_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, time, 1e-6 / 2, 0.01, 0)
+
+
+def test_first_rise_interpolates():
+    time = np.linspace(0, 1, 11)
+    assert measure.first_rise(time, 2 * time, 0.5) == pytest.approx(0.25)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, time, 2)
+
+
+# loop gain
+
+def two_pole_loop(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_two_poles():
+    frequency = np.logspace(0, 9, 2000)
+    loop = two_pole_loop(frequency, 1e4, 100.0, 1e6)
+    margin, unity = measure.phase_margin(frequency, loop)
+    # crossover near 786 kHz, where the second pole costs atan(0.786)
+    assert unity == pytest.approx(7.86e5, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(unity / 1e6)), abs=0.2)
+
+
+def test_phase_margin_inverted_loop_is_not_stable():
+    frequency = np.logspace(0, 9, 2000)
+    margin, _ = measure.phase_margin(frequency, -two_pole_loop(frequency, 1e4, 100.0, 1e6))
+    assert margin < 0 or margin > 180
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 1e6, 1e7))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 0.5, 1e6, 1e7))
+
+
+# files
+
+def test_read_waves_round_trip(tmp_path):
+    write_waves(tmp_path / "w.txt", {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([1.0, 2.0, 3.0])})
+    waves = measure.read_waves(tmp_path / "w.txt")
+    assert list(waves) == ["time", "v(a)"]
+    assert waves["v(a)"][-1] == 3.0
+
+
+@pytest.mark.parametrize("text", ["", "time v\n", "time v\n0 1\n1\n", "time v\n0 1\n1 x\n", "time v\n1 1\n0 2\n"])
+def test_read_waves_garbled(tmp_path, text):
+    (tmp_path / "w.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(tmp_path / "w.txt")
+
+
+def test_read_waves_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(tmp_path / "absent.txt")
+
+
+def write_values(path, values):
+    path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
+
+
+def test_sequence_bench_figures(tmp_path):
+    write_values(tmp_path / "sequence.txt", {"ready": 1, "n0": 8, "next": 594, "nsns": 1471, "rsens_value": 20e3, "rext_value": 49.9e3})
+    figures = measure.sequence(tmp_path)
+    assert figures["r_ohm"] == pytest.approx(49.9e3 * 586 / 1463)
+    assert figures["r_error_pct"] == pytest.approx(100 * (49.9e3 * 586 / 1463 / 20e3 - 1))
+
+
+def test_sequence_without_ready_fails(tmp_path):
+    write_values(tmp_path / "sequence.txt", {"ready": 0, "n0": 8, "next": 594, "nsns": 1471, "rsens_value": 20e3, "rext_value": 49.9e3})
+    with pytest.raises(measure.MeasureError):
+        measure.sequence(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["ready 1\nn0 8\n", "ready 1\nn0 x\nnext 594\nnsns 1471\nrsens_value 2e4\nrext_value 4.99e4\n", "ready\n"])
+def test_sequence_garbled_values_fail(tmp_path, text):
+    (tmp_path / "sequence.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.sequence(tmp_path)
+
+
+def test_channel_bench_figures(tmp_path):
+    bits = ([1] * 5 + [0] * 2) * 36 + [1] * 4
+    start = 14.1e-6
+    time, q = latch_wave(bits, start, points=20)
+    vcm = np.full_like(time, 0.9)
+    summing = vcm.copy()
+    summing[(time > start + 10.5 * PERIOD) & (time < start + 11.5 * PERIOD)] += 0.004
+    dump = vcm - 0.002
+    write_waves(tmp_path / "channel.txt", {
+        "time": time, "q": q, "sum_node": summing, "vcm": vcm, "dump": dump, "vdda_level": np.full_like(time, 1.8),
+        "t_count": np.full_like(time, start), "cycles": np.full_like(time, 256), "rref_ohm": np.full_like(time, 14290),
+        "rsens_ohm": np.full_like(time, 20e3), "select_sensor": np.ones_like(time)})
+    figures = measure.channel(tmp_path)
+    assert figures["n_counts"] == sum(bits)
+    assert figures["sum_dev_mv"] == pytest.approx(4, abs=1e-6)
+    assert figures["dump_dev_mv"] == pytest.approx(2, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(measure.gain_error_pct(sum(bits), 256, 14290, 20e3))
+
+
+def test_command_line_reports_a_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, str(Path(measure.__file__)), "channel"], cwd=tmp_path, capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 1
+    assert "missing" in done.stderr
+    assert " = " not in done.stdout
