@@ -19,8 +19,13 @@ XMD_SHN GSHUNT QB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 XMD_SHP GSHUNT QB VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the dump driver
 
 * dump regulator amplifier
-XMR_T1 TAILR VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 1 of 2, its gate on VCM sets the bias and turns it off in power-down
-XMR_T2 TAILR VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 2 of 2
+* The tail only conducts in the dump phase. Between dump phases the loop is
+* open, and an amplifier left running would integrate its offset and the
+* comparator's kicks on VCM onto the hold capacitor, so the shunt gate would
+* drift towards a rail over a long run of Q high.
+XMR_T1 TAILS VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 1 of 2, its gate on VCM sets the bias and turns it off in power-down
+XMR_T2 TAILS VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 2 of 2
+XMR_TS TAILR QB TAILS VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail switch, minimum size, carries under 2 uA
 XMR_INP RDIODE DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ WL 32 um2, low Vt leaves tail headroom at VCM 0.81 V, long L for low DIBL offset
 XMR_INN ROUT VCM TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches the DUMP side
 XMR_LD RDIODE RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
@@ -31,7 +36,15 @@ XMR_LO ROUT RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as
 * its gate keeps the level that sank Iref, so the next dump phase starts with
 * the right current and the dump node holds its charge near VCM.
 XMR_EN SHDRN GSHUNT DUMP DUMP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driven like the dump switch, opens and closes with it
-XMR_SH SHDRN ROUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks over 20 uA at ss and -20 C, long enough to lift its gate and lower its gm
+* Keep the shunt's gate area small. Its drain swings from VSSA to VCM at the
+* start of each dump phase, and the gate-drain charge lands on the held gate.
+XMR_SH SHDRN ROUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same W/L as before, sinks over 20 uA at ss and -20 C, a quarter of the gate area
+
+* shunt gate clamp
+* Keep the shunt gate below VCM + |Vtp|. In power-down VCM is 0 V, so the gate
+* wakes up near threshold and not at VDDA, where a long run of Q high during
+* the integrator reset would otherwise hold it.
+XMR_CL ROUT VCM VSSA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only pulls the idle gate down, off in operation
 
 * regulator compensation
 XRZ ROUT RZ VSSA sky130_fd_pr__res_high_po w=0.69 l=80 $ zero resistor, about 40 kOhm
@@ -47,5 +60,6 @@ CW_GSH GSHUNT VSSA 3f
 CW_DUMP DUMP VSSA 10f
 CW_ROUT ROUT VSSA 3f
 CW_SHD SHDRN VSSA 2f
+CW_TAIL TAILS VSSA 2f
 CW_VCM VCM VSSA 10f
 .ends armos_fbsw

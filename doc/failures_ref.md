@@ -28,12 +28,25 @@ These are the failures we met while bringing up the reference and the feedback s
 
 **Channel charge at ff.** With 4 um switches and 0.5 pF on the dump node the error was -4.3 fC per transition at ff, from channel charge and from the dump node sagging while both switches conducted. Switches of 3 um and 2 pF of dump decoupling bring it to -1.25 fC at ff, with the common source 80 mV above VCM at ss.
 
+**Shunt gate drifting during the hold.** In the whole channel the dump node left VCM by 0.56 V at ss and 0.69 V at ff with a 20 kOhm sensor, and by 0.5 V on the open input at ff. Between dump phases the regulator's loop is open but its amplifier kept running, so it integrated its offset and the comparator's clock kicks on VCM (about 12 mV steps at ff) onto the hold capacitor. Over a run of Q high the shunt gate walked by about 12 mV a cycle. At the next dump phase the shunt either sank far more than Iref and pulled the dump node 0.5 V down, or sank nothing and let Iref charge it towards 1.4 V. In both cases the amplifier then slewed for hundreds of nanoseconds on about 1 uA into 2 pF. The amplifier's tail now sits behind an NMOS switch on QB, so it only conducts in the dump phase and the shunt gate holds its level between dump phases.
+
+**Shunt gate high after wake-up.** In power-down the shunt gate settled at VDDA. At ff the comparator held Q high from 2.6 us to the end of the 70-cycle reset, so the first short dump phase left the gate at 1.54 V and the hold kept it there, and the first counted dump phase pulled the dump node 0.5 V down and SUM 0.58 V off. A small PMOS with its gate on VCM now clamps the shunt gate to VCM + |Vtp|. It is off in operation and brings the gate near threshold in power-down.
+
+**Shunt drain swing onto the held gate.** At the start of each dump phase the shunt drain rises from VSSA to VCM, and the shunt's gate-drain charge lifted the held gate by about 0.13 V at ff. The shunt is now W/L 2/0.5 in place of 4/1, with the same W/L and a quarter of the gate area, which brought the kick below 0.1 V. It still pulls the dump node 25 to 35 mV below VCM at ff at the first dump phase after a long hold.
+
+**VCM kicked by the gated tail.** With the tail switched off the pair's common source floats up by about 0.3 V, and the VCM-side input device (W/L 8/4) couples its return into VCM through its gate-source capacitance. At ff on the open input this costs about 10 to 20 mV on VCM at each dump phase after a hold, on top of the comparator's clock kicks, which alone give 11 to 16 mV peak to peak on VCM during the reset with Q constant.
+
 ## Open items
 
 | Item | Value | Budget |
 |---|---|---|
 | Dump node peak deviation during an edge | 17 mV tt, 9 mV ss, 23 mV ff | a few mV |
 | Dump node deviation at the end of a dump phase | 2.7 mV tt, 0.2 mV ss, 6.2 mV ff | 5 mV |
+| Dump node deviation in the channel, 20 kOhm sensor | 24 mV tt, 11 mV ss, 59 mV ff | 5 mV |
+| Dump node deviation in the channel, open input | 18 mV tt, 10 mV ss, 29 mV ff | 5 mV |
+| VCM peak to peak in the channel, 20 kOhm sensor | 25 mV tt, 15 mV ss, 37 mV ff | 5 mV |
+| VCM peak to peak in the channel, open input | 11 mV tt, 7 mV ss, 15 mV ff | 5 mV |
+| SUM excursion on the open input | 12.6 mV tt, 9.2 mV ss, 8.6 mV ff | 10 mV |
 | IPED over corners | 44 to 66 nA against Iref/256 | Iref/256 |
 | IREF leakage with ENA low at ff, 85 C | 6.7 nA | no current |
 
