@@ -52,7 +52,8 @@ XRD6 d5 d6 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
 XRD7 d6 d7 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
 XRD8 d7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
 XMD2 VCM enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ discharges VCM in power-down
-XCD1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, tau 0.45 us with the divider, absorbs comparator kickback
+XCD1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ two units, 2.5 pF, hold comparator kickback near 5 mV; tau 1.1 us with the divider
+XCD2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ second unit of the VCM decoupling
 
 * wire load estimate
 CW1 vn VSSA 10f
