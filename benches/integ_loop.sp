@@ -18,7 +18,8 @@ XRREF ref_res 0 0 sky130_fd_pr__res_high_po w=1.41 l=60.9
 FIB 0 ib_int VSENSE 0.125
 
 * VCM divider, 1 uA and about 450 kOhm
-RDIV1 vdda vcm_div 900k
+VDIV vdda_divider 0 {vdd}
+RDIV1 vdda_divider vcm_div 900k
 RDIV2 vcm_div 0 900k
 CDEC vcm_div 0 5p
 

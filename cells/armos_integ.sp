@@ -3,9 +3,9 @@
 
 * enable and reset inverters
 XMEN disable ENA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic inverter, minimum size
-XMEP disable ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter, 2x for balanced edges
+XMEP disable ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter, long L against leakage
 XMRN reset_bar INT_RST VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic inverter, minimum size
-XMRP reset_bar INT_RST VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter, 2x for balanced edges
+XMRP reset_bar INT_RST VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter, long L against leakage
 
 * bias receiver and mirrors
 XMB0 IB_INT IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes IB_INT (Iref/8), long L for mirror matching
@@ -19,9 +19,9 @@ XMB6 casc_n casc_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=2 W=0.5 ad=0.145 as=0
 * class-AB gate bias stacks
 XMB7 class_p IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half IB through the PMOS stack
 XMS1 stack_p stack_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of the output PMOS at 1/6 width, sets about 9 uA quiescent
-XMS2 class_p class_p stack_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the control PMOS at 2x width, as it runs at 2x current
+XMS2 class_p class_p stack_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the control PMOS, closes the translinear loop
 XMB8 class_n bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half IB through the NMOS stack
-XMS3 class_n class_n stack_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the control NMOS at 2x width
+XMS3 class_n class_n stack_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the control NMOS, closes the translinear loop
 XMS4 stack_n stack_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the output NMOS at 1/8 width, sets about 9 uA quiescent
 
 * input pair and tail
@@ -40,8 +40,8 @@ XM9 mirror_left branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 
 XM10 mirror_right branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM9
 
 * class-AB control
-XMA1 gate_n class_p gate_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries half of the 1 IB branch
-XMA2 gate_p class_n gate_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries half of the 1 IB branch
+XMA1 gate_n class_p gate_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shares the 2 IB output branch with its partner
+XMA2 gate_p class_n gate_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the 2 IB output branch with its partner
 
 * output stage
 XMO1 OUT gate_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ moderate inversion keeps Vsg above 0.3 V at ff and 85 C for cascode headroom, sources 14 uA with margin
@@ -68,9 +68,9 @@ XMR2 OUT reset_bar SUM VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd
 
 * power-down clamps
 XMD1 IB_INT disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
-XMD2 bias_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
-XMD3 casc_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
-XMD4 class_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
+XMD2 bias_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, L=0.5 as a 0.15 um PMOS leaks about 35 nA/um at ff and 85 C
+XMD3 casc_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, L=0.5 as a 0.15 um PMOS leaks about 35 nA/um at ff and 85 C
+XMD4 class_p ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, L=0.5 as a 0.15 um PMOS leaks about 35 nA/um at ff and 85 C
 XMD5 casc_n disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
 XMD6 class_n disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
 XMD7 branch_left disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size

@@ -1,0 +1,24 @@
+# Integrator and comparator: design failures met
+
+These are the failures we hit while bringing up armos_integ and armos_comp, with the cause and the fix. Each one
+is a trap that a later change could walk back into.
+
+## Integrator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Loop gain peaked near 100 MHz and crossed 0 dB a second time (PM below zero at tt and ss) | Miller capacitors into the sources of the folded-cascode devices (cascode compensation) form a local loop with the output stage. With only about 0.5 pF on OUT that loop rings. | Plain Miller capacitors (0.13 pF) to the output gates, each in series with a 45 kOhm res_high_po, so the zero sits in the left half plane near the output pole. integ_loop now takes the last 0 dB crossing, so a second crossing cannot hide. |
+| Gain of 60 dB at ff, 85 C, 1.98 V with the output PMOS wide | The lvt output PMOS needed only 0.24 V of Vsg there, so its gate sat 30 mV below the fold node and the PMOS cascode fell into triode. | Output PMOS narrowed to 3 um (moderate inversion, Vsg above 0.3 V) and the cascode bias diode made stronger, which leaves about 0.15 V across the PMOS current source and 0.2 V across the cascode. |
+| Fold current 30% below design | The PMOS current sources sat at 0.19 V Vsd against 1.16 V on their diode, and the weak inversion copy lost current to it. | Sources sized for 4 IB and the cascode bias set so each fold branch carries about 2 IB. |
+| SUM 10 to 13 mV off VCM at the end of a full-Iref cycle | With a Miller amplifier the ramp of OUT needs Cc times the slope from the input pair, so the error is slope over the unity-gain frequency: 2 V/us at ff needs about 40 MHz. | Higher output quiescent current (about 9 uA, replica devices at 1/6 and 1/8 width) for the output pole, and smaller Cc for about 40 MHz. The worst end-of-cycle error is now 8.4 mV at ff. |
+| Reset left OUT 0.1 V off SUM at ss after 0.5 us | The reset switch (0.15 um lvt NMOS) had tens of kOhm at 0.81 V of gate drive, and the time constant is that resistance times Cint. | NMOS W = 8 um. The testbench holds reset for 1 us between segments. |
+| 81 nA in power-down at ff, 85 C | The 0.15 um PMOS of the reset switch leaks about 40 nA/um with OUT parked at VDDA. | Reset switch, logic inverters and PMOS clamps at L = 0.5 um. Power-down current is now 0.7 nA. |
+| Operating point with the latch stuck at mid-rail (260 uA in the loop testbench at ff) | A comparator latch with both inputs high has no preferred DC state. | The loop testbench holds the comparator load disabled, which keeps the same input capacitance as the precharge phase. |
+
+## Comparator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Q never changed for inputs up to 15 mV | The StrongARM outputs drove the NAND latch directly. The latch input capacitance depends on its state, so the node on the held side was always slower and the comparator had about 14 mV of hysteresis. | Equal inverters isolate both decision nodes from the latch. Hysteresis is now one ramp step (0.25 mV). |
+| 545 nA with ENA low at ff, 85 C | Static-logic PMOS at L = 0.15 um leak about 35 nA/um. | Every static PMOS at L = 0.5 um. Power-down current is now about 1 nA. |
+| About 10 mV of systematic input offset | Kickback of the input pair lands on 0.5 pF at INP (the integrator output) and on 5 pF at INN (VCM decoupling), so the inputs move by different amounts during the decision. | Not removed. The offset is calibrated out with the rest of the loop offset. A smaller input pair makes the mismatch part larger instead. |
