@@ -19,7 +19,8 @@ CDEC inn 0 5p
 * INP as the integrator output, changed on falling clock edges
 * First run: a ramp up and back down over +-40 mV, 0.5 mV a cycle, finds both trip points.
 * Second run: Q is set by -10 mV about the middle of the trip points, then the edge at 0.6 us sees the upper trip point plus 1 mV; Q is set by
-* +10 mV, then the edge at 1.2 us sees the lower trip point less 1 mV. ENA goes low at 2.5 us.
+* +10 mV, then the edge at 1.2 us sees the lower trip point less 1 mV.
+* Third run: ENA low with the clock running.
 VRAMP ramp 0 pwl(0 -40m 0.3u -40m 32.3u 40m 64.3u -40m)
 VPRESET preset 0 pwl(0 -10m 0.501u -10m 0.502u 0 0.701u 0 0.702u 10m 1.101u 10m 1.102u 0)
 VUPWIN up_window 0 pwl(0 0 0.501u 0 0.502u 1 0.701u 1 0.702u 0)
@@ -36,9 +37,8 @@ RINP inp_source inp 1k
 * integrator output capacitance, which takes the kickback of the input pair
 CINP inp 0 0.5p
 
-* enable, dropped in the second run only
-VDROP drop 0 pwl(0 0 2.5u 0 2.501u 1)
-BENA ena_source 0 v = {vdd}*(1 - (1 - v(use_ramp))*v(drop))
+* enable, low in the third run only
+VENA ena_source 0 dc {vdd}
 RENA ena_source ena 1k
 
 XCMP vdda 0 ena clk inp inn q qb armos_comp
@@ -99,9 +99,15 @@ meas tran delay_qb trig v(clk) val=$&half rise=1 td=1.15u targ v(qb) val=$&half 
 let t_decide_ns = max(delay_q, delay_qb)*1e9
 
 * power-down with the clock still running
-meas tran ioff_avg avg i(VDD) from=3u to=4u
+set decide_value = $&t_decide_ns
+set wrong_value = $&wrong_decisions
+alter VENA dc = 0
+tran 0.1n 1.5u
+meas tran ioff_avg avg i(VDD) from=0.5u to=1.5u
 let ioff_na = -ioff_avg*1e9
-meas tran q_off_v find v(q) at=4u
+meas tran q_off_v find v(q) at=1.5u
+let t_decide_ns = $decide_value
+let wrong_decisions = $wrong_value
 
 let vos_mv = $vos_value
 let hysteresis_mv = $hysteresis_value

@@ -22,3 +22,10 @@ is a trap that a later change could walk back into.
 | Q never changed for inputs up to 15 mV | The StrongARM outputs drove the NAND latch directly. The latch input capacitance depends on its state, so the node on the held side was always slower and the comparator had about 14 mV of hysteresis. | Equal inverters isolate both decision nodes from the latch. Hysteresis is now one ramp step (0.25 mV). |
 | 545 nA with ENA low at ff, 85 C | Static-logic PMOS at L = 0.15 um leak about 35 nA/um. | Every static PMOS at L = 0.5 um. Power-down current is now about 1 nA. |
 | About 10 mV of systematic input offset | Kickback of the input pair lands on 0.5 pF at INP (the integrator output) and on 5 pF at INN (VCM decoupling), so the inputs move by different amounts during the decision. | Not removed. The offset is calibrated out with the rest of the loop offset. A smaller input pair makes the mismatch part larger instead. |
+
+## Testbenches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| comp_speed aborted with "timestep too small" at the end of the long ramp | ENA came from a behavioural source that multiplied two PWL sources, and it stalled at a PWL corner. | ENA is a DC source, and a third short run with ENA altered low measures the power-down current. |
+| Corner runs in plain ngspice disagreed with signoff (gain 95 dB against 72 dB at tt) | signoff runs ngspice with its own settings (HSPICE compatibility) and with the corner's resistor and capacitor sections. | Every figure was taken from signoff runs, with a private configuration for the benches that are not in the project's configuration. |
