@@ -87,21 +87,23 @@ def settling_time(time, values, final, tolerance, start):
 
 
 def phase_margin(frequency, loop):
-    """Phase margin and unity-gain frequency of a complex loop gain T(f), positive T meaning negative feedback
-    at low frequency."""
+    """Phase margin and unity-gain frequency of a complex loop gain T(f), positive T meaning negative feedback at
+    low frequency. Where |T| crosses one more than once, the worst margin counts."""
     magnitude = np.abs(loop)
     above = magnitude >= 1
     if not above[0]:
         raise MeasureError("the loop gain is below one at the lowest frequency")
     if above[-1]:
         raise MeasureError("the loop gain never falls below one")
-    index = np.nonzero(~above)[0][0] - 1
-    fraction = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
-    unity = math.exp(math.log(frequency[index]) + fraction * (math.log(frequency[index + 1]) - math.log(frequency[index])))
     phase = np.unwrap(np.angle(loop))
     phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
-    crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return 180 + math.degrees(crossing), unity
+    margins = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
+        unity = math.exp(math.log(frequency[index]) + fraction * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+        crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append((180 + math.degrees(crossing), unity))
+    return min(margins)
 
 
 def read_values(path):

@@ -149,6 +149,17 @@ def test_phase_margin_two_poles():
     assert margin == pytest.approx(90 - math.degrees(math.atan(unity / 1e6)), abs=0.2)
 
 
+def test_phase_margin_takes_the_worst_of_two_crossings():
+    frequency = np.logspace(0, 9, 4000)
+    loop = two_pole_loop(frequency, 1e4, 100.0, 1e6)
+    # a sharp resonance near 5 MHz lifts the loop above one again, far into its phase lag
+    resonance = 1 / (1 - (frequency / 5e6) ** 2 + 1j * frequency / 5e6 / 100)
+    margin, unity = measure.phase_margin(frequency, loop * resonance)
+    clean_margin, _ = measure.phase_margin(frequency, loop)
+    assert margin < clean_margin - 30
+    assert unity > 4e6
+
+
 def test_phase_margin_inverted_loop_is_not_stable():
     frequency = np.logspace(0, 9, 2000)
     margin, _ = measure.phase_margin(frequency, -two_pole_loop(frequency, 1e4, 100.0, 1e6))
