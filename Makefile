@@ -26,6 +26,7 @@ sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
+	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
 clean:
