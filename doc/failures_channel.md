@@ -1,0 +1,28 @@
+# Whole channel: failures met while wiring the blocks together
+
+## Gain error collapsed under mismatch
+
+The first sign-off run gave a 256-cycle gain error between −54% and +31% over ten mismatch samples at tt, while the
+nominal run sat at +0.9%. Four of the ten samples gave no figure at all. The feedback switch of that time let its
+dump regulator run open-loop between dump phases, so the held shunt gate walked with the amplifier's own offset.
+With mismatch that offset was large enough that the first dump phase after a run of Q high either sank several
+times Iref or nothing, and charge that belonged to the count was lost on the dump node instead. The regulator's tail
+is now switched with the dump phase and its gate clamped near VCM in power-down (see the notes on the feedback
+switch). The same ten samples now give −2.8% to +3.4% as mean and 3 sigma (`signoff sim ... channel --samples 10`
+at tt, schematic).
+
+## Comparator kickback on VCM
+
+VCM is a 450 kOhm divider node and feeds the comparator's INN, the integrator's reference input and the dump
+regulator. With 1 pF of decoupling each comparator decision moved it by about 6 mV, 10 to 16 mV peak to peak over a
+count, and this showed up as the comparator's own offset (about 10 mV) and as SUM error. The decoupling in
+armos_bias is now 2.5 pF (two MIM units), which keeps the divider's time constant at 1.1 us, well inside the
+64-cycle settling phase. VCM still moves by more than the 5 mV that the project's own row asks, and the row stays
+open with its figure.
+
+## Power-down current of the comparator at ff
+
+The first power-down run at ff, 85 C and 1.98 V drew 452 nA against 200 nA. In power-down the integrator's output,
+and so the comparator's INP, sits at VDDA, which turns the comparator's input device fully on, and the
+minimum-length tail switch and static PMOS devices leaked through it. With L = 0.5 um on the static logic and the
+tail path the comparator draws 0.6 nA there, and the whole channel 15 nA (`powerdown` at ff, schematic).
