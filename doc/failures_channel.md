@@ -3,10 +3,10 @@
 ## Gain error collapsed under mismatch
 
 The first sign-off run gave a 256-cycle gain error between −54% and +31% over ten mismatch samples at tt, while the
-nominal run sat at +0.9%. Four of the ten samples gave no figure at all. The feedback switch of that time let its
+nominal run sat at +0.9%. The feedback switch of that time let its
 dump regulator run open-loop between dump phases, so the held shunt gate walked with the amplifier's own offset.
-With mismatch that offset was large enough that the first dump phase after a run of Q high either sank several
-times Iref or nothing, and charge that belonged to the count was lost on the dump node instead. The regulator's tail
+With mismatch that offset was large enough that the first dump phase after a run of Q high either sank far more
+than Iref or nothing, and the dump node and VCM were thrown by hundreds of millivolts. The regulator's tail
 is now switched with the dump phase and its gate clamped near VCM in power-down (see the notes on the feedback
 switch). The same ten samples now give −2.8% to +3.4% as mean and 3 sigma (`signoff sim ... channel --samples 10`
 at tt, schematic).
