@@ -3,7 +3,7 @@
 ## Gain error collapsed under mismatch
 
 The first sign-off run gave a 256-cycle gain error between −54% and +31% over ten mismatch samples at tt, while the
-nominal run sat at +0.9%. The feedback switch of that time let its
+nominal run sat at +0.9%. No failing sample was traced node by node. The likely cause is that the feedback switch of that time let its
 dump regulator run open-loop between dump phases, so the held shunt gate walked with the amplifier's own offset.
 With mismatch that offset was large enough that the first dump phase after a run of Q high either sank far more
 than Iref or nothing, and the dump node and VCM were thrown by hundreds of millivolts. The regulator's tail
