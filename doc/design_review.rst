@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, and
 reported faults that they could show with a failing case. The table keeps each finding, the fix that went into the
-plan, and the bench or run that now covers it. Figures from these runs are in the datasheet and in the closing
-notes of each sign-off run.
+plan, and the bench or run that now covers it. Figures from these runs are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +46,7 @@ notes of each sign-off run.
      - serious
      - Time 100 cycles of the real channel first and keep the sequence under 25 minutes with lean netlists and
        only the measured nodes saved. Otherwise split it at the integrator resets.
-     - The time of 100 channel cycles and of each bench is recorded in the datasheet.
+     - The time of 100 channel cycles and of each bench of a sign-off run is recorded in the README.
    * - Power-up with EN already high leaves the logic unreset, so READY can sit high over garbage counts.
      - minor
      - EN low is the logic's reset and must be held for two clocks after VDDD is valid. A sequence starts only
