@@ -199,7 +199,7 @@ def startup(folder):
     time = waves["time"]
     ramp_end = scalar(waves, "t_ramp")
     end = time >= time[-1] - 5e-6
-    times = [settling_time(time, waves[name], float(np.mean(waves[name][end])), 0.01, ramp_end) for name in ("idd", "vcm", "sns")]
+    times = [settling_time(time, waves[name], float(np.mean(waves[name][end])), 0.01, ramp_end) for name in ("ibias", "iref", "vcm", "sns")]
     return {"t_start_us": 1e6 * max(times), "idd_ua": 1e6 * float(np.mean(waves["idd"][end]))}
 
 

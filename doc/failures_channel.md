@@ -26,3 +26,13 @@ The first power-down run at ff, 85 C and 1.98 V drew 452 nA against 200 nA. In p
 and so the comparator's INP, sits at VDDA, which turns the comparator's input device fully on, and the
 minimum-length tail switch and static PMOS devices leaked through it. With L = 0.5 um on the static logic and the
 tail path the comparator draws 0.6 nA there, and the whole channel 15 nA (`powerdown` at ff, schematic).
+
+## Start-up figure read from the supply current
+
+The first start-up bench took the last time that the total VDDA current, VCM or the sensor current left 1% of its
+final value. At ss and −20 °C it read 10.5 us against 8 us (sign-off run of commit 11ff882). The bias core, Iref, VCM
+and the sensor current had all settled by 5.1 us. What moved afterwards was the supply current, drifting by about
+0.7 uA (1.2%) over 30 us, because the clock rests in that bench and the feedback switch's dump regulator slowly
+charges its held gate. That is no bias starting, so the bench now judges the bias core current (read in its
+resistor), Iref (read in Rref), VCM and the sensor current, and reports the supply current beside them. It gives
+2.8 us at tt, 5.1 us at ss and 2.0 us at ff (`signoff sim ... startup`, schematic).
