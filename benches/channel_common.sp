@@ -1,13 +1,5 @@
 * Channel with one input selected and the bench in place of the logic: shared body of the channel benches
-.include ../cells/armos_channel.sp
-.include ../cells/armos_bias.sp
-.include ../cells/armos_vtoi.sp
-.include ../cells/armos_drive_amp.sp
-.include ../cells/armos_chsel.sp
-.include ../cells/armos_integ.sp
-.include ../cells/armos_comp.sp
-.include ../cells/armos_fbsw.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include channel_cells.sp
 
 .param vdd=1.8 vddd=1.8
 .param rsens=20000 rext=49.9k
