@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 CLOCK_PERIOD = 200e-9
+PAD_LEVEL = 0.2
 
 
 class MeasureError(Exception):
@@ -187,6 +188,8 @@ def wakeup(folder):
     enable = scalar(waves, "t_enable")
     end = time >= time[-1] - 2e-6
     pad_final, gate_final = float(np.mean(pad[end])), float(np.mean(gate[end]))
+    if abs(pad_final / PAD_LEVEL - 1) > 0.1:
+        raise MeasureError(f"the pad ends at {pad_final:.4g} V, not near the {PAD_LEVEL} V reference")
     g10, g20, g80, g90 = (first_rise(time, gate, share * gate_final) for share in (0.1, 0.2, 0.8, 0.9))
     wake = settling_time(time, pad, pad_final, 0.005, enable)
     return {"t_wake_us": 1e6 * wake, "t_bias_us": 1e6 * (g10 - enable), "t_slew_us": 1e6 * (g90 - g10),
@@ -199,6 +202,10 @@ def startup(folder):
     time = waves["time"]
     ramp_end = scalar(waves, "t_ramp")
     end = time >= time[-1] - 5e-6
+    if abs(float(np.mean(waves["sns"][end])) / PAD_LEVEL - 1) > 0.1:
+        raise MeasureError("the sensor pad does not end near the reference, so the channel did not start")
+    if min(float(np.mean(waves[name][end])) for name in ("ibias", "iref")) <= 0:
+        raise MeasureError("a bias current ends at zero, so a block did not start")
     times = [settling_time(time, waves[name], float(np.mean(waves[name][end])), 0.01, ramp_end) for name in ("ibias", "iref", "vcm", "sns")]
     return {"t_start_us": 1e6 * max(times), "idd_ua": 1e6 * float(np.mean(waves["idd"][end]))}
 

@@ -244,3 +244,56 @@ def test_command_line_reports_a_missing_file(tmp_path):
     assert done.returncode == 1
     assert "missing" in done.stderr
     assert " = " not in done.stdout
+
+
+def settling(time, start, final, tau):
+    return np.where(time < start, 0, final * (1 - np.exp(-np.maximum(time - start, 0) / tau)))
+
+
+@pytest.mark.parametrize("slow", ["ibias", "vcm"])
+def test_startup_takes_the_slowest_signal(tmp_path, slow):
+    time = np.linspace(0, 60e-6, 60001)
+    ramp = 20e-6
+    taus = {"ibias": 0.2e-6, "iref": 0.3e-6, "vcm": 0.4e-6, "sns": 0.5e-6}
+    taus[slow] = 1e-6
+    finals = {"ibias": 1e-6, "iref": 14e-6, "vcm": 0.9, "sns": 0.2}
+    columns = {"time": time, "idd": np.full_like(time, 70e-6), "t_ramp": np.full_like(time, ramp)}
+    columns.update({name: settling(time, ramp, finals[name], taus[name]) for name in taus})
+    write_waves(tmp_path / "startup.txt", columns)
+    assert measure.startup(tmp_path)["t_start_us"] == pytest.approx(math.log(100), rel=2e-3)
+
+
+def test_startup_without_the_pad_fails(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    columns = {"time": time, "idd": np.full_like(time, 70e-6), "t_ramp": np.full_like(time, 20e-6),
+               "ibias": settling(time, 20e-6, 1e-6, 1e-7), "iref": settling(time, 20e-6, 14e-6, 1e-7),
+               "vcm": settling(time, 20e-6, 0.9, 1e-7), "sns": np.zeros_like(time)}
+    write_waves(tmp_path / "startup.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(tmp_path)
+
+
+def wakeup_columns(time, enable, pad):
+    gate = np.clip((time - enable - 0.5e-6) / 0.1e-6, 0, 1) * 0.8
+    return {"time": time, "sns": pad, "gate": gate, "t_enable": np.full_like(time, enable),
+            "rsens_value": np.full_like(time, 100e3)}
+
+
+def test_wakeup_known_answer(tmp_path):
+    time = np.linspace(0, 24e-6, 24001)
+    enable = 2e-6
+    pad = settling(time, enable + 0.6e-6, 0.2, 1e-6)
+    write_waves(tmp_path / "wakeup.txt", wakeup_columns(time, enable, pad))
+    figures = measure.wakeup(tmp_path)
+    assert figures["t_wake_us"] == pytest.approx(0.6 + math.log(200), rel=2e-3)
+    assert figures["t_bias_us"] == pytest.approx(0.51, rel=1e-2)
+    assert figures["t_slew_us"] == pytest.approx(0.08, rel=1e-2)
+    assert figures["slew_vus"] == pytest.approx(8.0, rel=1e-2)
+    assert figures["i_sensor_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_wakeup_with_a_dead_pad_fails(tmp_path):
+    time = np.linspace(0, 24e-6, 2401)
+    write_waves(tmp_path / "wakeup.txt", wakeup_columns(time, 2e-6, np.zeros_like(time)))
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(tmp_path)
