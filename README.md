@@ -14,9 +14,9 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over �
 ```
          VREF 0.2 V ──┬──────────────────────────────┐
                       ▼                              ▼
-              ┌──────────────┐ GATE ┌────────────┐ ┌──────────────┐ IREF ┌────────────┐
+              ┌───────────────┐GATE ┌────────────┐ ┌──────────────┐ IREF ┌────────────┐
               │armos_drive_amp├─────►│ armos_chsel│ │  armos_vtoi  ├─────►│ armos_fbsw │◄─ Q, QB ─┐
-              └──────▲───────┘      │ 3 cascodes │ │ Rref, mirrors│      └─────┬──────┘          │
+              └──────▲────────┘     │ 3 cascodes │ │ Rref, mirrors│      └─────┬──────┘          │
                      └──── SENSE ───┤            │ └──────┬───────┘            │                 │
    SNS (sensor, 10 pF) ────────────►│            │        │ IPED, IB_INT       │                 │
    REXT (49.9 kΩ, 10 pF) ──────────►│            ├─ SUM ──┴────────────────────┴─►┌────────────┐ │
@@ -42,8 +42,8 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for co-simulation and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R |
-| `bash .ci/run` | installs what the build uses, builds everything from source and runs the sign-off (`make test`), then prints the open items |
+| `make` | builds the sequencer for co-simulation and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 15 minutes) |
+| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement tests (pytest) and the whole sign-off, and prints the open items |
 
 `make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing.
 
