@@ -12,18 +12,22 @@ open input, the external resistor Rext and the sensor, and the host computes
 which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over −20 to 85 °C with a 5 MHz clock.
 
 ```
-         VREF 0.2 V ──┬──────────────────────────────┐
-                      ▼                              ▼
-              ┌───────────────┐GATE ┌────────────┐ ┌──────────────┐ IREF ┌────────────┐
-              │armos_drive_amp├─────►│ armos_chsel│ │  armos_vtoi  ├─────►│ armos_fbsw │◄─ Q, QB ─┐
-              └──────▲────────┘     │ 3 cascodes │ │ Rref, mirrors│      └─────┬──────┘          │
-                     └──── SENSE ───┤            │ └──────┬───────┘            │                 │
-   SNS (sensor, 10 pF) ────────────►│            │        │ IPED, IB_INT       │                 │
-   REXT (49.9 kΩ, 10 pF) ──────────►│            ├─ SUM ──┴────────────────────┴─►┌────────────┐ │
-   open (internal) ────────────────►│            │                                │ armos_integ├─┤ OUT
-                                    └────────────┘                                │  Cint 9 pF │ │
-   armos_bias: bias currents, VCM                                                 └────────────┘ ▼
-   armos_seq (SystemVerilog): EN, SEL_*, INT_RST, ENA, counts, READY              armos_comp (StrongARM) ◄─ CLK
+        VREF 0.2 V
+            |                     |
+            v                     v
+   +-----------------+   +-----------------+  IREF  +--------------+
+   | armos_drive_amp |   |   armos_vtoi    |------->|  armos_fbsw  |<----- Q, QB -----+
+   +-----------------+   |  Rref, mirrors  |        +--------------+                  |
+     ^           |       +-----------------+               |                          |
+     | SENSE     | GATE           | IPED                   |                          |
+     |           v                |                        v                          |
+   +-----------------+            |                 +--------------+  OUT   +--------------+
+   |   armos_chsel   |------------+------ SUM ----->| armos_integ  |------->|  armos_comp  |<-- CLK
+   |   3 cascodes    |                              |  Cint 9 pF   |  VCM   |  StrongARM   |
+   +-----------------+                              +--------------+------->+--------------+
+     ^      ^      ^
+    SNS    REXT   open        armos_bias: bias currents, VCM
+                              armos_seq (SystemVerilog): EN, ENA, SEL_*, INT_RST, counts, READY
 ```
 
 ## Layout of the repository
