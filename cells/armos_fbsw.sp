@@ -26,10 +26,17 @@ XMD_SHP GSHUNT QB VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as
 XMR_T1 TAILS VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 1 of 2, its gate on VCM sets the bias and turns it off in power-down
 XMR_T2 TAILS VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 2 of 2
 XMR_TS TAILR QB TAILS VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail switch, minimum size, carries under 2 uA
-XMR_INP RDIODE DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ WL 32 um2, low Vt leaves tail headroom at VCM 0.81 V, long L for low DIBL offset
+XMR_INP RBAL DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ WL 32 um2, low Vt leaves tail headroom at VCM 0.81 V, long L for low DIBL offset
 XMR_INN ROUT VCM TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches the DUMP side
 XMR_LD RDIODE RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
-XMR_LO ROUT RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
+XMR_LO RMID RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
+
+* load balance
+* The diode and its matching cascode hold the output load's drain at the
+* diode's level and bring the pair's drains within a few hundred mV of each
+* other. Without them the pair held the dump node about 5 mV low at ff.
+XMR_BD RBAL RBAL RDIODE RDIODE sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide and short, one small Vsg keeps the pair drain above its tail at ss
+XMR_BC ROUT RBAL RMID RMID sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the balance diode, own well like it
 
 * shunt, enabled with the dump switch
 * The shunt only conducts while the dump switch is closed. In the other phase
@@ -39,6 +46,12 @@ XMR_EN SHDRN GSHUNT DUMP DUMP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.5
 * Keep the shunt's gate area small. Its drain swings from VSSA to VCM at the
 * start of each dump phase, and the gate-drain charge lands on the held gate.
 XMR_SH SHDRN ROUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same W/L as before, sinks over 20 uA at ss and -20 C, a quarter of the gate area
+
+* shunt gate kick cancel
+* When the dump phase starts, the pair turning on and the shunt drain rising
+* both push charge into the shunt gate. The channel of this device forms as
+* GSHUNT falls at the same edge and takes a similar charge back out.
+XMR_CANCEL GSHUNT ROUT GSHUNT VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ swept at ff on the open input, 1.5 um left half the kick
 
 * shunt gate clamp
 * Keep the shunt gate below VCM + |Vtp|. In power-down VCM is 0 V, so the gate
@@ -60,6 +73,8 @@ CW_GSH GSHUNT VSSA 3f
 CW_DUMP DUMP VSSA 10f
 CW_ROUT ROUT VSSA 3f
 CW_SHD SHDRN VSSA 2f
+CW_BAL RBAL VSSA 2f
+CW_MID RMID VSSA 2f
 CW_TAIL TAILS VSSA 2f
 CW_VCM VCM VSSA 10f
 .ends armos_fbsw

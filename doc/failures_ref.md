@@ -51,3 +51,28 @@ These are the failures we met while bringing up the reference and the feedback s
 | IREF leakage with ENA low at ff, 85 C | 6.7 nA | no current |
 
 The ff settling error is a systematic offset of the regulator pair, from the different drain voltages of its two sides. The edge peaks are set by the 2 pF decoupling and the regulator's 5 to 10 MHz crossover, and they settle well before the next edge, so they do not show in the charge error.
+
+## armos_fbsw, dump regulator rework
+
+The dump node was still 24 mV tt, 8.2 mV ss and 31 mV ff from VCM on the open input. Two things set it, and a third sets the floor.
+
+**Offset from unequal drain voltages.** The diode side of the regulator pair sat near 1.47 V and the output side near 0.76 V at ff, so the output load carried more current than the diode and the output pair device less. The loop held the dump node 5.4 mV below VCM in every dump phase at ff. A wide, short PMOS diode now sits between the load diode and the pair, and a matching cascode between the output load and the shunt gate. The output load's drain then sits at the diode's level and the pair's drains come closer together. The offset at ff fell to 2.2 mV. At ss it turned over to about +5 mV, because one more Vsg at 1.62 V leaves the diode-side pair device with little drain headroom. That is not solved yet.
+
+**Kick at the start of a dump phase.** With the tail switch open the pair's common source floats up by about 0.2 V. When the tail turns back on, the pair's channels form and push charge into both drains, so the shunt gate jumped by 110 to 150 mV at ff for a few nanoseconds. That is more than the shunt drain's own swing adds. The shunt then sank far more than Iref and pulled the dump node 28 to 31 mV low. An NMOS with its gate on the shunt gate and its source and drain on GSHUNT now cancels most of this charge, because its channel forms as GSHUNT falls at the same edge. In a sweep at ff on the open input, W = 1.5 um gave 20.7 mV and W = 2.5 um gave 17.5 mV, and the kick on the shunt gate fell below 15 mV.
+
+**Mirror restart after a hold.** While the tail is off, the load diode floats up to about 1.8 V at ff. When the tail turns on, the output load stays off until the diode has come back down, so the output pair device pulls the shunt gate about 40 mV low. The dump node then rises by about 15 mV some 20 ns into the phase. This is now the largest part that remains. A fix has to keep the load diode at its operating level through the hold without feeding the held shunt gate.
+
+**Clock kicks on VCM.** Each clock edge steps VCM by about 5 mV at ff, and the regulator follows within about 20 ns. So even a perfect regulator reads about 5 mV from VCM right after each edge.
+
+| Bench, corner | dump_dev_mv before | dump_dev_mv after |
+|---|---|---|
+| channel_open tt | 24.4 | 12.4 |
+| channel_open ss | 8.2 | 12.3 |
+| channel_open ff | 31.3 | 18.2 |
+| channel, 20 kOhm, tt | 24 | 15.9 |
+| channel, 20 kOhm, ss | 11 | 11.9 |
+| channel, 20 kOhm, ff | 36.1 | 22.3 |
+
+The tt and ss figures before the change for the 20 kOhm channel come from the open items above. The others were run again before the change.
+
+With these changes fbsw_step gives -0.33 fC tt and -0.93 fC ff per transition. The buffer's tail and bias devices are unchanged.
