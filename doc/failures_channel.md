@@ -36,3 +36,19 @@ and the sensor current had all settled by 5.1 us. What moved afterwards was the 
 charges its held gate. That is no bias starting, so the bench now judges the bias core current (read in its
 resistor), Iref (read in Rref), VCM and the sensor current, and reports the supply current beside them. It gives
 2.8 us at tt, 5.1 us at ss and 2.0 us at ff (`signoff sim ... startup`, schematic).
+
+## Attempts on the VCM and dump-node rows
+
+Three changes were tried against the project's own VCM and dump-node rows (5 mV each, open input), all on the
+schematic with `signoff sim ... channel_open`:
+
+| Change | VCM tt / ss / ff | Dump tt / ss / ff | SUM tt / ss / ff | Kept |
+|---|---|---|---|---|
+| before | 7.9 / 5.2 / 11.9 mV | 24.4 / 8.2 / 31.3 mV | 9.2 / 7.9 / 8.7 mV | |
+| 5 pF of VCM decoupling in place of 2.5 pF | 7.8 / – / 7.4 mV | 23.7 / – / 32.8 mV | 4.9 / – / 6.2 mV | no: VCM barely moved, so the drift is not a charge kick into the capacitor |
+| dump regulator with balanced loads and a kick-cancelling device (armos_fbsw) | 7.5 / 5.2 / 11.6 mV | 12.4 / 12.3 / 18.2 mV | 1.7 / 8.0 / 4.0 mV | yes |
+| comparator input pair of 2/0.15 um in place of 8/0.3 um, with the new regulator | 4.1 / 2.8 / 8.0 mV | 13.0 / 11.9 / 25.0 mV | 5.2 / 9.2 / 13.2 mV | no: SUM at ff went over its 10 mV and the pair's offset grows to about 14 mV sigma |
+
+What is left on VCM is a step of about 5 mV when the integrator reset is released and the decisions change from
+mostly high to mostly low, which then recovers with the divider's time constant. It starts with the first dump
+phase, so the dump regulator's gates on VCM are the likely path, but it has not been traced.
