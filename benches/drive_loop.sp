@@ -1,29 +1,28 @@
-ARMOS drive loop gain
+ARMOS drive loop gain with its real neighbours
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_bias.sp
+.include ../cells/armos_vtoi.sp
 .include ../cells/armos_drive_amp.sp
 .include ../cells/armos_chsel.sp
+.include ../cells/armos_integ.sp
+.include ../cells/armos_fbsw.sp
 
 .param vdd=1.8
 .param rsens=100000
 
-* supplies and bias; a diode stands in for the V-to-I bias input
+* supplies, enable and reference
 VDDA vdda 0 {vdd}
-VSSA vssa 0 0
 VENA ena 0 {vdd}
-XBIAS vdda vssa ena ib_drv ib_vi vcm armos_bias
-XVTOILOAD ib_vi ib_vi vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 VREFSRC vref_source 0 0.2
-RREF vref_source inp 1k
-VSUM sum 0 {vdd/2}
+RREF vref_source vref 1k
 
-* sensor channel selected
-VSELS sel_sns 0 {vdd}
-VSELE sel_ext 0 0
-VSELO sel_open 0 0
-
-XAMP vdda vssa ena ib_drv inp inn gate armos_drive_amp
-XCHSEL vdda vssa gate sense sum sns rext sel_open sel_ext sel_sns armos_chsel
+* The sensor is selected, the integrator holds SUM in reset, and Q high steers Iref into SUM.
+XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
+XVTOI vdda 0 ena vref ib_vi iref sum ib_int armos_vtoi
+XAMP vdda 0 ena ib_drv vref inn gate armos_drive_amp
+XCHSEL vdda 0 gate sense sum sns rext 0 0 vdda armos_chsel
+XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
+XFBSW vdda 0 vcm iref vdda 0 sum armos_fbsw
 
 * pads
 RSNS sns 0 {rsens}
@@ -38,12 +37,11 @@ VINJ inn sense dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save inn sense gate sns i(vdda)
+save inn sense gate sns
 op
-let idd_ua = -i(vdda)*1e6
 let gate_v = v(gate)
 let pad_v = v(sns)
-print idd_ua gate_v pad_v
+print gate_v pad_v
 ac dec 50 1 100meg
 let loop = -v(sense)/v(inn)
 let amp = -v(gate)/v(inn)

@@ -210,6 +210,23 @@ def startup(folder):
     return {"t_start_us": 1e6 * max(times), "idd_ua": 1e6 * float(np.mean(waves["idd"][end]))}
 
 
+def change(folder):
+    """Settling of each newly selected pad to 0.05%: Rext from t_ext until the sensor is selected, then the sensor."""
+    waves = read_waves(folder / "change.txt")
+    time = waves["time"]
+    t_ext, t_sns = scalar(waves, "t_ext"), scalar(waves, "t_sns")
+    figures = {}
+    for name, pad, start, stop in (("t_open_to_ext_us", "rext_pad", t_ext, t_sns), ("t_ext_to_sns_us", "sns_pad", t_sns, time[-1])):
+        window = (time >= start) & ((time < stop) | (stop >= time[-1]))
+        tail = window & (time >= stop - 2e-6)
+        final = float(np.mean(waves[pad][tail]))
+        if abs(final / PAD_LEVEL - 1) > 0.1:
+            raise MeasureError(f"{pad} ends at {final:.4g} V, not near the {PAD_LEVEL} V reference")
+        figures[name] = 1e6 * settling_time(time[window], waves[pad][window], final, 0.0005, start)
+    figures["t_change_us"] = max(figures.values())
+    return figures
+
+
 def loop(folder):
     waves = read_waves(folder / "loop.txt")
     gain = waves["loop_re"] + 1j * waves["loop_im"]
@@ -217,7 +234,7 @@ def loop(folder):
     return {"pm_deg": margin, "ugf_khz": unity / 1e3, "loop_gain_db": 20 * math.log10(abs(gain[0]))}
 
 
-BENCHES = {"channel": channel, "sequence": sequence, "wakeup": wakeup, "startup": startup, "loop": loop}
+BENCHES = {"channel": channel, "sequence": sequence, "wakeup": wakeup, "startup": startup, "change": change, "loop": loop}
 
 
 def main(arguments):

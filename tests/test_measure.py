@@ -297,3 +297,17 @@ def test_wakeup_with_a_dead_pad_fails(tmp_path):
     write_waves(tmp_path / "wakeup.txt", wakeup_columns(time, 2e-6, np.zeros_like(time)))
     with pytest.raises(measure.MeasureError):
         measure.wakeup(tmp_path)
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_channel_change_takes_the_slower_change(tmp_path, taus):
+    time = np.linspace(0, 50e-6, 50001)
+    t_ext, t_sns = 10e-6, 30e-6
+    rext = np.where(time < t_sns, settling(time, t_ext, 0.2, taus[0]), 0.0)
+    sensor = settling(time, t_sns, 0.2, taus[1])
+    write_waves(tmp_path / "change.txt", {"time": time, "rext_pad": rext, "sns_pad": sensor,
+                                          "t_ext": np.full_like(time, t_ext), "t_sns": np.full_like(time, t_sns)})
+    figures = measure.change(tmp_path)
+    assert figures["t_open_to_ext_us"] == pytest.approx(1e6 * taus[0] * math.log(2000), rel=2e-3)
+    assert figures["t_ext_to_sns_us"] == pytest.approx(1e6 * taus[1] * math.log(2000), rel=2e-3)
+    assert figures["t_change_us"] == pytest.approx(math.log(2000), rel=2e-3)
