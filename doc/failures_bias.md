@@ -1,5 +1,7 @@
 # Bias cell: failures met during design
 
+All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+
 ## Core stuck near 40 nA at ss and −20 °C
 
 The first start-up injector was an NMOS of W/L = 0.42/1 from the PMOS gate node to the NMOS gate node, turned on by

@@ -1,5 +1,7 @@
 # Whole channel: failures met while wiring the blocks together
 
+All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+
 ## Gain error collapsed under mismatch
 
 The first sign-off run gave a 256-cycle gain error between −54% and +31% over ten mismatch samples at tt, while the

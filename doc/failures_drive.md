@@ -1,6 +1,8 @@
 # Drive amplifier and channel select: failures met during design
 
-These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. Two of them are still open and are listed last.
+These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. The two listed last were open when the blocks were handed over; the first of them has since been fixed in the bias cell.
+
+All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Fixed
 
@@ -16,6 +18,6 @@ These are the design failures we met while bringing up armos_drive_amp and armos
 
 ## Open
 
-**armos_bias does not start fully at ss and −20 °C in transient.** After an ENA step its core settles at about 42 nA instead of the 0.71 µA that its operating point gives, with the start-up node still high. The wakeup bench therefore reads 19.8 µs at ss_n20C_1v62 against 8 µs, and the sensor current has not settled by the end of the run. The same bench with a bench current sink of 1 µA (0.7 µA at ss) reads 5.8 µs (6.0 µs). The cell was copied unchanged and the fix belongs to the bias core.
+**armos_bias does not start fully at ss and −20 °C in transient (fixed since).** After an ENA step its core settles at about 42 nA instead of the 0.71 µA that its operating point gives, with the start-up node still high. The wakeup bench therefore reads 19.8 µs at ss_n20C_1v62 against 8 µs, and the sensor current has not settled by the end of the run. The same bench with a bench current sink of 1 µA (0.7 µA at ss) reads 5.8 µs (6.0 µs). The cell was copied unchanged and the fix belonged to the bias core. The bias notes describe it; the channel's wake-up bench now reads 5.4 us at ss.
 
 **Miller-limited slew of 0.25 V/µs at ss when the loop changes from the open input to Rext.** The gate of the newly selected cascode must rise from about 0.4 V to 0.9 V while the input difference can never exceed 0.2 V (VREF against a pad at 0 V). A transconductor that stays linear up to 0.2 V can then only slew at about 0.2 V times the unity-gain angular frequency, which is 0.25 V/µs at 180 kHz. The degeneration raises the current available at 0.2 V but cannot go past that bound. The change still settles to 0.05% in 5.5 µs, inside the 12.8 µs of SETTLE. At wake-up the gate rises at 9 to 13 V/µs, because both amplifier nodes start from VSSA and Cc needs almost no new charge. Reaching 0.5 V/µs in the channel change needs an input stage whose current grows faster than linearly (an adaptive tail), and with a 0.2 V common mode and 1.62 V that leaves too little headroom for a degenerated standard-threshold pair.

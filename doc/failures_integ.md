@@ -3,6 +3,8 @@
 These are the failures we hit while bringing up armos_integ and armos_comp, with the cause and the fix. Each one
 is a trap that a later change could walk back into.
 
+All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+
 ## Integrator
 
 | Failure | Cause | Fix |

@@ -2,6 +2,8 @@
 
 These are the failures we met while bringing up the reference and the feedback switch, with the cause and the fix for each. The figures come from the vtoi_loop, fbsw_step and ref_current benches at the three locked corners.
 
+All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+
 ## armos_vtoi
 
 **No headroom with standard PMOS.** The first mirror and bias diode used pfet_01v8. Its threshold grows with length, and a 1 uA diode of W/L 2/2 needed a Vsg of 1.15 V at tt. At 1.62 V and -20 C the mirror gate would have left the follower drain below its source. The mirror, its cascodes, the IB_VI diode and the tail now use pfet_01v8_lvt.
@@ -37,6 +39,8 @@ These are the failures we met while bringing up the reference and the feedback s
 **VCM kicked by the gated tail.** With the tail switched off the pair's common source floats up by about 0.3 V, and the VCM-side input device (W/L 8/4) couples its return into VCM through its gate-source capacitance. At ff on the open input this costs about 10 to 20 mV on VCM at each dump phase after a hold, on top of the comparator's clock kicks, which alone give 11 to 16 mV peak to peak on VCM during the reset with Q constant.
 
 ## Open items
+
+These figures were taken before the regulator's balanced loads and kick cancelling went in. The README has the figures of the latest sign-off run.
 
 | Item | Value | Budget |
 |---|---|---|
