@@ -156,18 +156,63 @@ def channel(folder):
     return figures
 
 
+def crossings(time, values, level, rising):
+    """Times at which values cross level upwards (rising) or downwards, interpolated."""
+    above = values > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+SELECTS = (("n0", "sel_open_level"), ("next", "sel_ext_level"), ("nsns", "sel_sns_level"))
+
+
+def conversion_windows(waves, threshold):
+    """For each channel: the clock periods of its conversion and the ones of Q in them, read from the waveforms.
+    A conversion runs from the release of INT_RST while its select is high to the fall of that select. The logic
+    counts Q at every falling clock edge inside it."""
+    time = waves["time"]
+    falling_clock = crossings(time, waves["clk_level"], threshold, rising=False)
+    releases = crossings(time, waves["int_rst_level"], threshold, rising=False)
+    windows = {}
+    for name, select in SELECTS:
+        starts = crossings(time, waves[select], threshold, rising=True)
+        ends = crossings(time, waves[select], threshold, rising=False)
+        if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+            raise MeasureError(f"{select} is not one clean pulse ({len(starts)} rises, {len(ends)} falls)")
+        release = releases[(releases > starts[0]) & (releases < ends[0])]
+        if len(release) != 1:
+            raise MeasureError(f"INT_RST is released {len(release)} times while {select} is high")
+        edges = falling_clock[(falling_clock > release[0]) & (falling_clock < ends[0])]
+        ones = int(np.sum(sample(time, waves["q_level"], edges) > threshold))
+        windows[name] = (len(edges), ones)
+    return windows
+
+
 def sequence(folder):
     waves = read_values(folder / "sequence.txt")
-    missing = {"ready", "n0", "next", "nsns", "rsens_value", "rext_value"} - set(waves)
+    missing = {"cycles", "ready", "n0", "next", "nsns", "rsens_value", "rext_value"} - set(waves)
     if missing:
         raise MeasureError(f"sequence.txt lacks {', '.join(sorted(missing))}")
     if waves["ready"] < 0.5:
         raise MeasureError("READY never rose")
-    counts = {name: int(round(waves[name])) for name in ("n0", "next", "nsns")}
+    counts = {name: int(round(waves[name])) for name, _ in SELECTS}
+    traces = read_waves(folder / "sequence_waves.txt")
+    missing = {"clk_level", "q_level", "int_rst_level"} | {select for _, select in SELECTS}
+    missing -= set(traces)
+    if missing:
+        raise MeasureError(f"sequence_waves.txt lacks {', '.join(sorted(missing))}")
+    windows = conversion_windows(traces, float(np.max(traces["clk_level"])) / 2)
+    cycles = int(round(waves["cycles"]))
     rsens = waves["rsens_value"]
     resistance = host_resistance(counts["n0"], counts["next"], counts["nsns"], waves["rext_value"])
-    return {"n0_counts": counts["n0"], "next_counts": counts["next"], "nsns_counts": counts["nsns"],
-            "r_ohm": resistance, "r_error_pct": 100 * (resistance / rsens - 1)}
+    figures = {f"{name}_counts": counts[name] for name, _ in SELECTS}
+    figures.update({"r_ohm": resistance, "r_error_pct": 100 * (resistance / rsens - 1)})
+    figures.update({f"{name}_periods": windows[name][0] for name, _ in SELECTS})
+    figures.update({f"{name}_wave_counts": windows[name][1] for name, _ in SELECTS})
+    figures["period_miss"] = max(abs(windows[name][0] - cycles) for name, _ in SELECTS)
+    figures["count_miss"] = max(abs(windows[name][1] - counts[name]) for name, _ in SELECTS)
+    return figures
 
 
 def first_rise(time, values, level):

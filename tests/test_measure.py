@@ -199,21 +199,161 @@ def write_values(path, values):
     path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
 
 
+def ramp(time, edges, rising_first, vdd=1.8, edge_time=1e-9):
+    """A logic level that toggles at each of edges with a linear edge, starting low if rising_first."""
+    level = np.zeros_like(time) if rising_first else np.full_like(time, vdd)
+    for index, edge in enumerate(edges):
+        target = vdd if (index % 2 == 0) == rising_first else 0.0
+        share = np.clip((time - edge) / edge_time, 0, 1)
+        level = np.where(time >= edge, level + (target - level) * share, level)
+    return level
+
+
+def sequence_traces(bits, lengths, settle=4, first_edge=5, vdd=1.8, points=50):
+    """Clock, Q, INT_RST and the three selects of one wake-up sequence. Rising clock edges are at k*PERIOD, and
+    channel c settles for settle periods and then converts for lengths[c] periods. Q holds bits[k] from just after
+    rising edge k."""
+    total = first_edge + sum(settle + length for length in lengths) + 4
+    time = np.linspace(0, total * PERIOD, total * points + 1)
+    clock_edges = np.sort(np.concatenate([np.arange(total) * PERIOD, np.arange(total) * PERIOD + PERIOD / 2]))
+    index = np.clip(((time - 2e-9) // PERIOD).astype(int), 0, len(bits) - 1)
+    columns = {"time": time, "clk_level": ramp(time, clock_edges, True, vdd), "q_level": vdd * np.asarray(bits)[index]}
+    reset_edges, edge = [], first_edge
+    for select, length in zip(("sel_open_level", "sel_ext_level", "sel_sns_level"), lengths):
+        start, release, end = edge, edge + settle, edge + settle + length
+        reset_edges += [start * PERIOD + 1e-9, release * PERIOD + 1e-9]
+        columns[select] = ramp(time, [start * PERIOD + 1e-9, end * PERIOD + 1e-9], True, vdd)
+        edge = end
+    columns["int_rst_level"] = ramp(time, reset_edges, True, vdd)
+    return columns, total
+
+
+def sequence_bits(total, seed=3):
+    return list(np.random.default_rng(seed).integers(0, 2, total))
+
+
+def expected_ones(bits, lengths, settle=4, first_edge=5):
+    ones, edge = [], first_edge
+    for length in lengths:
+        ones.append(sum(bits[edge + settle:edge + settle + length]))
+        edge += settle + length
+    return ones
+
+
+def write_sequence(path, counts, cycles=16, lengths=(16, 16, 16), bits=None, ready=1):
+    bits = sequence_bits(80) if bits is None else bits
+    columns, _ = sequence_traces(bits, lengths)
+    write_waves(path / "sequence_waves.txt", columns)
+    if counts is None:
+        counts = expected_ones(bits, lengths)
+    write_values(path / "sequence.txt", {"cycles": cycles, "ready": ready, "n0": counts[0], "next": counts[1],
+                                         "nsns": counts[2], "rsens_value": 20e3, "rext_value": 49.9e3})
+    return bits
+
+
 def test_sequence_bench_figures(tmp_path):
-    write_values(tmp_path / "sequence.txt", {"ready": 1, "n0": 8, "next": 594, "nsns": 1471, "rsens_value": 20e3, "rext_value": 49.9e3})
+    write_sequence(tmp_path, None)
     figures = measure.sequence(tmp_path)
-    assert figures["r_ohm"] == pytest.approx(49.9e3 * 586 / 1463)
-    assert figures["r_error_pct"] == pytest.approx(100 * (49.9e3 * 586 / 1463 / 20e3 - 1))
+    n0, next_count, nsns = (figures[f"{name}_counts"] for name in ("n0", "next", "nsns"))
+    assert figures["r_ohm"] == pytest.approx(49.9e3 * (next_count - n0) / (nsns - n0))
+    assert figures["r_error_pct"] == pytest.approx(100 * (49.9e3 * (next_count - n0) / (nsns - n0) / 20e3 - 1))
+    assert [figures[f"{name}_periods"] for name in ("n0", "next", "nsns")] == [16, 16, 16]
+    assert figures["period_miss"] == 0
+    assert figures["count_miss"] == 0
+
+
+def test_sequence_waveform_counts_known_answer(tmp_path):
+    # one bit set in each window, one just before the first and one just after the last
+    bits = [0] * 80
+    lengths = (16, 16, 16)
+    for position in (8, 9, 29, 30, 31, 50, 51, 66):
+        bits[position] = 1
+    write_sequence(tmp_path, None, bits=bits)
+    figures = measure.sequence(tmp_path)
+    # windows: cycles 9-24, 29-44, 49-64
+    assert [figures[f"{name}_wave_counts"] for name in ("n0", "next", "nsns")] == [1, 3, 2]
+    assert expected_ones(bits, lengths) == [1, 3, 2]
+
+
+def test_sequence_samples_q_at_the_falling_edge(tmp_path):
+    # Q high only around the middle of each cycle of the first conversion: counted at the falling edges, missed at
+    # the rising ones
+    write_sequence(tmp_path, [16, 0, 8], bits=[0] * 80)
+    waves = measure.read_waves(tmp_path / "sequence_waves.txt")
+    phase = (waves["time"] / PERIOD) % 1
+    cycle = waves["time"] // PERIOD
+    middle = (phase > 0.3) & (phase < 0.7) & (cycle >= 9) & (cycle < 25)
+    waves["q_level"] = np.where(middle, 1.8, 0.0)
+    write_waves(tmp_path / "sequence_waves.txt", waves)
+    figures = measure.sequence(tmp_path)
+    assert figures["n0_wave_counts"] == 16
+    assert figures["next_wave_counts"] == 0
+    assert figures["count_miss"] == 8
+
+
+def test_sequence_half_length_conversion_is_caught(tmp_path):
+    write_sequence(tmp_path, None, lengths=(8, 8, 8))
+    assert measure.sequence(tmp_path)["period_miss"] == 8
+
+
+@pytest.mark.parametrize("lengths,miss", [((15, 16, 19), 3), ((19, 16, 15), 3), ((16, 17, 16), 1)])
+def test_sequence_period_miss_takes_the_worst_channel(tmp_path, lengths, miss):
+    write_sequence(tmp_path, None, lengths=lengths)
+    assert measure.sequence(tmp_path)["period_miss"] == miss
+
+
+@pytest.mark.parametrize("shift,miss", [((0, 2, -1), 2), ((-1, 2, 0), 2), ((0, 0, -3), 3)])
+def test_sequence_count_miss_takes_the_worst_channel(tmp_path, shift, miss):
+    bits = sequence_bits(80)
+    true = expected_ones(bits, (16, 16, 16))
+    write_sequence(tmp_path, [count + delta for count, delta in zip(true, shift)], bits=bits)
+    assert measure.sequence(tmp_path)["count_miss"] == miss
+
+
+def test_sequence_double_counting_is_caught(tmp_path):
+    bits = sequence_bits(80)
+    true = expected_ones(bits, (16, 16, 16))
+    write_sequence(tmp_path, [2 * count for count in true], bits=bits)
+    assert measure.sequence(tmp_path)["count_miss"] == max(true)
 
 
 def test_sequence_without_ready_fails(tmp_path):
-    write_values(tmp_path / "sequence.txt", {"ready": 0, "n0": 8, "next": 594, "nsns": 1471, "rsens_value": 20e3, "rext_value": 49.9e3})
+    write_sequence(tmp_path, None, ready=0)
     with pytest.raises(measure.MeasureError):
         measure.sequence(tmp_path)
 
 
-@pytest.mark.parametrize("text", ["ready 1\nn0 8\n", "ready 1\nn0 x\nnext 594\nnsns 1471\nrsens_value 2e4\nrext_value 4.99e4\n", "ready\n"])
+def test_sequence_select_with_two_pulses_fails(tmp_path):
+    write_sequence(tmp_path, None)
+    waves = measure.read_waves(tmp_path / "sequence_waves.txt")
+    glitch = (waves["time"] > 12e-6) & (waves["time"] < 12.05e-6)
+    waves["sel_open_level"] = np.where(glitch, 1.8, waves["sel_open_level"])
+    write_waves(tmp_path / "sequence_waves.txt", waves)
+    with pytest.raises(measure.MeasureError, match="one clean pulse"):
+        measure.sequence(tmp_path)
+
+
+def test_sequence_without_waveforms_fails(tmp_path):
+    write_sequence(tmp_path, None)
+    (tmp_path / "sequence_waves.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.sequence(tmp_path)
+
+
+def test_sequence_waveforms_without_the_clock_fail(tmp_path):
+    write_sequence(tmp_path, None)
+    waves = measure.read_waves(tmp_path / "sequence_waves.txt")
+    del waves["clk_level"]
+    write_waves(tmp_path / "sequence_waves.txt", waves)
+    with pytest.raises(measure.MeasureError, match="clk_level"):
+        measure.sequence(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["cycles 16\nready 1\nn0 8\n",
+                                  "cycles 16\nready 1\nn0 x\nnext 594\nnsns 1471\nrsens_value 2e4\nrext_value 4.99e4\n",
+                                  "ready\n"])
 def test_sequence_garbled_values_fail(tmp_path, text):
+    write_sequence(tmp_path, None)
     (tmp_path / "sequence.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.sequence(tmp_path)
