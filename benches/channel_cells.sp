@@ -1,4 +1,4 @@
-* The analog top, its seven cells and the kit's standard cells for the logic's outputs
+* The analog top and its seven cells; the kit's standard cells for the logic's outputs come from the configuration
 .include ../cells/armos_channel.sp
 .include ../cells/armos_bias.sp
 .include ../cells/armos_vtoi.sp
@@ -7,4 +7,3 @@
 .include ../cells/armos_integ.sp
 .include ../cells/armos_comp.sp
 .include ../cells/armos_fbsw.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

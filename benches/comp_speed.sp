@@ -1,5 +1,4 @@
 ARMOS comparator decision time, polarity, offset and power-down current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_comp.sp
 .param vdd=1.8
 .param tcycle=200n

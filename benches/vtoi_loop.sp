@@ -1,5 +1,4 @@
 ARMOS V-to-I reference loop gain with its real neighbours
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_bias.sp
 .include ../cells/armos_vtoi.sp
 .include ../cells/armos_fbsw.sp
