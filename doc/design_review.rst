@@ -25,8 +25,10 @@ plan, and the bench or run that now covers it. Figures from these runs are in th
    * - The dumped reference current has nowhere to go. VCM comes from a 1 uA divider of about 450 kOhm, and up to
        13.9 uA of dump current would drag it, SUM and the comparator threshold by volts.
      - serious
-     - armos_fbsw keeps a dump node of its own, held at VCM by a flipped voltage follower that sinks at least
-       20 uA on at most 3 uA. VCM drives gates only.
+     - armos_fbsw keeps a dump node of its own. The plan held it with a flipped voltage follower. What was built
+       is a clocked regulator: an NMOS pair compares the dump node with VCM while the dump switch is closed and
+       drives a shunt NMOS that sinks the dumped current, and between dump phases the amplifier's tail is off and
+       the shunt gate is held on a 2 pF RC hold network. VCM drives gates only.
      - Benches ``channel`` and ``channel_open`` print ``vcm_dev_mv`` (peak-to-peak VCM over the count) and
        ``dump_dev_mv`` (largest dump-node distance from VCM), at every corner.
    * - The wake-up row measured from the EN pin reads about 845 us, because the sequence converts the open input
