@@ -136,10 +136,11 @@ def wire(cell, layer, points, width=None):
 
 
 class Device:
-    """A drawn device cell and its terminals: {name: (conductor, box)} in the cell's coordinates."""
+    """A drawn device cell and its terminals: {name: (conductor, box)} in the cell's coordinates.
+    active is the extent of its diffusion and taps, which a shared n-well must enclose."""
 
-    def __init__(self, cell, pins, kind):
-        self.cell, self.pins, self.kind = cell, pins, kind
+    def __init__(self, cell, pins, kind, active=None):
+        self.cell, self.pins, self.kind, self.active = cell, pins, kind, active
 
     @property
     def bbox(self):
@@ -164,6 +165,10 @@ class Placed:
     @property
     def bbox(self):
         return self.trans * self.device.bbox
+
+    @property
+    def active(self):
+        return self.trans * self.device.active
 
 
 def place(parent, device, x=0.0, y=0.0, rotation=0, mirror=False):
@@ -191,15 +196,16 @@ def _row(area, size, space):
     return box(centre.x - width / 2, centre.y - height / 2, centre.x + width / 2, centre.y + height / 2)
 
 
-def mosfet(layout, model, w, l, nf=1, name=None, body="left", well=True, bus=0.3):
+def mosfet(layout, model, w, l, nf=1, name=None, body="left", well=True, bus=0.3, gate_gap=0.19):
     """A MOSFET of nf fingers with shared sources and drains, on a diffusion whose lower left corner is the origin.
 
     Gates run vertically. Even source/drain stripes join the source bus above the diffusion, odd ones the drain bus
-    below it, and a poly bar under the drain bus joins the gates to a met1 gate bar. body is "left", "right", "both"
+    below it, and a poly bar under the drain bus joins the gates to a met1 gate bar. body is "left", "right", "both",
     "top" (a strip above the source bus, for long devices that a side tap leaves too far away, by the 15 um latch-up
-    rule), a list of these, or None. A PMOS gets its own n-well unless well is False.
+    rule), a list of these, or None. A PMOS gets its own n-well unless well is False. gate_gap is the met1 space
+    between the drain bus and the gate bar. Widen it to cut the coupling from drain to gate.
     """
-    key = (id(layout), model, w, l, nf, name, str(body), well, bus)
+    key = (id(layout), model, w, l, nf, name, str(body), well, bus, gate_gap)
     if key in _made:
         return _made[key]
     pmos, lvt = "pfet" in model, model.endswith("_lvt")
@@ -231,7 +237,7 @@ def mosfet(layout, model, w, l, nf=1, name=None, body="left", well=True, bus=0.3
     rect(cell, "met1", drain_bus)
 
     # gates and the gate bar under the drain bus
-    bar_top = drain_bus.bottom - 0.17
+    bar_top = drain_bus.bottom - gate_gap + 0.02
     first, last = SD, SD + (nf - 1) * (l + SD) + l
     centre = (first + last) / 2
     half = max((last - first) / 2, 0.33)
@@ -262,10 +268,10 @@ def mosfet(layout, model, w, l, nf=1, name=None, body="left", well=True, bus=0.3
     for index, area in enumerate(taps):
         met1 = tap(cell, area, "n" if pmos else "p")
         pins["b" if index == 0 else "b2"] = ("met1", met1)
+    covered = diff + sum(taps, db.DBox())
     if pmos and well:
-        covered = diff + sum(taps, db.DBox())
         rect(cell, "nwell", grow(covered, WELL))
-    _made[key] = Device(cell, pins, model)
+    _made[key] = Device(cell, pins, model, covered)
     return _made[key]
 
 
