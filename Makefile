@@ -5,7 +5,7 @@ TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all rtl sequence test sim clean
+.PHONY: all rtl layout sequence test sim clean
 
 all: sequence
 
@@ -14,6 +14,18 @@ rtl: $(SEQ_VVP)
 build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
+
+# Drawn core cells: build/layout/CELL.gds, and a PNG of one with make doc/layout_armos_fbsw.png
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+doc/layout_%.png: build/layout/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 700
+
+build/layout/%.gds: layout/*.py
+	$(PYTHON_EXE) layout/core.py
 
 # Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
 sequence: rtl

@@ -5,8 +5,8 @@
 * steering pair
 * The pair sits in its own n-well tied to IREF, so the switches see no body
 * effect and the common source stays within 80 mV of VCM at 1.62 V.
-XMS_SUM SUM GSUM IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 80 mV drop at ss, small for low channel charge
-XMS_DUMP DUMP GDUMP IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the SUM switch
+XMS_SUM SUM GSUM IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ under 80 mV drop at ss, small for low channel charge
+XMS_DUMP DUMP GDUMP IREF IREF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ matches the SUM switch
 
 * gate drivers
 * Each gate falls through a strong NMOS and rises through a weak PMOS, so the
@@ -26,8 +26,8 @@ XMD_SHP GSHUNT QB VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as
 XMR_T1 TAILS VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 1 of 2, its gate on VCM sets the bias and turns it off in power-down
 XMR_T2 TAILS VCM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit 2 of 2
 XMR_TS TAILR QB TAILS VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail switch, minimum size, carries under 2 uA
-XMR_INP RBAL DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ WL 32 um2, low Vt leaves tail headroom at VCM 0.81 V, long L for low DIBL offset
-XMR_INN ROUT VCM TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches the DUMP side
+XMR_INP RBAL DUMP TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ WL 32 um2, low Vt leaves tail headroom at VCM 0.81 V, long L for low DIBL offset
+XMR_INN ROUT VCM TAILR VSSA sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the DUMP side
 XMR_LD RDIODE RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
 XMR_LO RMID RDIODE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, short enough to keep its mirror pole near 50 MHz
 
@@ -66,15 +66,10 @@ XCZ2 RZ VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole and hold capac
 XCD1 DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dump decoupling unit, about 1 pF, holds the node through the edges
 XCD2 DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dump decoupling unit
 
-* wire load estimate
-CW_GS GSUM VSSA 3f
-CW_GD GDUMP VSSA 3f
-CW_GSH GSHUNT VSSA 3f
-CW_DUMP DUMP VSSA 10f
-CW_ROUT ROUT VSSA 3f
-CW_SHD SHDRN VSSA 2f
-CW_BAL RBAL VSSA 2f
-CW_MID RMID VSSA 2f
-CW_TAIL TAILS VSSA 2f
-CW_VCM VCM VSSA 10f
+* hold node capacitance
+* The shunt gate has about 25 fF of its own at edge speed, behind the 40 kOhm of
+* XRZ, so 1 fF of wiring from a switching gate would kick it by some 80 mV.
+* This unit holds such a kick under 6 mV and leaves the loop well damped.
+XCR ROUT VSSA sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF on the held gate itself
+
 .ends armos_fbsw

@@ -35,6 +35,7 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over âˆ
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
+| layout/ | klayout.db scripts that draw the matched core cells (`make layout` writes build/layout/CELL.gds), and their device primitives |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
 | benches/ | plain ngspice testbenches, one for each transistor row and for each design-review finding |
 | signoff/ | the sign-off configuration, the locked limits it includes, and the list of open items |
