@@ -1,18 +1,28 @@
-ARMOS feedback switch, charge per transition of the steering pair at 5 MHz
-* The reference is an ideal 14 uA source, so that every charge error comes from
-* armos_fbsw itself: channel charge, gate feedthrough and the dump regulator.
+ARMOS feedback switch, charge per transition of the steering pair at 5 MHz, with its real neighbours
+.include ../cells/armos_bias.sp
+.include ../cells/armos_vtoi.sp
+.include ../cells/armos_fbsw.sp
+.include ../cells/armos_integ.sp
+.param vdd=1.8
 
+* supplies, bias and reference
 VDD vdda 0 {vdd}
-IREF vdda iref_src 14u
-VIREFSENSE iref_src iref 0
-RVCM_TOP vdda vcm 900k
-RVCM_BOT vcm 0 900k
-CVCM vcm 0 20p
+VENA ena 0 {vdd}
+VREFSRC vref_src 0 0.2
+RVREF vref_src vref 1k
+XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
+* stands in for the drive amplifier's bias input
+XDRVLOAD ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVTOI vdda 0 ena vref ib_vi iref_out sum ib_int armos_vtoi
 
-* summing node held at VCM
-ESUM sum_hold 0 vcm 0 1
-VSUMSENSE sum sum_hold 0
-XFBSW vdda 0 vcm iref q qb sum armos_fbsw
+* The integrator held in reset keeps SUM at VCM, as during the settling phase.
+XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
+CSUM sum 0 0.15p
+
+* steering pair between two ammeters
+VIREFSENSE iref_out iref 0
+XFBSW vdda 0 vcm iref q qb sum_pin armos_fbsw
+VSUMSENSE sum_pin sum 0
 
 * complementary steering signals, 1 ns edges through 100 Ohm
 VQSRC q_src 0 PULSE(0 {vdd} 50n 1n 1n 99n 200n)
@@ -23,21 +33,21 @@ RQB qb_src qb 100
 .control
 set num_threads=1
 save i(VSUMSENSE) i(VIREFSENSE) v(vcm) v(xfbsw.dump)
-tran 0.02n 3.1u 0 0.05n
+tran 0.02n 9.7u 0 0.05n
 
-* twelve whole periods, each with one rising and one falling transition
-meas tran q_sum integ i(VSUMSENSE) from=0.7u to=3.1u
-meas tran q_ref integ i(VIREFSENSE) from=0.7u to=3.1u
-meas tran dump_hi max v(xfbsw.dump) from=0.7u to=3.1u
-meas tran dump_lo min v(xfbsw.dump) from=0.7u to=3.1u
-meas tran vcm_avg avg v(vcm) from=0.7u to=3.1u
-meas tran dump_end1 find v(xfbsw.dump) at=2.649u
-meas tran dump_end2 find v(xfbsw.dump) at=2.849u
+* Twelve whole periods after the bias has settled, each with one rising and one falling transition. The charge
+* into SUM is compared with half the charge that the reference delivered over the same time.
+meas tran q_sum integ i(VSUMSENSE) from=7.3u to=9.7u
+meas tran q_ref integ i(VIREFSENSE) from=7.3u to=9.7u
+meas tran dump_hi max v(xfbsw.dump) from=7.3u to=9.7u
+meas tran dump_lo min v(xfbsw.dump) from=7.3u to=9.7u
+meas tran vcm_avg avg v(vcm) from=7.3u to=9.7u
+meas tran iref_avg avg i(VIREFSENSE) from=7.3u to=9.7u
 let qerr_fc = (q_sum - q_ref/2)/24*1e15
 let dump_dev_mv = 1e3*max(abs(dump_hi - vcm_avg), abs(dump_lo - vcm_avg))
-let dump_settled_mv = 1e3*max(abs(dump_end1 - vcm_avg), abs(dump_end2 - vcm_avg))
+let iref_ua = iref_avg*1e6
 echo "qerr_fc = $&qerr_fc"
 echo "dump_dev_mv = $&dump_dev_mv"
-echo "dump_settled_mv = $&dump_settled_mv"
+echo "iref_ua = $&iref_ua"
 .endc
 .end
