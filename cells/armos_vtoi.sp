@@ -12,13 +12,21 @@ XMB_T1 TAIL IB_VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=
 XMB_T2 TAIL IB_VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail half, 1 uA copy of the diode
 
 * input pair and load
-XMA_P NLOAD VREF TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=80 nf=16 ad=11.6 as=13.05 pd=86.96 ps=97.83 $ WL 160 um2 for the 1 mV offset budget, standard Vt keeps TAIL above the follower gate
-XMA_N FGATE VFB TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=80 nf=16 ad=11.6 as=13.05 pd=86.96 ps=97.83 $ WL 160 um2 for the 1 mV offset budget, standard Vt keeps TAIL above the follower gate
+* The pair is 4 quarters a side, WL 160 um2 a side for the 1 mV offset budget. Standard Vt keeps
+* TAIL above the follower gate.
+XMA_P1 NLOAD VREF TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VREF side, ABBA/BAAB quad
+XMA_P2 NLOAD VREF TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VREF side, ABBA/BAAB quad
+XMA_P3 NLOAD VREF TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VREF side, ABBA/BAAB quad
+XMA_P4 NLOAD VREF TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VREF side, ABBA/BAAB quad
+XMA_N1 FGATE VFB TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VFB side, ABBA/BAAB quad
+XMA_N2 FGATE VFB TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VFB side, ABBA/BAAB quad
+XMA_N3 FGATE VFB TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VFB side, ABBA/BAAB quad
+XMA_N4 FGATE VFB TAIL VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ quarter of the VFB side, ABBA/BAAB quad
 XMA_LD NLOAD NLOAD VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ WL 60 um2, strong inversion keeps gm at a third of the pair's
 XMA_LO FGATE NLOAD VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ WL 60 um2, strong inversion keeps gm at a third of the pair's
 
 * follower and Rref
-XMF XCAS FGATE VFB VSSA sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.74 pd=8.58 ps=13.16 $ 14 uA near moderate inversion, gm Rref about 5
+XMF XCAS FGATE VFB VSSA sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 14 uA near moderate inversion, gm Rref about 5
 XRREF1 VFB RR1 VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, 3.57 kOhm
 XRREF2 RR1 RR2 VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, 3.57 kOhm
 XRREF3 RR2 RR3 VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, 3.57 kOhm
@@ -34,12 +42,40 @@ XRCAS1 MGATE RC1 VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, ratio
 XRCAS2 RC1 RC2 VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, ratio to Rref fixes 0.2 V
 XRCAS3 RC2 RC3 VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, ratio to Rref fixes 0.2 V
 XRCAS4 RC3 XCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ Rref unit, ratio to Rref fixes 0.2 V
-XMM_IN NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=48 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ 8 units of 6/4, WL 192 um2 for about 0.3 % mirror sigma, low Vt for headroom at 1.62 V
-XMC_IN MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ cascode, 8 units of 6/0.5
+XMM_IN1 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit 6/4 of 8, WL 192 um2 in all for about 0.3 % mirror sigma, low Vt for headroom at 1.62 V
+XMM_IN2 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMM_IN3 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMM_IN4 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMM_IN5 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMM_IN6 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMM_IN7 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMM_IN8 NIN MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the input
+XMC_IN1 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit 6/0.5 of 8
+XMC_IN2 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_IN3 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_IN4 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_IN5 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_IN6 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_IN7 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_IN8 MGATE XCAS NIN VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
 
 * IREF output, 1:1
-XMM_REF NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=48 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ matches the input, 8 units
-XMC_REF IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ cascode, 8 units
+XMM_REF1 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of 8, matches the input
+XMM_REF2 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMM_REF3 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMM_REF4 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMM_REF5 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMM_REF6 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMM_REF7 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMM_REF8 NREF MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit of the IREF copy
+XMC_REF1 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit of 8
+XMC_REF2 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_REF3 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_REF4 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_REF5 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_REF6 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_REF7 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
+XMC_REF8 IREF XCAS NREF VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode unit
 
 * IB_INT output, 1:8
 XMM_INT NINT MGATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit, Iref/8
@@ -53,6 +89,18 @@ XMP_D2 PGATE PGATE VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.2
 XMP_D3 PGATE PGATE VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit 3 of 4
 XMP_D4 PGATE PGATE VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit 4 of 4
 XMP_O IPED PGATE VSSA VSSA sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, Iref/256 out of SUM
+
+* dummies at the ends of the mirror array and the resistor row
+XMM_DUM1 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, mirror row end
+XMM_DUM2 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, mirror row end
+XMM_DUM3 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, mirror row end
+XMM_DUM4 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, mirror row end
+XMC_DUM1 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, cascode row end
+XMC_DUM2 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, cascode row end
+XMC_DUM3 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, cascode row end
+XMC_DUM4 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy, cascode row end
+XRDUM1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ dummy, resistor row end
+XRDUM2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=6.47 $ dummy, resistor row end
 
 * power-down clamps
 XMX_BIAS IB_VI ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
