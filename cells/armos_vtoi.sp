@@ -108,12 +108,4 @@ XMX_MIR MGATE ENA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 
 XMX_FG FGATE ENB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 XMX_PED PGATE ENB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
-* wire load estimate
-CW_FG FGATE VSSA 5f
-CW_FB VFB VSSA 10f
-CW_MG MGATE VSSA 30f
-CW_XC XCAS VSSA 30f
-CW_REF IREF VSSA 20f
-CW_INT IB_INT VSSA 20f
-CW_PED IPED VSSA 10f
 .ends armos_vtoi
