@@ -1,5 +1,4 @@
 ARMOS V-to-I reference loop gain with its real neighbours
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_bias.sp
 .include ../cells/armos_vtoi.sp
 .include ../cells/armos_fbsw.sp
@@ -16,7 +15,8 @@ XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
 XDRVLOAD ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference loaded by the steering pair with Q high, SUM held by the integrator in reset
-XVTOI vdda 0 ena vref ib_vi iref sum ib_int armos_vtoi
+XVTOI vdda 0 ena vref ib_vi iref_out sum ib_int armos_vtoi
+VIREFSENSE iref_out iref 0
 XFBSW vdda 0 vcm iref vdda 0 sum armos_fbsw
 XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
 
@@ -24,11 +24,12 @@ XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xvtoi.vfb) @r.xvtoi.xrref1.rbody[i]
+save v(vref) v(xvtoi.vfb) i(VIREFSENSE)
 
-* Iref from a transient average
+* Iref at the IREF port from a transient average. A device probe would not survive extraction,
+* which renumbers the devices.
 tran 10n 10u
-meas tran iref_avg avg @r.xvtoi.xrref1.rbody[i] from=5u to=10u
+meas tran iref_avg avg i(VIREFSENSE) from=5u to=10u
 meas tran vfb_avg avg v(xvtoi.vfb) from=5u to=10u
 meas tran vref_avg avg v(vref) from=5u to=10u
 let iref_ua = iref_avg*1e6
