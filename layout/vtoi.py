@@ -7,7 +7,7 @@ import devices as dev
 NAME = "armos_vtoi"
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
-NLVT, PLVT = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # The main channel runs across the cell between the NMOS row (mirrored, pins up) and the PMOS blocks above it.
 NMOS_Y = 0.0
@@ -22,7 +22,7 @@ PAD = 0.185
 TRACK = 0.5
 
 # Mirror array: two row pairs, each a row of main devices over a row of cascodes. A is the input, B the IREF copy,
-# C the IB_INT unit, P the pedestal copy and D a dummy. Columns are mirrored left to right in each row.
+# C the IB_INT unit, P the pedestal copy and D a dummy. Each row reads the same from either end.
 MIRROR_X = 2.0
 COLUMN = 5.25
 MAIN_LENGTH = 4.58
@@ -56,16 +56,15 @@ class Channel:
     def y(self, net):
         return SLOT_0 + SLOTS.index(net) * PITCH
 
-    def drop(self, x, pins, net, y_track=None):
-        y_track = self.y(net) if y_track is None else y_track
+    def drop(self, x, pins, net):
+        y_track = self.y(net)
         ys = [pin.center().y for pin in pins]
         for pin in pins:
             via_on_bus(self.cell, x, pin)
         dev.stack_at(self.cell, x, y_track, "met2", "met3")
         low, high = min(ys + [y_track]), max(ys + [y_track])
         dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
-        if net in SLOTS:
-            self.spans[net].append(x)
+        self.spans[net].append(x)
         self.verticals.append((net, x, low, high))
 
     def vertical(self, net, x, low, high):
@@ -220,7 +219,7 @@ def draw_quad(cell, layout, channel, x0):
             channel.drop(x + offsets[0], [placed.box("g")], gate)
             channel.drop(x + offsets[1], [placed.box("d")], drain)
         sources = [placed.box("s") for placed in rows[row]]
-        tail = dev.rect(cell, "met1", dev.box(x0 - 0.95, sources[0].bottom, sources[-1].right, sources[0].top))
+        dev.rect(cell, "met1", dev.box(x0 - 0.95, sources[0].bottom, sources[-1].right, sources[0].top))
     # tail strip on the left
     strip_x = x0 - 0.8
     low, high = rows[0][0].box("s"), rows[1][0].box("s")
@@ -263,7 +262,7 @@ def draw_bias(cell, layout, channel, x0, strip):
     rail = dev.rect(cell, "met1", dev.box(strip.left, level - 0.3, sources[-1].right, level))
     tap = tap_row(cell, x0, sources[-1].right, level + 0.55, "n")
     dev.rect(cell, "met1", dev.box(strip.left, rail.bottom, sources[-1].right, tap.top))
-    return sources[-1].right, tap.top
+    return sources[-1].right
 
 
 def draw_nmos(cell, layout, channel, x0):
@@ -345,7 +344,7 @@ def draw_resistors(cell, layout, channel, x0):
         dev.rect(cell, "met1", dev.box(tap.left, VSSA_Y - 0.3, tap.right, tap.top))
         side = pin("D0", "b") if x < x0 else pin("D9", "b")
         dev.rect(cell, "met1", dev.box(min(tap.left, side.left), side.bottom, max(tap.right, side.right), side.bottom + 0.6))
-    return x0 + (len(RES_ROW) - 1) * RES_PITCH + 1.9, y - 2.3
+    return x0 + (len(RES_ROW) - 1) * RES_PITCH + 1.9
 
 
 def draw(layout):
@@ -355,7 +354,7 @@ def draw(layout):
     rails, mirror_left, mirror_right, mirror_top = draw_mirror(cell, layout, channel)
     quad_x = QUAD_X
     quad_right, quad_top, quad_strip = draw_quad(cell, layout, channel, quad_x)
-    bias_right, bias_top = draw_bias(cell, layout, channel, quad_right + 1.8, quad_strip)
+    bias_right = draw_bias(cell, layout, channel, quad_right + 1.8, quad_strip)
 
     # one n-well over every PMOS
     dev.rect(cell, "nwell", dev.box(mirror_left - 1.0, PMOS_Y - 0.4, bias_right + 0.5, mirror_top))
@@ -366,7 +365,7 @@ def draw(layout):
     dev.rect(cell, "met1", dev.box(quad_strip.left, quad_top.bottom, quad_strip.right, lower_rail.top))
 
     nmos_right = draw_nmos(cell, layout, channel, mirror_left)
-    res_right, res_bottom = draw_resistors(cell, layout, channel, nmos_right + 1.5)
+    res_right = draw_resistors(cell, layout, channel, nmos_right + 1.5)
     dev.wire(cell, "met1", [(mirror_left - 1.0, VSSA_Y), (res_right, VSSA_Y)], 0.6)
 
     # compensation capacitor above the quad: top plate FGATE, bottom plate VSSA
