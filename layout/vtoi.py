@@ -356,8 +356,9 @@ def draw(layout):
     quad_right, quad_top, quad_strip = draw_quad(cell, layout, channel, quad_x)
     bias_right = draw_bias(cell, layout, channel, quad_right + 1.8, quad_strip)
 
-    # one n-well over every PMOS
-    dev.rect(cell, "nwell", dev.box(mirror_left - 1.0, PMOS_Y - 0.4, bias_right + 0.5, mirror_top))
+    # n-well over the mirror, and over the quad and the bias row
+    dev.rect(cell, "nwell", dev.box(mirror_left - 1.0, PMOS_Y - 0.4, mirror_right + 1.0, mirror_top))
+    dev.rect(cell, "nwell", dev.box(mirror_right + 0.5, PMOS_Y - 0.4, bias_right + 0.5, quad_top.top + 0.3))
 
     # the lower mirror rail carries VDDA to the quad
     lower_rail = rails[0]
