@@ -31,6 +31,7 @@ ROWS = ["DBABAPABABD", "DABABCBABAD"]   # lower pair first
 GROUPS = {"A": ("NIN", "MGATE"), "B": ("NREF", "IREF"), "C": ("NINT", "IB_INT"), "P": ("NPED", "PGATE")}
 TIE_RISE = 9.0          # cascode origin to main origin
 PAIR_RISE = 17.8        # one row pair to the next
+TIES = {"NIN": 7.25, "NREF": 8.05}      # tracks that join a group's internal nodes, above the cascode origin
 # offsets in a column: long drop of the upper pair, jumper, drop of the lower pair, gate-line drops
 LONG, JUMP, SHORT, GATE = 1.0, 2.0, 2.6, 3.6
 
@@ -98,12 +99,6 @@ def extend(cell, area, x):
     dev.rect(cell, "met1", dev.box(min(area.left, x - 0.2), area.bottom, max(area.right, x + 0.2), area.top))
 
 
-def bridge(cell, first, second):
-    """Join two met1 bars at the same height."""
-    dev.rect(cell, "met1", dev.box(min(first.left, second.left), max(first.bottom, second.bottom),
-                                   max(first.right, second.right), min(first.top, second.top)))
-
-
 def tap_row(cell, x1, x2, y, kind):
     """A tap strip whose met1 is centred on y."""
     return dev.tap(cell, dev.box(x1, y - dev.TAP_WIDTH / 2, x2, y + dev.TAP_WIDTH / 2), kind)
@@ -122,7 +117,7 @@ def draw_mirror(cell, layout, channel):
         cascode_y = PMOS_Y + pair * PAIR_RISE
         main_y = cascode_y + TIE_RISE
         tie_y = cascode_y + 7.22
-        ties = {"NIN": cascode_y + 7.25, "NREF": cascode_y + 8.05}
+        ties = {net: cascode_y + offset for net, offset in TIES.items()}
         placed = []
         for column, kind in enumerate(pattern):
             x = MIRROR_X + column * COLUMN
@@ -194,8 +189,7 @@ def draw_mirror(cell, layout, channel):
 
     # internal nodes of the two pairs joined at the sides
     for net, x in (("NIN", left - 0.6), ("NREF", right + 0.6)):
-        offset = 7.25 if net == "NIN" else 8.05
-        low, high = PMOS_Y + offset, PMOS_Y + PAIR_RISE + offset
+        low, high = PMOS_Y + TIES[net], PMOS_Y + PAIR_RISE + TIES[net]
         for y in (low, high):
             dev.stack_at(cell, x, y, "met2", "met3")
         dev.wire(cell, "met2", [(x, low), (x, high)], 0.3)
