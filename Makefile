@@ -1,6 +1,7 @@
 # ARMOS build: RTL for the co-simulated sequencer, then benches through signoff
 
 CONFIG := signoff/armos.toml
+CORE_CONFIG := signoff/armos_core.toml
 TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
@@ -28,18 +29,19 @@ build/layout/%.gds: layout/*.py
 	$(PYTHON_EXE) layout/core.py
 
 # Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
-sequence: rtl
+sequence: rtl layout
 	signoff sim $(CONFIG) sequence --corner $(TT)
 
 # One bench at one corner while designing, e.g. make sim BENCH=channel CORNER=ss_n20C_1v62
 BENCH ?= channel
 CORNER ?= $(TT)
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: rtl
+# Both configurations run whole, the second even when the first fails.
+test: rtl layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE_CONFIG) || status=$$?; exit $$status
 
 clean:
 	rm -rf build

@@ -38,6 +38,33 @@ VPROBE_RSENS rsens_value 0 {rsens}
 VPROBE_SELECT select_value 0 {select_sensor}
 
 XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
+
+* Rref of this corner, from a bank of sixteen strings of the four Rref units at the 0.2 V that Rref sees. A
+* device inside the drawn armos_vtoi has no name in its extraction, and the bank's 64 units carry a quarter of
+* the mismatch of Rref's own four.
+.subckt rref_string top
+XU1 top n1 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
+XU2 n1 n2 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
+XU3 n2 n3 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
+XU4 n3 0 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
+.ends rref_string
+VRREF_BANK rref_bank 0 0.2
+XRB1 rref_bank rref_string
+XRB2 rref_bank rref_string
+XRB3 rref_bank rref_string
+XRB4 rref_bank rref_string
+XRB5 rref_bank rref_string
+XRB6 rref_bank rref_string
+XRB7 rref_bank rref_string
+XRB8 rref_bank rref_string
+XRB9 rref_bank rref_string
+XRB10 rref_bank rref_string
+XRB11 rref_bank rref_string
+XRB12 rref_bank rref_string
+XRB13 rref_bank rref_string
+XRB14 rref_bank rref_string
+XRB15 rref_bank rref_string
+XRB16 rref_bank rref_string
 * logic input and wire load estimate
 CQ q 0 10f
 
@@ -47,7 +74,7 @@ CQ q 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(xch.xvtoi.vfb) @r.xch.xvtoi.xrref1.rbody[i]
+save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(xch.xvtoi.vfb) i(VRREF_BANK)
 run
 
 * averages over the counted cycles
@@ -55,9 +82,10 @@ let t0 = 70*200e-9 + 100e-9
 let t1 = t0 + 256*200e-9
 meas tran idd_avg avg i(vdda) from=$&t0 to=$&t1
 meas tran rtop_avg avg v(xch.xvtoi.vfb) from=$&t0 to=$&t1
-meas tran irref_avg avg @r.xch.xvtoi.xrref1.rbody[i] from=$&t0 to=$&t1
+meas tran ibank_avg avg i(VRREF_BANK) from=$&t0 to=$&t1
 meas tran rext_avg avg v(rext) from=$&t0 to=$&t1
-let iref_ua = abs(irref_avg)*1e6
+let rref = 16*0.2/abs(ibank_avg)
+let iref_ua = 1e6*rtop_avg/rref
 let idd_ua = -idd_avg*1e6
 let rext_leak_na = rext_avg/49.9e3*1e9
 print iref_ua idd_ua rext_leak_na
@@ -71,7 +99,7 @@ let dump = v(xch.xfbsw.dump)
 let vdda_level = v(vdda)
 let t_count = zero + t0
 let cycles = zero + 256
-let rref_ohm = zero + rtop_avg/abs(irref_avg)
+let rref_ohm = zero + rref
 let rsens_ohm = v(rsens_value)
 let select_sensor = v(select_value)
 wrdata channel.txt q sum_node vcm dump vdda_level t_count cycles rref_ohm rsens_ohm select_sensor

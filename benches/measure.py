@@ -249,9 +249,9 @@ def startup(folder):
     end = time >= time[-1] - 5e-6
     if abs(float(np.mean(waves["sns"][end])) / PAD_LEVEL - 1) > 0.1:
         raise MeasureError("the sensor pad does not end near the reference, so the channel did not start")
-    if min(float(np.mean(waves[name][end])) for name in ("ibias", "iref")) <= 0:
+    if min(float(np.mean(waves[name][end])) for name in ("ibias", "vrref")) <= 0:
         raise MeasureError("a bias current ends at zero, so a block did not start")
-    times = [settling_time(time, waves[name], float(np.mean(waves[name][end])), 0.01, ramp_end) for name in ("ibias", "iref", "vcm", "sns")]
+    times = [settling_time(time, waves[name], float(np.mean(waves[name][end])), 0.01, ramp_end) for name in ("ibias", "vrref", "vcm", "sns")]
     return {"t_start_us": 1e6 * max(times), "idd_ua": 1e6 * float(np.mean(waves["idd"][end]))}
 
 

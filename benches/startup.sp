@@ -34,18 +34,18 @@ CQ q 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdda) v(xch.vcm) v(sns) v(tramp_value) @r.xch.xbias.xrs1.rbody[i] @r.xch.xvtoi.xrref1.rbody[i]
+save i(vdda) v(xch.vcm) v(sns) v(tramp_value) @r.xch.xbias.xrs1.rbody[i] v(xch.xvtoi.vfb)
 run
 
-* measure.py takes the last time that the bias core current, Iref, VCM or the sensor current is outside 1% of
-* its final value. The supply current is only reported: it also holds the dump regulator's slow hold node, which
-* has nothing to start while the clock rests.
+* measure.py takes the last time that the bias core current, the Rref voltage (Iref times Rref), VCM or the
+* sensor current is outside 1% of its final value. The supply current is only reported: it also holds the dump
+* regulator's slow hold node, which has nothing to start while the clock rests.
 let idd = -i(vdda)
 let ibias = @r.xch.xbias.xrs1.rbody[i]
-let iref = @r.xch.xvtoi.xrref1.rbody[i]
+let vrref = v(xch.xvtoi.vfb)
 let vcm = v(xch.vcm)
 let sns = v(sns)
 let t_ramp = v(tramp_value)
-wrdata startup.txt idd ibias iref vcm sns t_ramp
+wrdata startup.txt idd ibias vrref vcm sns t_ramp
 .endc
 .end

@@ -394,9 +394,9 @@ def settling(time, start, final, tau):
 def test_startup_takes_the_slowest_signal(tmp_path, slow):
     time = np.linspace(0, 60e-6, 60001)
     ramp = 20e-6
-    taus = {"ibias": 0.2e-6, "iref": 0.3e-6, "vcm": 0.4e-6, "sns": 0.5e-6}
+    taus = {"ibias": 0.2e-6, "vrref": 0.3e-6, "vcm": 0.4e-6, "sns": 0.5e-6}
     taus[slow] = 1e-6
-    finals = {"ibias": 1e-6, "iref": 14e-6, "vcm": 0.9, "sns": 0.2}
+    finals = {"ibias": 1e-6, "vrref": 0.2, "vcm": 0.9, "sns": 0.2}
     columns = {"time": time, "idd": np.full_like(time, 70e-6), "t_ramp": np.full_like(time, ramp)}
     columns.update({name: settling(time, ramp, finals[name], taus[name]) for name in taus})
     write_waves(tmp_path / "startup.txt", columns)
@@ -406,7 +406,7 @@ def test_startup_takes_the_slowest_signal(tmp_path, slow):
 def test_startup_without_the_pad_fails(tmp_path):
     time = np.linspace(0, 60e-6, 6001)
     columns = {"time": time, "idd": np.full_like(time, 70e-6), "t_ramp": np.full_like(time, 20e-6),
-               "ibias": settling(time, 20e-6, 1e-6, 1e-7), "iref": settling(time, 20e-6, 14e-6, 1e-7),
+               "ibias": settling(time, 20e-6, 1e-6, 1e-7), "vrref": settling(time, 20e-6, 0.2, 1e-7),
                "vcm": settling(time, 20e-6, 0.9, 1e-7), "sns": np.zeros_like(time)}
     write_waves(tmp_path / "startup.txt", columns)
     with pytest.raises(measure.MeasureError):
