@@ -68,7 +68,7 @@ XRB16 rref_bank rref_string
 * logic input and wire load estimate
 CQ q 0 10f
 
-.tran 10n {tstop}
+.tran 10n {tstop} 0 {tmax}
 
 .control
 set num_threads=1

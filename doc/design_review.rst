@@ -71,3 +71,58 @@ plan, and the bench or run that now covers it. Figures from these runs are in th
      - minor
      - At most 4 nA for each deselected cascode at ff and 85 C.
      - Bench ``channel`` prints ``rext_leak_na``, the current into the deselected REXT pad.
+
+Review of the first landing
+---------------------------
+
+The landed channel was read cell by cell and run from fresh clones, at four crossings, and as a whole sequence with
+its clock, selects and Q saved. These findings were fixed or are still open as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that shows it closed
+   * - The 2048-cycle sequence gave NSNS = 1467 at 20 kOhm where the channel alone counts 1474. The band of the
+       clock's adc_bridge passed each edge through the unknown state, Icarus took 0 to X and X to 1 as two rising
+       edges, and armos_seq stepped twice a period.
+     - serious
+     - CLK has its own bridge with one threshold. The sequence benches print the clock periods of each conversion
+       and the ones of Q at its falling edges beside the logic's counts.
+     - Rows sequence_periods, sequence_count_match, sequence256_periods and sequence256_count_match, and
+       function_tt, in CI. The 2048-cycle sequence at tt gave 2048 periods a conversion, 8, 595 and 1474
+       counts equal to the waveform's, and R within 0.10 %.
+   * - The dump regulator's hold node ROUT sees about 25 fF behind 40 kOhm, so 1 fF of extracted coupling from
+       QB, GSHUNT or GDUMP kicks it by about 80 mV.
+     - serious
+     - A 0.3 pF MIM on ROUT itself, and a VSSA wall in the drawn armos_fbsw between ROUT and the switching
+       gates (0.36 fF from GSHUNT, 0.005 fF from QB left in the extraction).
+     - Row fbsw_charge_fc on the extracted cell at three corners in the core configuration; channel_open's
+       dump_dev_mv on the extraction. The dump node row itself stays open.
+   * - The design-review table described a flipped voltage follower on the dump node, which was not built.
+     - minor
+     - The table now describes the clocked regulator.
+     - Reading.
+   * - Benches named the kit's install folder literally.
+     - minor
+     - The kit's standard cells come through signoff's ``[spice] include`` from PDK_ROOT, and no signoff bench
+       holds a ``.lib`` line.
+     - Every bench in CI.
+   * - comp_speed found no decision at ff.
+     - minor
+     - The comparator's decision depends on its previous decision by about 20 mV, so its output alternates every
+       cycle near the threshold and the bench's trip search took the first toggle as the trip point.
+     - comp_speed at three corners over ten mismatch samples (doc/failures_comp.md).
+   * - The selects are decoded from the state, so a channel change from 1 to 2 can glitch SEL_OPEN.
+     - minor
+     - Not fixed yet: registered outputs come with the logic's own bench.
+     - Open (signoff/pending, logic-bench).
+   * - Two fresh-clone CI runs passed the sequence bench's 40-minute limit. With the logic at the real clock the
+       sequence ran with trtol cut to 1 by ngspice for the XSPICE devices.
+     - serious
+     - ``.options xtrtol=7`` restores the default of every other bench (doc/failures_sequence.md). The
+       sequence's limit is 60 minutes, and CI's total CPU time is printed at the end of every run.
+     - CI on a fresh clone, times in the README.
