@@ -6,9 +6,13 @@ TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all rtl layout sequence test sim clean
+.PHONY: all deps rtl layout sequence test sim clean
 
-all: sequence
+all: deps sequence
+
+# Python packages that the measurements and the layout scripts import
+deps:
+	@python3 -c "import numpy, klayout.db" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy klayout
 
 rtl: $(SEQ_VVP)
 
@@ -39,7 +43,7 @@ sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run whole, the second even when the first fails.
-test: rtl layout
+test: deps rtl layout
 	python3 -m pytest -q tests
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE_CONFIG) || status=$$?; exit $$status
 
