@@ -26,18 +26,32 @@ XMS4 stack_n stack_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=
 
 * input pair and tail
 XMT tail IB_INT VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ tail, 4 IB
-XM1 fold_left SUM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ inverting input, weak inversion for gm/Id, lvt for tail headroom at 1.62 V
-XM2 fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ non-inverting input, matches XM1
+* The pair is drawn as a common-centroid quad of four units a side (ABBA over BAAB).
+XM1A fold_left SUM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ inverting input, unit 1 of 4, weak inversion for gm/Id, lvt for tail headroom at 1.62 V
+XM1B fold_left SUM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ inverting input, unit 2 of 4
+XM1C fold_left SUM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ inverting input, unit 3 of 4
+XM1D fold_left SUM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ inverting input, unit 4 of 4
+XM2A fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ non-inverting input, unit 1 of 4, matches XM1
+XM2B fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ non-inverting input, unit 2 of 4
+XM2C fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ non-inverting input, unit 3 of 4
+XM2D fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ non-inverting input, unit 4 of 4
 
 * folded cascode
-XM3 fold_left bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 4 IB: 2 IB for the input device, 2 IB down the fold
-XM4 fold_right bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XM3
+* The fold sources and the mirror are split in two units a side and interdigitated (ABBA).
+XM3A fold_left bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 IB: 2 IB for the input device, 2 IB down the fold, unit 1 of 2
+XM3B fold_left bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 2 of 2
+XM4A fold_right bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM3, unit 1 of 2
+XM4B fold_right bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 2 of 2
 XM5 branch_left casc_p fold_left VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS cascode, short L for a fast fold pole
 XM6 gate_p casc_p fold_right VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM5
-XM7 branch_left casc_n mirror_left VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS cascode of the mirror
-XM8 gate_n casc_n mirror_right VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM7
-XM9 mirror_left branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, 2 IB, short L keeps its pole well above the unity-gain frequency
-XM10 mirror_right branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM9
+XM7A branch_left casc_n mirror_left VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS cascode of the mirror, unit 1 of 2
+XM7B branch_left casc_n mirror_left VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2 of 2
+XM8A gate_n casc_n mirror_right VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM7, unit 1 of 2
+XM8B gate_n casc_n mirror_right VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2 of 2
+XM9A mirror_left branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, 2 IB, short L keeps its pole well above the unity-gain frequency, unit 1 of 2
+XM9B mirror_left branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2 of 2
+XM10A mirror_right branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM9, unit 1 of 2
+XM10B mirror_right branch_left VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2 of 2
 
 * class-AB control
 XMA1 gate_n class_p gate_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shares the 2 IB output branch with its partner
