@@ -3,9 +3,10 @@
 CONFIG := signoff/armos.toml
 TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
+PYTHON_EXE ?= python3
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all rtl sequence test sim clean
+.PHONY: all rtl layout sequence test sim clean
 
 all: sequence
 
@@ -14,6 +15,10 @@ rtl: $(SEQ_VVP)
 build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
+
+# Drawn core cells, written to build/layout/CELL.gds
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 # Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
 sequence: rtl

@@ -1,5 +1,4 @@
 ARMOS integrator loop gain with Cint feedback and comparator load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_integ.sp
 .include ../cells/armos_fbsw.sp
 .include ../cells/armos_vtoi.sp

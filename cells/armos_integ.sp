@@ -93,16 +93,4 @@ XMD7 branch_left disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12
 XMD8 gate_p disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
 XMD9 gate_n disable VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp, minimum size
 
-* wire load estimate
-CW1 SUM VSSA 20f
-CW2 OUT VSSA 20f
-CW3 fold_left VSSA 3f
-CW4 fold_right VSSA 3f
-CW5 gate_p VSSA 5f
-CW6 gate_n VSSA 5f
-CW7 IB_INT VSSA 10f
-CW8 VCM VSSA 5f
-* Cint bottom plate to substrate, on OUT
-CW9 OUT VSSA 150f
-
 .ends armos_integ
