@@ -14,25 +14,36 @@ PFET, PLVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 PORTS = ["VDDA", "VSSA", "ENA", "IB_INT", "VCM", "SUM", "OUT", "INT_RST"]
 SUPPLIES = {"VDDA": 1.0, "VSSA": 1.0}
 
-# Wiring: each pin drops on met2 to its net's met3 track in the channel beside its row, and nets that
-# more than one channel needs run up met2 spines left of the rows.
+# Each pin drops on met2 to its net's met3 track in the channel beside its row. Nets that more than one
+# channel needs go up met2 verticals: bias and control nets on spines left of the rows, signal nets on
+# risers in gaps that every row leaves between the bias devices, the signal path and the compensation.
+RISERS_PAIR = ["SUM", "VCM", "tail", "fold_left", "fold_right", "branch_left", "mirror_left", "mirror_right"]
+RISERS_OUTPUT = ["OUT", "gate_n", "gate_p", "zero_n", "zero_p"]
+# Signal nets keep a quiet track or an empty one between them, because the fold and mirror pairs swing in
+# opposite directions and their coupling costs phase margin.
+SIGNALS = set(RISERS_PAIR + RISERS_OUTPUT)
+
 PITCH = 0.85
 TRACK = 0.5
 DROP = 0.2
 COLUMN = 0.55
 EDGE = 0.25
 SLOT_GAP = 0.8
-SPINE_PITCH = 0.9
+VERTICAL_PITCH = 0.9
 SPINE = 0.4
+RISER = 0.3
+RISER_PITCH = 1.8
 ROW_GAP = 1.0
 STRIP_GAP = 0.4
 
 UNIT_CAP = 30
 COMP_CAP = 8
-RZ_LENGTH = 93
-RZ_PITCH = 2.5
 MIM_LANDING = -2.0
 MIM_GAP = 3.5
+# Each nulling resistor is two straight halves in series, joined at the far end, so that both of its
+# terminals sit beside the compensation capacitors.
+RZ_HALF = 46.5
+RZ_PITCH = 2.5
 
 
 def via1(cell, x, bar):
@@ -57,7 +68,6 @@ class Channel:
         self.cell, self.side = cell, side
         self.drops = []
         self.order = []
-        self.edge = None
         self.track_y = {}
 
     def drop(self, x, pins, net):
@@ -70,13 +80,22 @@ class Channel:
     def nets(self):
         return set(self.order)
 
-    def finish(self, edge, spines):
-        """Tracks start PITCH away from edge, the outermost pin of the row."""
-        self.order.sort(key=lambda net: (net not in SUPPLIES, net))
-        for index, net in enumerate(self.order):
-            self.track_y[net] = dev.snap(edge + self.side * (0.7 + index * PITCH))
+    def finish(self, edge, verticals):
+        """Tracks start 0.7 um beyond edge, the outermost pin of the row, and reach the net's vertical."""
+        loud = sorted(net for net in self.order if net in SIGNALS)
+        quiet = sorted((net for net in self.order if net not in SIGNALS), key=lambda net: (net not in SUPPLIES, net))
+        slots = []
+        while loud or quiet:
+            slots.append(quiet.pop(0) if quiet else None)
+            if loud:
+                slots.append(loud.pop(0))
+        if slots[-1] is None:
+            slots.pop()
+        for index, net in enumerate(slots):
+            if net:
+                self.track_y[net] = dev.snap(edge + self.side * (0.7 + index * PITCH))
         spans = defaultdict(list)
-        verticals = []
+        placed = []
         for x, pins, net in self.drops:
             y_track = self.track_y[net]
             ys = []
@@ -86,15 +105,22 @@ class Channel:
             low, high = min(ys + [y_track]), max(ys + [y_track])
             dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
             spans[net].append(x)
-            verticals.append((net, x, low, high))
+            placed.append((net, x, low, high))
         for net, xs in spans.items():
-            if net in spines:
-                xs.append(spines[net])
-                dev.stack_at(self.cell, spines[net], self.track_y[net], "met2", "met3")
+            for x in verticals.get(net, []):
+                xs.append(x)
+                dev.stack_at(self.cell, x, self.track_y[net], "met2", "met3")
             dev.wire(self.cell, "met3", [(min(xs), self.track_y[net]), (max(xs), self.track_y[net])], TRACK)
+        for net, xs in verticals.items():
+            if net not in spans:
+                continue
+            for x in xs:
+                for other, x2, low, high in placed:
+                    if other != net and abs(x - x2) < 0.6:
+                        raise ValueError(f"channel: drop of {other} at x={x2:.2f} on the vertical of {net}")
         problems = []
-        for index, (net, x, low, high) in enumerate(verticals):
-            for other, x2, low2, high2 in verticals[index + 1:]:
+        for index, (net, x, low, high) in enumerate(placed):
+            for other, x2, low2, high2 in placed[index + 1:]:
                 if net != other and abs(x - x2) < 0.5 and low < high2 + 0.5 and low2 < high + 0.5:
                     problems.append(f"{net} at x={x:.2f} and {other} at x={x2:.2f}")
         if problems:
@@ -102,63 +128,29 @@ class Channel:
 
 
 class Row:
-    """A row of devices in slots from left to right, optionally with a second row mirrored above a shared tap strip.
-    The lower row's pins drop into a channel below it, the upper row's into one above it."""
+    """Devices in slots from left to right on a lower row, and optionally on an upper row mirrored above a shared
+    tap strip. The lower row's pins drop into a channel below it, the upper row's into one above it.
+    finger is the tallest finger on each row, which sets the strip and the upper row."""
 
-    def __init__(self, layout, name, left, supply=None, pmos=False):
+    def __init__(self, layout, name, left, finger, supply, pmos=False):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.left, self.supply, self.pmos = left, supply, pmos
-        self.lower = Channel(self.cell, -1)
-        self.upper = Channel(self.cell, +1)
-        self.plans = {"lower": [], "upper": []}
-        self.placed = {}
-        self.strip = None
+        self.channels = {"lower": Channel(self.cell, -1), "upper": Channel(self.cell, +1)}
+        self.cursor = {"lower": left, "upper": left}
+        self.placed = defaultdict(list)
         self.straps = []
+        lower, upper = finger
+        self.strip_bottom = lower + dev.BUS_GAP + 0.3 + STRIP_GAP
+        self.strip_top = self.strip_bottom + dev.TAP_WIDTH
+        self.upper_y = self.strip_top + STRIP_GAP + 0.3 + dev.BUS_GAP + (upper or 0)
 
-    def add(self, half, name, model, w, l, nets, nf=1):
-        """nets: drain, gate, source."""
+    def skip(self, half, x):
+        self.cursor[half] = max(self.cursor[half], x)
+
+    def add(self, half, model, w, l, nets, nf=1):
+        """nets: drain, gate, source. A source on the row's supply is strapped to the tap strip."""
         device = dev.mosfet(self.layout, model, w, l, nf, body=None, well=False)
-        self.plans[half].append((name, device, nets))
-
-    def gap(self, half, width):
-        self.plans[half].append((None, width, None))
-
-    @staticmethod
-    def _finger(device):
-        return device.pins["s"][1].bottom - dev.BUS_GAP
-
-    def build(self):
-        lower = [device for name, device, nets in self.plans["lower"] if name]
-        upper = [device for name, device, nets in self.plans["upper"] if name]
-        low_top = max(self._finger(device) for device in lower) + dev.BUS_GAP + 0.3
-        strip_bottom = low_top + STRIP_GAP
-        strip_top = strip_bottom + dev.TAP_WIDTH
-        self.upper_y = strip_top + STRIP_GAP + 0.3 + dev.BUS_GAP + max((self._finger(d) for d in upper), default=0)
-        right = self.left
-        for half in ("lower", "upper"):
-            x = self.left
-            for name, device, nets in self.plans[half]:
-                if name is None:
-                    x += device
-                    continue
-                x = self._slot(half, x, name, device, nets) + SLOT_GAP
-            right = max(right, x - SLOT_GAP)
-        self.right = right
-        strip = dev.box(self.left, strip_bottom, right, strip_top)
-        self.strip = dev.tap(self.cell, strip, "n" if self.pmos else "p")
-        for placed, half in self.straps:
-            bus = placed.box("s")
-            x = bus.center().x
-            if half == "lower":
-                dev.rect(self.cell, "met1", dev.box(x - 0.15, bus.top - 0.1, x + 0.15, self.strip.center().y))
-            else:
-                dev.rect(self.cell, "met1", dev.box(x - 0.15, self.strip.center().y, x + 0.15, bus.bottom + 0.1))
-        if self.pmos:
-            top = strip_top if not upper else self.upper_y
-            dev.rect(self.cell, "nwell", dev.box(self.left - 0.4, -dev.WELL, right + 0.4, top + dev.WELL))
-
-    def _slot(self, half, x, name, device, nets):
         drain, gate, source = nets
         strap = source == self.supply
         groups = []
@@ -173,223 +165,295 @@ class Row:
                 groups.append((net, [pin]))
         length = device.pins["s"][1].width()
         width = max(length + 0.2, 2 * EDGE + (len(groups) - 1) * COLUMN)
+        x = self.cursor[half]
         origin = x + (width - length) / 2
         if half == "lower":
             placed = dev.place(self.cell, device, origin, 0.0)
         else:
             placed = dev.place(self.cell, device, origin, self.upper_y, mirror=True)
-        self.placed[name] = placed
+        self.placed[half].append(placed)
+        bars = {}
         for pin in ("d", "g", "s"):
             area = placed.box(pin)
-            dev.rect(self.cell, "met1", dev.box(x, area.bottom, x + width, area.top))
-        channel = self.lower if half == "lower" else self.upper
+            bars[pin] = dev.rect(self.cell, "met1", dev.box(x, area.bottom, x + width, area.top))
         if len(groups) == 1:
             columns = [x + width / 2]
         else:
             step = (width - 2 * EDGE) / (len(groups) - 1)
             columns = [x + EDGE + index * step for index in range(len(groups))]
         for column, (net, pins) in zip(columns, groups):
-            boxes = [("met1", dev.box(x, placed.box(pin).bottom, x + width, placed.box(pin).top)) for pin in pins]
-            channel.drop(column, boxes, net)
+            self.channels[half].drop(column, [("met1", bars[pin]) for pin in pins], net)
         if strap:
             self.straps.append((placed, half))
-        return x + width
+        self.cursor[half] = x + width + SLOT_GAP
+        return placed
 
-    def edges(self):
-        """Outermost pin edges below and above, where the channels begin."""
-        lower = [p for n, p in self.placed.items() if p.trans.is_mirror() is False]
-        upper = [p for n, p in self.placed.items() if p.trans.is_mirror()]
-        low = min((p.box("g").bottom for p in lower), default=0.0)
-        high = max((p.box("g").top for p in upper), default=0.0)
-        return low, high
+    def gap(self, half, width):
+        self.cursor[half] += width
+
+    @property
+    def right(self):
+        return max(self.cursor.values()) - SLOT_GAP
+
+    def build(self):
+        self.strip = dev.tap(self.cell, dev.box(self.left, self.strip_bottom, self.right, self.strip_top),
+                             "n" if self.pmos else "p")
+        for placed, half in self.straps:
+            bus = placed.box("s")
+            x = bus.center().x
+            if half == "lower":
+                dev.rect(self.cell, "met1", dev.box(x - 0.15, bus.top - 0.1, x + 0.15, self.strip.center().y))
+            else:
+                dev.rect(self.cell, "met1", dev.box(x - 0.15, self.strip.center().y, x + 0.15, bus.bottom + 0.1))
+        if self.pmos:
+            top = self.upper_y if self.placed["upper"] else self.strip_top
+            dev.rect(self.cell, "nwell", dev.box(self.left - 0.4, -dev.WELL, self.right + 0.4, top + dev.WELL))
 
     def nets(self):
-        return self.lower.nets | self.upper.nets
+        return self.channels["lower"].nets | self.channels["upper"].nets
 
-    def finish(self, spines):
-        low, high = self.edges()
-        self.lower.finish(low, spines)
-        if self.upper.drops:
-            self.upper.finish(high, spines)
+    def finish(self, verticals):
+        low = min(p.box("g").bottom for p in self.placed["lower"])
+        self.channels["lower"].finish(low, verticals)
+        if self.placed["upper"]:
+            high = max(p.box("g").top for p in self.placed["upper"])
+            self.channels["upper"].finish(high, verticals)
 
 
-def mim_unit(row, x, w, top_net, bottom_net):
+class Strip:
+    """A row of parts that are not MOSFETs in slots: its pins drop into a channel below it."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.channel = Channel(self.cell, -1)
+        self.channels = {"lower": self.channel}
+
+    def finish(self, verticals, edge):
+        self.channel.finish(edge, verticals)
+
+
+def mim_unit(strip, x, w, top_net, bottom_net):
     """A MIM unit at x with both plates brought down on met4 below it. The landings keep 1.6 um from the met3
     plate, which every unrelated met3 must clear by 1.2 um (1.34 um from the capm)."""
-    cell = row.cell
-    unit = dev.place(cell, dev.cap_mim(row.layout, w, w), x, 0.0)
+    cell = strip.cell
+    unit = dev.place(cell, dev.cap_mim(strip.layout, w, w), x, 0.0)
     for column, net, lane in ((x + 1.0, top_net, (x + 0.7, x + 1.3)), (x + w + 1.4, bottom_net, (x + w + 1.16, x + w + 1.64))):
         dev.rect(cell, "met4", dev.box(lane[0], MIM_LANDING - 0.2, lane[1], 1.0))
         pads = dev.stack_at(cell, column, MIM_LANDING, "met2", "met4")
-        row.lower.drop(column, [("met2", pads["met2"])], net)
+        strip.channel.drop(column, [("met2", pads["met2"])], net)
     return unit
 
 
-def own_tap_mosfet(row, x, model, w, l, nets, body):
+def own_tap_mosfet(strip, x, model, w, l, nets, body):
     """A MOSFET with its own body tap on the left, for the reset switch beside the Cint array."""
-    cell = row.cell
-    device = dev.mosfet(row.layout, model, w, l, 1, body="left")
-    placed = dev.place(cell, device, x, 0.0)
+    cell = strip.cell
+    placed = dev.place(cell, dev.mosfet(strip.layout, model, w, l, 1, body="left"), x, 0.0)
     tap = placed.box("b")
-    row.lower.drop(tap.center().x, [("met1", tap)], body)
+    strip.channel.drop(tap.center().x, [("met1", tap)], body)
     start = tap.center().x + 0.7
     right = start + 2 * COLUMN + EDGE
     for index, (pin, net) in enumerate(zip("dgs", nets)):
         area = placed.box(pin)
-        bar = dev.box(placed.box("s").left, area.bottom, right, area.top)
-        dev.rect(cell, "met1", bar)
-        row.lower.drop(start + index * COLUMN, [("met1", bar)], net)
+        bar = dev.rect(cell, "met1", dev.box(placed.box("s").left, area.bottom, right, area.top))
+        strip.channel.drop(start + index * COLUMN, [("met1", bar)], net)
     return right
+
+
+def comp_cap(top, layout, x, y, zero_x, gate_x):
+    """A compensation MIM right of the risers: its top plate left on met4 to the zero riser, its bottom plate
+    down and left under it to the gate riser. Returns the two landing heights."""
+    dev.place(top, dev.cap_mim(layout, COMP_CAP, COMP_CAP), x, y)
+    zero_y, gate_y = y + COMP_CAP / 2, y - 1.0
+    dev.rect(top, "met4", dev.box(zero_x - 0.2, zero_y - 0.2, x + 1.0, zero_y + 0.2))
+    dev.stack_at(top, zero_x, zero_y, "met2", "met4")
+    dev.rect(top, "met4", dev.box(x + COMP_CAP + 1.16, gate_y - 0.2, x + COMP_CAP + 1.64, y + 1.0))
+    dev.rect(top, "met4", dev.box(gate_x - 0.2, gate_y - 0.2, x + COMP_CAP + 1.64, gate_y + 0.2))
+    dev.stack_at(top, gate_x, gate_y, "met2", "met4")
+    return zero_y, gate_y
+
+
+def columns(start, nets, width=VERTICAL_PITCH):
+    return {net: dev.snap(start + index * width) for index, net in enumerate(nets)}
 
 
 def draw(layout):
     top = layout.create_cell(NAME)
-    spine_nets = ["VSSA", "VDDA"] + [net for net in PORTS if net not in SUPPLIES]
-    left = 26.0
+    left = 15.0
+    nrow = Row(layout, NAME + "_nmos", left, (5, 5), "VSSA")
+    prow = Row(layout, NAME + "_pmos", left, (8, None), "VDDA", pmos=True)
 
-    # input pair quad, mirror and cascodes, tail and bias
-    nrow = Row(layout, NAME + "_nmos", left, supply="VSSA")
+    # bias and enable devices
+    prow.add("lower", PFET, 4, 2, ("bias_p", "bias_p", "VDDA"))
+    prow.add("lower", PFET, 2, 2, ("casc_n", "bias_p", "VDDA"))
+    prow.add("lower", PFET, 2, 2, ("class_n", "bias_p", "VDDA"))
+    prow.add("lower", PFET, 1, 2, ("casc_p", "casc_p", "VDDA"))
+    prow.add("lower", PLVT, 0.5, 0.5, ("stack_p", "stack_p", "VDDA"))
+    prow.add("lower", PLVT, 2, 0.5, ("class_p", "class_p", "stack_p"))
+    prow.add("lower", PFET, 0.84, 0.5, ("disable", "ENA", "VDDA"))
+    prow.add("lower", PFET, 0.84, 0.5, ("reset_bar", "INT_RST", "VDDA"))
+    for drain in ("bias_p", "casc_p", "class_p"):
+        prow.add("lower", PFET, 0.42, 0.5, (drain, "ENA", "VDDA"))
+    nrow.add("lower", NFET, 8, 2, ("tail", "IB_INT", "VSSA"), nf=4)
+    nrow.add("lower", NFET, 2, 2, ("IB_INT", "IB_INT", "VSSA"))
+    nrow.add("lower", NFET, 2, 2, ("bias_p", "IB_INT", "VSSA"))
+    nrow.add("lower", NFET, 1, 2, ("casc_p", "IB_INT", "VSSA"))
+    nrow.add("lower", NFET, 1, 2, ("class_p", "IB_INT", "VSSA"))
+    nrow.add("lower", NFET, 0.42, 0.15, ("IB_INT", "disable", "VSSA"))
+    nrow.add("lower", NFET, 0.42, 0.15, ("disable", "ENA", "VSSA"))
+    nrow.add("lower", NFET, 0.42, 0.15, ("reset_bar", "INT_RST", "VSSA"))
+    nrow.add("upper", NLVT, 1, 0.5, ("class_n", "class_n", "stack_n"))
+    nrow.add("upper", NLVT, 1, 0.5, ("stack_n", "stack_n", "VSSA"))
+    nrow.add("upper", NLVT, 0.5, 2, ("casc_n", "casc_n", "VSSA"))
+    for drain in ("casc_n", "class_n"):
+        nrow.add("upper", NFET, 0.42, 0.15, (drain, "disable", "VSSA"))
+
+    # risers of the pair and fold
+    pair_x = max(prow.right, nrow.right) + 1.0
+    risers = columns(pair_x, RISERS_PAIR, RISER_PITCH)
+    signal_x = pair_x + len(RISERS_PAIR) * RISER_PITCH
+    for row, half in ((prow, "lower"), (nrow, "lower"), (nrow, "upper")):
+        row.skip(half, signal_x)
+
+    # input pair quad over the interdigitated fold sources
     pair = {"A": ("fold_left", "SUM", "tail"), "B": ("fold_right", "VCM", "tail")}
     for half, order in (("lower", "BAAB"), ("upper", "ABBA")):
-        for index, side in enumerate(order):
-            device = "XM1" if side == "A" else "XM2"
-            nrow.add(half, f"{device}_{half}{index}", NLVT, 5, 0.5, pair[side])
-        nrow.gap(half, 1.0)
+        for side in order:
+            nrow.add(half, NLVT, 5, 0.5, pair[side])
+        nrow.gap(half, 0.6)
+    folds = {"A": ("fold_left", "bias_p", "VDDA"), "B": ("fold_right", "bias_p", "VDDA")}
+    for side in "ABBA":
+        prow.add("lower", PFET, 8, 2, folds[side])
+
+    # cascodes, mirror and the class-AB output
+    prow.add("lower", PFET, 4, 0.5, ("branch_left", "casc_p", "fold_left"))
+    prow.add("lower", PFET, 4, 0.5, ("gate_p", "casc_p", "fold_right"))
+    prow.add("lower", PLVT, 2, 0.5, ("gate_n", "class_p", "gate_p"))
+    prow.add("lower", PLVT, 3, 0.5, ("OUT", "gate_p", "VDDA"))
     cascodes = {"A": ("branch_left", "casc_n", "mirror_left"), "B": ("gate_n", "casc_n", "mirror_right")}
-    for index, side in enumerate("ABBA"):
-        nrow.add("lower", f"XM78_{index}", NLVT, 2, 0.5, cascodes[side])
+    for side in "ABBA":
+        nrow.add("lower", NLVT, 2, 0.5, cascodes[side])
+    nrow.add("lower", NLVT, 8, 0.5, ("OUT", "gate_n", "VSSA"), nf=2)
     mirrors = {"A": ("mirror_left", "branch_left", "VSSA"), "B": ("mirror_right", "branch_left", "VSSA")}
-    for index, side in enumerate("ABBA"):
-        nrow.add("upper", f"XM910_{index}", NFET, 1, 0.5, mirrors[side])
-    for half in ("lower", "upper"):
-        nrow.gap(half, 1.0)
-    nrow.add("lower", "XMT", NFET, 8, 2, ("tail", "IB_INT", "VSSA"), nf=4)
-    nrow.add("lower", "XMB0", NFET, 2, 2, ("IB_INT", "IB_INT", "VSSA"))
-    nrow.add("lower", "XMB1", NFET, 2, 2, ("bias_p", "IB_INT", "VSSA"))
-    nrow.add("lower", "XMB3", NFET, 1, 2, ("casc_p", "IB_INT", "VSSA"))
-    nrow.add("lower", "XMB7", NFET, 1, 2, ("class_p", "IB_INT", "VSSA"))
-    nrow.add("lower", "XMD1", NFET, 0.42, 0.15, ("IB_INT", "disable", "VSSA"))
-    nrow.add("lower", "XMEN", NFET, 0.42, 0.15, ("disable", "ENA", "VSSA"))
-    nrow.add("lower", "XMRN", NFET, 0.42, 0.15, ("reset_bar", "INT_RST", "VSSA"))
-    nrow.add("upper", "XMO2", NLVT, 8, 0.5, ("OUT", "gate_n", "VSSA"), nf=2)
-    nrow.add("upper", "XMA2", NLVT, 1, 0.5, ("gate_p", "class_n", "gate_n"))
-    nrow.add("upper", "XMS3", NLVT, 1, 0.5, ("class_n", "class_n", "stack_n"))
-    nrow.add("upper", "XMS4", NLVT, 1, 0.5, ("stack_n", "stack_n", "VSSA"))
-    nrow.add("upper", "XMB6", NLVT, 0.5, 2, ("casc_n", "casc_n", "VSSA"))
-    for name, drain in (("XMD5", "casc_n"), ("XMD6", "class_n"), ("XMD7", "branch_left"), ("XMD8", "gate_p"),
-                        ("XMD9", "gate_n")):
-        nrow.add("upper", name, NFET, 0.42, 0.15, (drain, "disable", "VSSA"))
+    for side in "ABBA":
+        nrow.add("upper", NFET, 1, 0.5, mirrors[side])
+    nrow.add("upper", NLVT, 1, 0.5, ("gate_p", "class_n", "gate_n"))
+    for drain in ("branch_left", "gate_p", "gate_n"):
+        nrow.add("upper", NFET, 0.42, 0.15, (drain, "disable", "VSSA"))
+    prow.build()
     nrow.build()
 
-    # fold sources interdigitated under the pair, then the PMOS bias and output
-    prow = Row(layout, NAME + "_pmos", left, supply="VDDA", pmos=True)
-    folds = {"A": ("fold_left", "bias_p", "VDDA"), "B": ("fold_right", "bias_p", "VDDA")}
-    for index, side in enumerate("ABBA"):
-        prow.add("lower", f"XM34_{index}", PFET, 8, 2, folds[side])
-    prow.gap("lower", 1.0)
-    prow.add("lower", "XM5", PFET, 4, 0.5, ("branch_left", "casc_p", "fold_left"))
-    prow.add("lower", "XM6", PFET, 4, 0.5, ("gate_p", "casc_p", "fold_right"))
-    prow.add("lower", "XMB2", PFET, 4, 2, ("bias_p", "bias_p", "VDDA"))
-    prow.add("lower", "XMB5", PFET, 2, 2, ("casc_n", "bias_p", "VDDA"))
-    prow.add("lower", "XMB8", PFET, 2, 2, ("class_n", "bias_p", "VDDA"))
-    prow.add("lower", "XMB4", PFET, 1, 2, ("casc_p", "casc_p", "VDDA"))
-    prow.add("lower", "XMS1", PLVT, 0.5, 0.5, ("stack_p", "stack_p", "VDDA"))
-    prow.add("lower", "XMS2", PLVT, 2, 0.5, ("class_p", "class_p", "stack_p"))
-    prow.add("lower", "XMA1", PLVT, 2, 0.5, ("gate_n", "class_p", "gate_p"))
-    prow.add("lower", "XMO1", PLVT, 3, 0.5, ("OUT", "gate_p", "VDDA"))
-    prow.add("lower", "XMEP", PFET, 0.84, 0.5, ("disable", "ENA", "VDDA"))
-    prow.add("lower", "XMRP", PFET, 0.84, 0.5, ("reset_bar", "INT_RST", "VDDA"))
-    for name, drain in (("XMD2", "bias_p"), ("XMD3", "casc_p"), ("XMD4", "class_p")):
-        prow.add("lower", name, PFET, 0.42, 0.5, (drain, "ENA", "VDDA"))
-    prow.build()
+    # risers of the output, then the compensation capacitors
+    output_x = max(prow.right, nrow.right) + 1.0
+    risers.update(columns(output_x, RISERS_OUTPUT, RISER_PITCH))
+    cap_x = output_x + len(RISERS_OUTPUT) * RISER_PITCH + 1.5
 
-    # nulling resistors, one above the other and offset so that their drops stay apart
-    rrow_cell = layout.create_cell(NAME + "_res")
-    rrow = type("ResRow", (), {})()
-    rrow.cell, rrow.layout = rrow_cell, layout
-    rrow.lower = Channel(rrow_cell, -1)
-    resistor = dev.res_high_po(layout, RZ_LENGTH)
-    right_end = left + RZ_LENGTH + 6.0
-    resistors = {}
-    for name, y, shift, far in (("XRZ2", 0.0, 3.0, "zero_n"), ("XRZ1", RZ_PITCH, 0.0, "zero_p")):
-        placed = dev.place(rrow_cell, resistor, right_end - 3.0 + shift, y, rotation=90)
-        resistors[name] = placed
-        for pin, net in (("a", "OUT"), ("b", far)):
-            area = placed.box(pin)
-            rrow.lower.drop(area.center().x, [("met1", area)], net)
-    body = resistors["XRZ1"].bbox + resistors["XRZ2"].bbox
-    rrow.strip = dev.tap(rrow_cell, dev.box(body.left, body.top + 1.2, body.right, body.top + 1.2 + dev.TAP_WIDTH), "p")
+    # nulling resistors: halves at RZ_PITCH, joined at their left ends
+    rrow = Strip(layout, NAME + "_res")
+    half = dev.res_high_po(layout, RZ_HALF)
+    right_end = output_x - 3.0
+    landings = [("OUT", 1.9), ("zero_n", 1.35), ("OUT", 0.8), ("zero_p", 0.25)]
+    ends = []
+    for index, (net, offset) in enumerate(landings):
+        placed = dev.place(rrow.cell, half, right_end, index * RZ_PITCH, rotation=90)
+        area = placed.box("a")
+        rrow.channel.drop(area.left + offset, [("met1", area)], net)
+        ends.append(placed.box("b"))
+    for first, second in ((0, 1), (2, 3)):
+        x = ends[first].center().x
+        dev.rect(rrow.cell, "met1", dev.box(x - 0.25, ends[first].center().y, x + 0.25, ends[second].center().y))
+    body = rrow.cell.dbbox()
+    rrow.strip = dev.tap(rrow.cell, dev.box(body.left, body.top + 1.2, body.right, body.top + 1.2 + dev.TAP_WIDTH), "p")
 
-    # reset switch beside the Cint array, then three of its units
-    m1 = type("MimRow", (), {})()
-    m1.cell, m1.layout = layout.create_cell(NAME + "_cint"), layout
-    m1.lower = Channel(m1.cell, -1)
-    x = own_tap_mosfet(m1, left + 0.9, PFET, 4, 0.5, ("OUT", "reset_bar", "SUM"), "VDDA") + 2.5
-    x = own_tap_mosfet(m1, x, NLVT, 8, 0.5, ("OUT", "INT_RST", "SUM"), "VSSA") + 2.0
-    columns = [x + index * (UNIT_CAP + MIM_GAP) for index in range(3)]
-    for column in columns:
-        mim_unit(m1, column, UNIT_CAP, "SUM", "OUT")
+    # Cint: a unit, the links to the units above, the reset switch and a second unit; three units above
+    cint = Strip(layout, NAME + "_cint")
+    first = max(left, pair_x - UNIT_CAP - 4.5)
+    mim_unit(cint, first, UNIT_CAP, "SUM", "OUT")
+    links = columns(first + UNIT_CAP + 2.4, ["SUM", "OUT"])
+    x = own_tap_mosfet(cint, first + UNIT_CAP + 7.0, PFET, 4, 0.5, ("OUT", "reset_bar", "SUM"), "VDDA") + 2.5
+    x = own_tap_mosfet(cint, x, NLVT, 8, 0.5, ("OUT", "INT_RST", "SUM"), "VSSA") + 2.0
+    mim_unit(cint, x, UNIT_CAP, "SUM", "OUT")
+    upper = Strip(layout, NAME + "_cint_upper")
+    for index in range(3):
+        mim_unit(upper, first + index * (UNIT_CAP + MIM_GAP), UNIT_CAP, "SUM", "OUT")
 
-    # the other two units above, and the compensation capacitors over the third
-    m2 = type("MimRow", (), {})()
-    m2.cell, m2.layout = layout.create_cell(NAME + "_comp"), layout
-    m2.lower = Channel(m2.cell, -1)
-    for column in columns[:2]:
-        mim_unit(m2, column, UNIT_CAP, "SUM", "OUT")
-    x = columns[2] + 2.0
-    for top_net, bottom_net in (("zero_p", "gate_p"), ("zero_n", "gate_n")):
-        mim_unit(m2, x, COMP_CAP, top_net, bottom_net)
-        x += COMP_CAP + 6.0
-
-    # spines for nets that span channels
-    channels = [rrow.lower, prow.lower, nrow.lower, nrow.upper, m1.lower, m2.lower]
+    # spines for the other nets that span channels
+    strips = [rrow, prow, nrow, cint, upper]
     uses = defaultdict(int)
-    for channel in channels:
-        for net in channel.nets:
-            uses[net] += 1
-    spine_nets += sorted(net for net, count in uses.items() if count > 1 and net not in spine_nets)
+    for strip in strips:
+        for channel in strip.channels.values():
+            for net in channel.nets:
+                uses[net] += 1
+    spine_nets = ["VSSA", "VDDA"] + [net for net in PORTS if net not in SUPPLIES and net not in risers]
+    spine_nets += sorted(net for net, count in uses.items() if count > 1 and net not in spine_nets and net not in risers)
     spines, x = {}, 1.0
     for net in spine_nets:
         width = SUPPLIES.get(net, SPINE)
         spines[net] = dev.snap(x + width / 2)
-        x += width + SPINE_PITCH - SPINE
+        x += width + VERTICAL_PITCH - SPINE
     if x > left - 1.0:
         raise ValueError(f"spines need {x:.1f} um, left of the rows is {left}")
 
-    rrow.lower.finish(min(p.bbox.bottom for p in resistors.values()), spines)
-    prow.finish(spines)
-    nrow.finish(spines)
-    m1.lower.finish(MIM_LANDING - 0.3, spines)
-    m2.lower.finish(MIM_LANDING - 0.3, spines)
+    # verticals: (net, x, width, the strips whose channels they join)
+    below_cint = [rrow, prow, nrow, cint]
+    verticals = [(net, x, SUPPLIES.get(net, SPINE), strips) for net, x in spines.items()]
+    verticals += [(net, x, RISER, below_cint) for net, x in risers.items()]
+    verticals += [(net, x, RISER, [cint, upper]) for net, x in links.items()]
 
-    # rows stacked upwards
+    def joined(strip):
+        nets = defaultdict(list)
+        for net, x, width, reach in verticals:
+            if strip in reach:
+                nets[net].append(x)
+        return nets
+
+    rrow.finish(joined(rrow), rrow.cell.dbbox().bottom)
+    prow.finish(joined(prow))
+    nrow.finish(joined(nrow))
+    cint.finish(joined(cint), MIM_LANDING - 0.3)
+    upper.finish(joined(upper), MIM_LANDING - 0.3)
+
+    # strips stacked upwards
     y = 0.0
     offsets = {}
-    for name, cell in (("res", rrow_cell), ("pmos", prow.cell), ("nmos", nrow.cell), ("cint", m1.cell), ("comp", m2.cell)):
-        area = cell.dbbox()
-        offset = dev.snap(y - area.bottom)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, offset)))
-        offsets[name] = offset
-        y = offset + area.top + (MIM_GAP if name == "cint" else ROW_GAP)
+    for strip in strips:
+        area = strip.cell.dbbox()
+        offsets[strip] = dev.snap(y - area.bottom)
+        top.insert(db.DCellInstArray(strip.cell.cell_index(), db.DTrans(0, offsets[strip])))
+        y = offsets[strip] + area.top + (MIM_GAP if strip is cint else ROW_GAP)
 
-    # spines and the tap strips on them
     reach = defaultdict(list)
-    for name, channel in (("res", rrow.lower), ("pmos", prow.lower), ("nmos", nrow.lower), ("nmos", nrow.upper),
-                          ("cint", m1.lower), ("comp", m2.lower)):
-        for net, y_track in channel.track_y.items():
-            if net in spines:
-                reach[net].append(offsets[name] + y_track)
-    for name, strip, net in (("res", rrow.strip, "VSSA"), ("pmos", prow.strip, "VDDA"), ("nmos", nrow.strip, "VSSA")):
-        y_strip = offsets[name] + strip.center().y
-        dev.rect(top, "met1", dev.box(spines[net], y_strip - strip.height() / 2, strip.left, y_strip + strip.height() / 2))
+    for index, (net, x, width, joins) in enumerate(verticals):
+        for strip in joins:
+            for channel in strip.channels.values():
+                if net in channel.track_y:
+                    reach[index].append(offsets[strip] + channel.track_y[net])
+    number = {(net, x): index for index, (net, x, width, joins) in enumerate(verticals)}
+
+    # compensation capacitors beside the output devices
+    for strip, zero, gate in ((prow, "zero_p", "gate_p"), (nrow, "zero_n", "gate_n")):
+        y_cap = offsets[strip] + 1.5
+        zero_y, gate_y = comp_cap(top, layout, cap_x, y_cap, risers[zero], risers[gate])
+        reach[number[zero, risers[zero]]].append(zero_y)
+        reach[number[gate, risers[gate]]].append(gate_y)
+
+    # tap strips on the supply spines
+    for strip, net in ((rrow, "VSSA"), (prow, "VDDA"), (nrow, "VSSA")):
+        tap = strip.strip
+        y_strip = offsets[strip] + tap.center().y
+        dev.rect(top, "met1", dev.box(spines[net], y_strip - tap.height() / 2, tap.left, y_strip + tap.height() / 2))
         dev.stack_at(top, spines[net], y_strip, "met1", "met2")
-        reach[net].append(y_strip)
+        reach[number[net, spines[net]]].append(y_strip)
+
     bottom = min(min(ys) for ys in reach.values()) - 1.0
-    for net in spine_nets:
-        width = SUPPLIES.get(net, SPINE)
-        ys = reach[net]
-        low = bottom if net in PORTS else min(ys)
-        dev.rect(top, "met2", dev.box(spines[net] - width / 2, low - 0.2, spines[net] + width / 2, max(ys) + 0.2))
-        if net in PORTS:
-            dev.label(top, "met2", spines[net], low + 0.3, net)
+    labelled = set()
+    for index, (net, x, width, joins) in enumerate(verticals):
+        ys = reach[index]
+        if not ys:
+            raise ValueError(f"vertical of {net} at x={x:.2f} joins nothing")
+        low = bottom if net in spines and net in PORTS else min(ys)
+        dev.rect(top, "met2", dev.box(x - width / 2, low - 0.2, x + width / 2, max(ys) + 0.2))
+        if net in PORTS and net not in labelled:
+            dev.label(top, "met2", x, low + 0.3, net)
+            labelled.add(net)
     return top
