@@ -14,27 +14,31 @@ PFET, PLVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 PORTS = ["VDDA", "VSSA", "ENA", "IB_INT", "VCM", "SUM", "OUT", "INT_RST"]
 SUPPLIES = {"VDDA": 1.0, "VSSA": 1.0}
 
-# Each pin drops on met2 to its net's met3 track in the channel beside its row. Nets that more than one
+# Each pin drops on met2 to its net's met3 track in a channel between two rows. Nets that more than one
 # channel needs go up met2 verticals: bias and control nets on spines left of the rows, signal nets on
-# risers in gaps that every row leaves between the bias devices, the signal path and the compensation.
-RISERS_PAIR = ["SUM", "VCM", "tail", "fold_left", "fold_right", "branch_left", "mirror_left", "mirror_right"]
+# risers in gaps that every row leaves beside the input pair and beside the output stage.
+RISERS_PAIR = ["SUM", "VCM", "tail", "fold_left", "fold_right"]
+RISERS_BIAS = ["bias_p", "casc_p", "class_p", "casc_n", "class_n", "disable"]
 RISERS_OUTPUT = ["OUT", "gate_n", "gate_p", "zero_n", "zero_p"]
-# Signal nets keep a quiet track or an empty one between them, because the fold and mirror pairs swing in
-# opposite directions and their coupling costs phase margin.
-SIGNALS = set(RISERS_PAIR + RISERS_OUTPUT)
+SIGNALS = set(RISERS_PAIR + RISERS_OUTPUT + ["branch_left", "mirror_left", "mirror_right"])
+# The two sides of the fold and of the mirror swing in opposite directions, and the inputs must not couple,
+# so these never run on neighbouring tracks.
+PARTNERS = {"fold_left": "fold_right", "mirror_left": "mirror_right", "SUM": "VCM"}
+PARTNERS.update({b: a for a, b in PARTNERS.items()})
 
-PITCH = 0.85
-TRACK = 0.5
-DROP = 0.2
+PITCH = 0.7
+TRACK = 0.4
+DROP = 0.14
 COLUMN = 0.55
 EDGE = 0.25
-SLOT_GAP = 0.8
-VERTICAL_PITCH = 0.9
+SLOT_GAP = 0.5
+SPINE_PITCH = 0.9
 SPINE = 0.4
-RISER = 0.3
-RISER_PITCH = 1.8
+RISER = 0.2
+RISER_PITCH = 1.2
 ROW_GAP = 1.0
 STRIP_GAP = 0.4
+TRACK_END = 1.0
 
 UNIT_CAP = 30
 COMP_CAP = 8
@@ -44,6 +48,14 @@ MIM_GAP = 3.5
 # terminals sit beside the compensation capacitors.
 RZ_HALF = 46.5
 RZ_PITCH = 2.5
+
+
+def land(cell, x, y):
+    """A via2 from a met2 drop onto a met3 track. The track itself meets met3's minimum area, so the met3 pad
+    stays as wide as the track and leaves the neighbouring tracks their full spacing."""
+    dev.rect(cell, "via2", dev.box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    dev.rect(cell, "met2", dev.box(x - 0.185, y - 0.185, x + 0.185, y + 0.185))
+    dev.rect(cell, "met3", dev.box(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
 
 
 def via1(cell, x, bar):
@@ -61,101 +73,178 @@ def via1(cell, x, bar):
     return y
 
 
+class Part:
+    """A row cell whose pins drop into the channels next to it. low and high are its outermost pin edges."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.drops = {"down": [], "up": []}
+        self.offset = 0.0
+        self.low = self.high = 0.0
+
+    def drop(self, way, x, pins, net, span=None):
+        """pins: (layer, box) on met1 or met2, all on one net, met by one drop. span is the range that the drop
+        may move within to clear drops of the neighbouring row."""
+        low, high = span or (x, x)
+        self.drops[way].append({"x": dev.snap(x), "span": (low, high), "pins": pins, "net": net})
+
+
 class Channel:
-    """Met3 tracks beside one row. side is -1 for a channel below its pins and +1 for one above."""
+    """Met3 tracks between the part below (its pins go up) and the part above (its pins go down)."""
 
-    def __init__(self, cell, side):
-        self.cell, self.side = cell, side
-        self.drops = []
-        self.order = []
+    def __init__(self, top, below, above):
+        self.top, self.below, self.above = top, below, above
         self.track_y = {}
+        self.tracks = {}
 
-    def drop(self, x, pins, net):
-        """pins: (layer, box) on met1 or met2, all on one net, joined at x."""
-        self.drops.append((dev.snap(x), pins, net))
-        if net not in self.order:
-            self.order.append(net)
+    def _drops(self):
+        for part, way in ((self.below, "up"), (self.above, "down")):
+            if part is not None:
+                for drop in part.drops[way]:
+                    yield part, drop
+
+    def pack(self, verticals):
+        """Nets share a track where their spans are 1 um apart. Returns the number of tracks."""
+        extent = {}
+        for part, drop in self._drops():
+            low, high = drop["span"]
+            old = extent.get(drop["net"], (low, high))
+            extent[drop["net"]] = (min(old[0], low), max(old[1], high))
+        for net, xs in verticals.items():
+            if net in extent:
+                for x in xs:
+                    extent[net] = (min(extent[net][0], x), max(extent[net][1], x))
+        self.extent = extent
+        sides = defaultdict(set)
+        for part, drop in self._drops():
+            sides[drop["net"]].add(part is self.below)
+        # Nets met from one side only keep to that side, so that most drops of the two rows never overlap, and
+        # signal tracks run nearest the row that they serve.
+        groups = [[net for net in extent if sides[net] == {True}], [net for net in extent if len(sides[net]) != 1],
+                  [net for net in extent if sides[net] == {False}]]
+        slots = []
+        self.slot = {}
+        placed = []
+        for rank, group in enumerate(groups):
+            for net in sorted(group, key=lambda net: (net not in SUPPLIES, (net in SIGNALS) != (rank == 0), net)):
+                low, high = extent[net]
+                # above every overlapping net of a lower group
+                index = max([self.slot[other] for other, other_rank in placed
+                             if other_rank < rank and low < extent[other][1] + 0.6 and extent[other][0] < high + 0.6],
+                            default=-1)
+                while True:
+                    index += 1
+                    if index == len(slots):
+                        slots.append([])
+                    crowded = any(low < b + TRACK_END and a < high + TRACK_END for a, b, other in slots[index])
+                    for near in (index - 1, index + 1):
+                        if net in PARTNERS and 0 <= near < len(slots):
+                            crowded |= any(low < b + 1.5 and a < high + 1.5 and other == PARTNERS[net]
+                                           for a, b, other in slots[near])
+                    if not crowded:
+                        slots[index].append((low, high, net))
+                        self.slot[net] = index
+                        placed.append((net, rank))
+                        break
+        self.count = len(slots)
+        return self.count
 
     @property
-    def nets(self):
-        return set(self.order)
+    def height(self):
+        return 1.4 + (self.count - 1) * PITCH
 
-    def finish(self, edge, verticals):
-        """Tracks start 0.7 um beyond edge, the outermost pin of the row, and reach the net's vertical."""
-        loud = sorted(net for net in self.order if net in SIGNALS)
-        quiet = sorted((net for net in self.order if net not in SIGNALS), key=lambda net: (net not in SUPPLIES, net))
-        slots = []
-        while loud or quiet:
-            slots.append(quiet.pop(0) if quiet else None)
-            if loud:
-                slots.append(loud.pop(0))
-        if slots[-1] is None:
-            slots.pop()
-        for index, net in enumerate(slots):
-            if net:
-                self.track_y[net] = dev.snap(edge + self.side * (0.7 + index * PITCH))
-        spans = defaultdict(list)
-        placed = []
-        for x, pins, net in self.drops:
+    def finish(self, base, verticals, crossing):
+        """Draw the tracks from base upwards. crossing: (net, x) of verticals that pass through the channel."""
+        for net, index in self.slot.items():
+            self.track_y[net] = dev.snap(base + 0.7 + index * PITCH)
+        accepted = []
+        drops = sorted(self._drops(), key=lambda item: item[1]["span"][1] - item[1]["span"][0])
+        for part, drop in drops:
+            net = drop["net"]
             y_track = self.track_y[net]
-            ys = []
-            for layer, area in pins:
-                ys.append(via1(self.cell, x, area) if layer == "met1" else area.center().y)
-            dev.stack_at(self.cell, x, y_track, "met2", "met3")
+            ys = [area.center().y + part.offset for layer, area in drop["pins"]]
             low, high = min(ys + [y_track]), max(ys + [y_track])
-            dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
+            same = [x2 for other, x2, low2, high2 in accepted if other == net]
+            same += [x2 for other, x2 in crossing if other == net]
+            x = self._clear(drop, low, high, accepted, crossing, same)
+            accepted.append((net, x, low, high))
+            for layer, area in drop["pins"]:
+                area = area.moved(0, part.offset)
+                if layer == "met1":
+                    via1(self.top, x, area)
+            land(self.top, x, y_track)
+            dev.wire(self.top, "met2", [(x, low), (x, high)], DROP)
+        spans = defaultdict(list)
+        for net, x, low, high in accepted:
             spans[net].append(x)
-            placed.append((net, x, low, high))
         for net, xs in spans.items():
             for x in verticals.get(net, []):
                 xs.append(x)
-                dev.stack_at(self.cell, x, self.track_y[net], "met2", "met3")
-            dev.wire(self.cell, "met3", [(min(xs), self.track_y[net]), (max(xs), self.track_y[net])], TRACK)
-        for net, xs in verticals.items():
-            if net not in spans:
+                land(self.top, x, self.track_y[net])
+            dev.wire(self.top, "met3", [(min(xs), self.track_y[net]), (max(xs), self.track_y[net])], TRACK)
+            self.tracks[net] = (min(xs), max(xs), self.track_y[net])
+
+    @staticmethod
+    def _clear(drop, low, high, accepted, crossing, same):
+        """The drop's own x if it is clear, else the nearest clear x within its span. Landings of one net either
+        coincide or keep a via2 landing and a met2 space apart."""
+        start, end = drop["span"]
+        candidates = [x for x in same if start - 1e-6 <= x <= end + 1e-6 and abs(x - drop["x"]) < 0.55]
+        candidates.append(drop["x"])
+        step = 0.05
+        for index in range(1, int((end - start) / step) + 2):
+            for x in (drop["x"] - index * step, drop["x"] + index * step):
+                if start - 1e-6 <= x <= end + 1e-6:
+                    candidates.append(dev.snap(x))
+        for x in candidates:
+            if any(net != drop["net"] and abs(x - x2) < 0.5 and low < high2 + 0.5 and low2 < high + 0.5
+                   for net, x2, low2, high2 in accepted):
                 continue
-            for x in xs:
-                for other, x2, low, high in placed:
-                    if other != net and abs(x - x2) < 0.6:
-                        raise ValueError(f"channel: drop of {other} at x={x2:.2f} on the vertical of {net}")
-        problems = []
-        for index, (net, x, low, high) in enumerate(placed):
-            for other, x2, low2, high2 in placed[index + 1:]:
-                if net != other and abs(x - x2) < 0.5 and low < high2 + 0.5 and low2 < high + 0.5:
-                    problems.append(f"{net} at x={x:.2f} and {other} at x={x2:.2f}")
-        if problems:
-            raise ValueError("channel: " + "; ".join(problems))
+            if any(net != drop["net"] and abs(x - x2) < 0.6 for net, x2 in crossing):
+                continue
+            if any(0.005 < abs(x - x2) < 0.55 for x2 in same):
+                continue
+            return x
+        near = [(net, x2) for net, x2, low2, high2 in accepted if abs(x2 - drop["x"]) < 1.5 and low < high2 + 0.5 and low2 < high + 0.5]
+        raise ValueError(f"channel: no room for the drop of {drop['net']} near x={drop['x']:.2f} in {drop['span']}, {near}")
 
 
-class Row:
+class Row(Part):
     """Devices in slots from left to right on a lower row, and optionally on an upper row mirrored above a shared
-    tap strip. The lower row's pins drop into a channel below it, the upper row's into one above it.
+    tap strip. The lower row's pins drop into the channel below, the upper row's into the channel above.
     finger is the tallest finger on each row, which sets the strip and the upper row."""
 
-    def __init__(self, layout, name, left, finger, supply, pmos=False):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.left, self.supply, self.pmos = left, supply, pmos
-        self.channels = {"lower": Channel(self.cell, -1), "upper": Channel(self.cell, +1)}
+    def __init__(self, layout, name, left, finger, supply, pmos=False, slack=None, stacked=False):
+        super().__init__(layout, name)
+        self.left, self.supply, self.pmos, self.stacked = left, supply, pmos, stacked
+        self.slack = slack or {}
         self.cursor = {"lower": left, "upper": left}
+        self.gate_end = {}
         self.placed = defaultdict(list)
         self.straps = []
         lower, upper = finger
-        self.strip_bottom = lower + dev.BUS_GAP + 0.3 + STRIP_GAP
+        self.strip_bottom = lower + dev.BUS_GAP + 0.3 + STRIP_GAP if lower else 0.0
         self.strip_top = self.strip_bottom + dev.TAP_WIDTH
         self.upper_y = self.strip_top + STRIP_GAP + 0.3 + dev.BUS_GAP + (upper or 0)
+        if stacked:
+            # the upper row faces down too, and its drops pass over the lower row to the same channel
+            self.upper_y = self.strip_top + 0.5 + 1.08
+            self.second_bottom = self.upper_y + upper + dev.BUS_GAP + 0.3 + STRIP_GAP
 
     def skip(self, half, x):
         self.cursor[half] = max(self.cursor[half], x)
 
-    def add(self, half, model, w, l, nets, nf=1):
-        """nets: drain, gate, source. A source on the row's supply is strapped to the tap strip."""
+    def add(self, half, model, w, l, nets, nf=1, join=False, width=None, columns=None):
+        """nets: drain, gate, source. A source on the row's supply is strapped to the tap strip. join carries the
+        previous device's gate bar on to this one, which then needs no gate drop. width and columns (offsets in
+        the slot) set the slot and its drops where two stacked rows share the slot's columns."""
         device = dev.mosfet(self.layout, model, w, l, nf, body=None, well=False)
         drain, gate, source = nets
         strap = source == self.supply
         groups = []
         for pin, net in (("d", drain), ("g", gate), ("s", source)):
-            if pin == "s" and strap:
+            if pin == "s" and strap or pin == "g" and join:
                 continue
             for group in groups:
                 if group[0] == net:
@@ -164,25 +253,33 @@ class Row:
             else:
                 groups.append((net, [pin]))
         length = device.pins["s"][1].width()
-        width = max(length + 0.2, 2 * EDGE + (len(groups) - 1) * COLUMN)
+        width = width or max(length + 0.2, 2 * EDGE + (len(groups) - 1) * COLUMN) + self.slack.get(half, 0.0)
         x = self.cursor[half]
         origin = x + (width - length) / 2
+        facing_down = half == "lower" or self.stacked
         if half == "lower":
             placed = dev.place(self.cell, device, origin, 0.0)
+        elif self.stacked:
+            placed = dev.place(self.cell, device, origin, self.upper_y)
         else:
             placed = dev.place(self.cell, device, origin, self.upper_y, mirror=True)
         self.placed[half].append(placed)
         bars = {}
         for pin in ("d", "g", "s"):
             area = placed.box(pin)
-            bars[pin] = dev.rect(self.cell, "met1", dev.box(x, area.bottom, x + width, area.top))
-        if len(groups) == 1:
+            start = self.gate_end[half] if pin == "g" and join else x
+            bars[pin] = dev.rect(self.cell, "met1", dev.box(start, area.bottom, x + width, area.top))
+        self.gate_end[half] = x + width
+        if columns:
+            columns = [x + offset for offset in columns]
+        elif len(groups) == 1:
             columns = [x + width / 2]
         else:
             step = (width - 2 * EDGE) / (len(groups) - 1)
             columns = [x + EDGE + index * step for index in range(len(groups))]
+        way = "down" if facing_down else "up"
         for column, (net, pins) in zip(columns, groups):
-            self.channels[half].drop(column, [("met1", bars[pin]) for pin in pins], net)
+            self.drop(way, column, [("met1", bars[pin]) for pin in pins], net, (x + EDGE, x + width - EDGE))
         if strap:
             self.straps.append((placed, half))
         self.cursor[half] = x + width + SLOT_GAP
@@ -196,67 +293,54 @@ class Row:
         return max(self.cursor.values()) - SLOT_GAP
 
     def build(self):
-        self.strip = dev.tap(self.cell, dev.box(self.left, self.strip_bottom, self.right, self.strip_top),
-                             "n" if self.pmos else "p")
+        kind = "n" if self.pmos else "p"
+        self.strip = dev.tap(self.cell, dev.box(self.left, self.strip_bottom, self.right, self.strip_top), kind)
+        self.strips = [self.strip]
+        if self.stacked:
+            bottom = self.second_bottom
+            self.strips.append(dev.tap(self.cell, dev.box(self.left, bottom, self.right, bottom + dev.TAP_WIDTH), kind))
         for placed, half in self.straps:
             bus = placed.box("s")
             x = bus.center().x
-            if half == "lower":
-                dev.rect(self.cell, "met1", dev.box(x - 0.15, bus.top - 0.1, x + 0.15, self.strip.center().y))
+            if half == "lower" or self.stacked:
+                strip = self.strips[-1] if half == "upper" else self.strip
+                dev.rect(self.cell, "met1", dev.box(x - 0.15, bus.top - 0.1, x + 0.15, strip.center().y))
             else:
                 dev.rect(self.cell, "met1", dev.box(x - 0.15, self.strip.center().y, x + 0.15, bus.bottom + 0.1))
         if self.pmos:
-            top = self.upper_y if self.placed["upper"] else self.strip_top
-            dev.rect(self.cell, "nwell", dev.box(self.left - 0.4, -dev.WELL, self.right + 0.4, top + dev.WELL))
-
-    def nets(self):
-        return self.channels["lower"].nets | self.channels["upper"].nets
-
-    def finish(self, verticals):
-        low = min(p.box("g").bottom for p in self.placed["lower"])
-        self.channels["lower"].finish(low, verticals)
+            low = 0.0 if self.placed["lower"] else self.strip_bottom
+            high = self.upper_y if self.placed["upper"] else self.strip_top
+            dev.rect(self.cell, "nwell", dev.box(self.left - 0.4, low - dev.WELL, self.right + 0.4, high + dev.WELL))
+        if self.placed["lower"]:
+            self.low = min(p.box("g").bottom for p in self.placed["lower"])
         if self.placed["upper"]:
-            high = max(p.box("g").top for p in self.placed["upper"])
-            self.channels["upper"].finish(high, verticals)
+            self.high = self.cell.dbbox().top if self.stacked else max(p.box("g").top for p in self.placed["upper"])
 
 
-class Strip:
-    """A row of parts that are not MOSFETs in slots: its pins drop into a channel below it."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.channel = Channel(self.cell, -1)
-        self.channels = {"lower": self.channel}
-
-    def finish(self, verticals, edge):
-        self.channel.finish(edge, verticals)
-
-
-def mim_unit(strip, x, w, top_net, bottom_net):
+def mim_unit(part, x, w, top_net, bottom_net):
     """A MIM unit at x with both plates brought down on met4 below it. The landings keep 1.6 um from the met3
     plate, which every unrelated met3 must clear by 1.2 um (1.34 um from the capm)."""
-    cell = strip.cell
-    unit = dev.place(cell, dev.cap_mim(strip.layout, w, w), x, 0.0)
+    cell = part.cell
+    dev.place(cell, dev.cap_mim(part.layout, w, w), x, 0.0)
     for column, net, lane in ((x + 1.0, top_net, (x + 0.7, x + 1.3)), (x + w + 1.4, bottom_net, (x + w + 1.16, x + w + 1.64))):
         dev.rect(cell, "met4", dev.box(lane[0], MIM_LANDING - 0.2, lane[1], 1.0))
         pads = dev.stack_at(cell, column, MIM_LANDING, "met2", "met4")
-        strip.channel.drop(column, [("met2", pads["met2"])], net)
-    return unit
+        part.drop("down", column, [("met2", pads["met2"])], net)
+    part.low = MIM_LANDING - 0.3
 
 
-def own_tap_mosfet(strip, x, model, w, l, nets, body):
+def own_tap_mosfet(part, x, model, w, l, nets, body):
     """A MOSFET with its own body tap on the left, for the reset switch beside the Cint array."""
-    cell = strip.cell
-    placed = dev.place(cell, dev.mosfet(strip.layout, model, w, l, 1, body="left"), x, 0.0)
+    cell = part.cell
+    placed = dev.place(cell, dev.mosfet(part.layout, model, w, l, 1, body="left"), x, 0.0)
     tap = placed.box("b")
-    strip.channel.drop(tap.center().x, [("met1", tap)], body)
+    part.drop("down", tap.center().x, [("met1", tap)], body)
     start = tap.center().x + 0.7
     right = start + 2 * COLUMN + EDGE
     for index, (pin, net) in enumerate(zip("dgs", nets)):
         area = placed.box(pin)
         bar = dev.rect(cell, "met1", dev.box(placed.box("s").left, area.bottom, right, area.top))
-        strip.channel.drop(start + index * COLUMN, [("met1", bar)], net)
+        part.drop("down", start + index * COLUMN, [("met1", bar)], net)
     return right
 
 
@@ -273,15 +357,19 @@ def comp_cap(top, layout, x, y, zero_x, gate_x):
     return zero_y, gate_y
 
 
-def columns(start, nets, width=VERTICAL_PITCH):
-    return {net: dev.snap(start + index * width) for index, net in enumerate(nets)}
+def columns(start, nets, pitch):
+    return {net: dev.snap(start + index * pitch) for index, net in enumerate(nets)}
 
 
 def draw(layout):
     top = layout.create_cell(NAME)
-    left = 15.0
-    nrow = Row(layout, NAME + "_nmos", left, (5, 5), "VSSA")
-    prow = Row(layout, NAME + "_pmos", left, (8, None), "VDDA", pmos=True)
+    left = 13.0
+    # PMOS bias below the n-tap strip, facing its own channel, and the PMOS signal devices above it, facing
+    # the NMOS across the shared channel. Both NMOS rows face that channel too: the upper one holds the NMOS
+    # bias and half of the input pair, and its drops pass over the lower row.
+    prow = Row(layout, NAME + "_pmos", left, (4, 8), "VDDA", pmos=True, slack={"upper": 0.3})
+    # The NMOS slots facing the shared channel are wider, so that their drops can step aside from the PMOS drops.
+    nrow = Row(layout, NAME + "_nmos", left, (5, 5), "VSSA", slack={"lower": 0.6}, stacked=True)
 
     # bias and enable devices
     prow.add("lower", PFET, 4, 2, ("bias_p", "bias_p", "VDDA"))
@@ -292,54 +380,57 @@ def draw(layout):
     prow.add("lower", PLVT, 2, 0.5, ("class_p", "class_p", "stack_p"))
     prow.add("lower", PFET, 0.84, 0.5, ("disable", "ENA", "VDDA"))
     prow.add("lower", PFET, 0.84, 0.5, ("reset_bar", "INT_RST", "VDDA"))
+    prow.add("lower", PFET, 0.42, 0.5, ("bias_p", "ENA", "VDDA"))
+    for drain in ("casc_p", "class_p"):
+        prow.add("lower", PFET, 0.42, 0.5, (drain, "ENA", "VDDA"), join=True)
+    nrow.add("upper", NFET, 8, 2, ("tail", "IB_INT", "VSSA"), nf=4)
+    nrow.add("upper", NFET, 2, 2, ("IB_INT", "IB_INT", "VSSA"))
     for drain in ("bias_p", "casc_p", "class_p"):
-        prow.add("lower", PFET, 0.42, 0.5, (drain, "ENA", "VDDA"))
-    nrow.add("lower", NFET, 8, 2, ("tail", "IB_INT", "VSSA"), nf=4)
-    nrow.add("lower", NFET, 2, 2, ("IB_INT", "IB_INT", "VSSA"))
-    nrow.add("lower", NFET, 2, 2, ("bias_p", "IB_INT", "VSSA"))
-    nrow.add("lower", NFET, 1, 2, ("casc_p", "IB_INT", "VSSA"))
-    nrow.add("lower", NFET, 1, 2, ("class_p", "IB_INT", "VSSA"))
-    nrow.add("lower", NFET, 0.42, 0.15, ("IB_INT", "disable", "VSSA"))
-    nrow.add("lower", NFET, 0.42, 0.15, ("disable", "ENA", "VSSA"))
-    nrow.add("lower", NFET, 0.42, 0.15, ("reset_bar", "INT_RST", "VSSA"))
-    nrow.add("upper", NLVT, 1, 0.5, ("class_n", "class_n", "stack_n"))
-    nrow.add("upper", NLVT, 1, 0.5, ("stack_n", "stack_n", "VSSA"))
-    nrow.add("upper", NLVT, 0.5, 2, ("casc_n", "casc_n", "VSSA"))
+        nrow.add("upper", NFET, 2 if drain == "bias_p" else 1, 2, (drain, "IB_INT", "VSSA"))
+    nrow.add("upper", NFET, 0.42, 0.15, ("IB_INT", "disable", "VSSA"))
     for drain in ("casc_n", "class_n"):
-        nrow.add("upper", NFET, 0.42, 0.15, (drain, "disable", "VSSA"))
+        nrow.add("upper", NFET, 0.42, 0.15, (drain, "disable", "VSSA"), join=True)
+    nrow.add("upper", NLVT, 0.5, 2, ("casc_n", "casc_n", "VSSA"))
+    nrow.add("upper", NLVT, 1, 0.5, ("stack_n", "stack_n", "VSSA"))
+    nrow.add("upper", NLVT, 1, 0.5, ("class_n", "class_n", "stack_n"))
+    nrow.add("upper", NFET, 0.42, 0.15, ("disable", "ENA", "VSSA"))
+    nrow.add("upper", NFET, 0.42, 0.15, ("reset_bar", "INT_RST", "VSSA"))
 
-    # risers of the pair and fold
+    # risers of SUM and OUT up to Cint, and of the bias that the signal path takes
     pair_x = max(prow.right, nrow.right) + 1.0
-    risers = columns(pair_x, RISERS_PAIR, RISER_PITCH)
-    signal_x = pair_x + len(RISERS_PAIR) * RISER_PITCH
-    for row, half in ((prow, "lower"), (nrow, "lower"), (nrow, "upper")):
+    links = {"OUT": pair_x}
+    risers = {"SUM": dev.snap(pair_x + RISER_PITCH)}
+    bias_x = pair_x + 2 * RISER_PITCH
+    risers.update(columns(bias_x, RISERS_BIAS, SPINE_PITCH))
+    signal_x = bias_x + len(RISERS_BIAS) * SPINE_PITCH + 0.6
+    for row, half in ((prow, "upper"), (nrow, "lower"), (nrow, "upper")):
         row.skip(half, signal_x)
 
-    # input pair quad over the interdigitated fold sources
+    # input pair quad over the interdigitated fold sources; the two rows of the quad use alternate columns
     pair = {"A": ("fold_left", "SUM", "tail"), "B": ("fold_right", "VCM", "tail")}
-    for half, order in (("lower", "BAAB"), ("upper", "ABBA")):
+    for half, order, offsets in (("lower", "BAAB", (0.25, 1.25, 2.25)), ("upper", "ABBA", (0.75, 1.75, 2.75))):
         for side in order:
-            nrow.add(half, NLVT, 5, 0.5, pair[side])
-        nrow.gap(half, 0.6)
+            nrow.add(half, NLVT, 5, 0.5, pair[side], width=3.0, columns=offsets)
     folds = {"A": ("fold_left", "bias_p", "VDDA"), "B": ("fold_right", "bias_p", "VDDA")}
-    for side in "ABBA":
-        prow.add("lower", PFET, 8, 2, folds[side])
+    for index, side in enumerate("ABBA"):
+        prow.add("upper", PFET, 8, 2, folds[side], join=index > 0)
 
-    # cascodes, mirror and the class-AB output
-    prow.add("lower", PFET, 4, 0.5, ("branch_left", "casc_p", "fold_left"))
-    prow.add("lower", PFET, 4, 0.5, ("gate_p", "casc_p", "fold_right"))
-    prow.add("lower", PLVT, 2, 0.5, ("gate_n", "class_p", "gate_p"))
-    prow.add("lower", PLVT, 3, 0.5, ("OUT", "gate_p", "VDDA"))
+    # cascodes, mirror and the class-AB output, all on the shared channel
+    prow.add("upper", PFET, 4, 0.5, ("branch_left", "casc_p", "fold_left"))
+    prow.add("upper", PFET, 4, 0.5, ("gate_p", "casc_p", "fold_right"), join=True)
+    prow.add("upper", PLVT, 2, 0.5, ("gate_n", "class_p", "gate_p"))
+    prow.add("upper", PLVT, 3, 0.5, ("OUT", "gate_p", "VDDA"))
     cascodes = {"A": ("branch_left", "casc_n", "mirror_left"), "B": ("gate_n", "casc_n", "mirror_right")}
-    for side in "ABBA":
-        nrow.add("lower", NLVT, 2, 0.5, cascodes[side])
-    nrow.add("lower", NLVT, 8, 0.5, ("OUT", "gate_n", "VSSA"), nf=2)
+    for index, side in enumerate("ABBA"):
+        nrow.add("lower", NLVT, 2, 0.5, cascodes[side], join=index > 0)
+    nrow.add("lower", NFET, 0.42, 0.15, ("branch_left", "disable", "VSSA"))
     mirrors = {"A": ("mirror_left", "branch_left", "VSSA"), "B": ("mirror_right", "branch_left", "VSSA")}
-    for side in "ABBA":
-        nrow.add("upper", NFET, 1, 0.5, mirrors[side])
-    nrow.add("upper", NLVT, 1, 0.5, ("gate_p", "class_n", "gate_n"))
-    for drain in ("branch_left", "gate_p", "gate_n"):
-        nrow.add("upper", NFET, 0.42, 0.15, (drain, "disable", "VSSA"))
+    for index, side in enumerate("ABBA"):
+        nrow.add("lower", NFET, 1, 0.5, mirrors[side], join=index > 0)
+    nrow.add("lower", NFET, 0.42, 0.15, ("gate_p", "disable", "VSSA"))
+    nrow.add("lower", NLVT, 1, 0.5, ("gate_p", "class_n", "gate_n"))
+    nrow.add("lower", NLVT, 8, 0.5, ("OUT", "gate_n", "VSSA"), nf=2)
+    nrow.add("lower", NFET, 0.42, 0.15, ("gate_n", "disable", "VSSA"))
     prow.build()
     nrow.build()
 
@@ -348,112 +439,132 @@ def draw(layout):
     risers.update(columns(output_x, RISERS_OUTPUT, RISER_PITCH))
     cap_x = output_x + len(RISERS_OUTPUT) * RISER_PITCH + 1.5
 
-    # nulling resistors: halves at RZ_PITCH, joined at their left ends
-    rrow = Strip(layout, NAME + "_res")
+    # nulling resistors under the PMOS: halves at RZ_PITCH, joined at their left ends, pins up
+    rrow = Part(layout, NAME + "_res")
     half = dev.res_high_po(layout, RZ_HALF)
     right_end = output_x - 3.0
-    landings = [("OUT", 1.9), ("zero_n", 1.35), ("OUT", 0.8), ("zero_p", 0.25)]
     ends = []
-    for index, (net, offset) in enumerate(landings):
+    for index, (net, offset) in enumerate([("OUT", 1.9), ("zero_n", 1.35), ("OUT", 0.8), ("zero_p", 0.25)]):
         placed = dev.place(rrow.cell, half, right_end, index * RZ_PITCH, rotation=90)
         area = placed.box("a")
-        rrow.channel.drop(area.left + offset, [("met1", area)], net)
+        rrow.drop("up", area.left + offset, [("met1", area)], net)
         ends.append(placed.box("b"))
     for first, second in ((0, 1), (2, 3)):
         x = ends[first].center().x
         dev.rect(rrow.cell, "met1", dev.box(x - 0.25, ends[first].center().y, x + 0.25, ends[second].center().y))
     body = rrow.cell.dbbox()
-    rrow.strip = dev.tap(rrow.cell, dev.box(body.left, body.top + 1.2, body.right, body.top + 1.2 + dev.TAP_WIDTH), "p")
+    rrow.strips = [dev.tap(rrow.cell, dev.box(body.left, body.bottom - 1.2 - dev.TAP_WIDTH, body.right, body.bottom - 1.2), "p")]
+    rrow.high = body.top
 
-    # Cint: a unit, the links to the units above, the reset switch and a second unit; three units above
-    cint = Strip(layout, NAME + "_cint")
+    # Cint: a unit left of the pair risers, which carry SUM and OUT on to the units above, the reset switch
+    # past the upper NMOS row, clear of its drops, and a second unit; three units above
+    cint = Part(layout, NAME + "_cint")
     first = max(left, pair_x - UNIT_CAP - 4.5)
     mim_unit(cint, first, UNIT_CAP, "SUM", "OUT")
-    links = columns(first + UNIT_CAP + 2.4, ["SUM", "OUT"])
-    x = own_tap_mosfet(cint, first + UNIT_CAP + 7.0, PFET, 4, 0.5, ("OUT", "reset_bar", "SUM"), "VDDA") + 2.5
+    x = own_tap_mosfet(cint, max(first + UNIT_CAP + 7.0, nrow.cursor["upper"] + 1.0), PFET, 4, 0.5, ("OUT", "reset_bar", "SUM"), "VDDA") + 2.5
     x = own_tap_mosfet(cint, x, NLVT, 8, 0.5, ("OUT", "INT_RST", "SUM"), "VSSA") + 2.0
     mim_unit(cint, x, UNIT_CAP, "SUM", "OUT")
-    upper = Strip(layout, NAME + "_cint_upper")
+    upper = Part(layout, NAME + "_cint_upper")
+    above = risers["SUM"] - UNIT_CAP - MIM_GAP - 1.0
     for index in range(3):
-        mim_unit(upper, first + index * (UNIT_CAP + MIM_GAP), UNIT_CAP, "SUM", "OUT")
+        mim_unit(upper, above + index * (UNIT_CAP + MIM_GAP), UNIT_CAP, "SUM", "OUT")
+
+    # channels, from the bottom up
+    bias = Channel(top, rrow, prow)
+    shared = Channel(top, prow, nrow)
+    middle = Channel(top, None, cint)
+    highest = Channel(top, None, upper)
+    channels = [bias, shared, middle, highest]
 
     # spines for the other nets that span channels
-    strips = [rrow, prow, nrow, cint, upper]
     uses = defaultdict(int)
-    for strip in strips:
-        for channel in strip.channels.values():
-            for net in channel.nets:
-                uses[net] += 1
+    for channel in channels:
+        for net in {drop["net"] for part, drop in channel._drops()}:
+            uses[net] += 1
     spine_nets = ["VSSA", "VDDA"] + [net for net in PORTS if net not in SUPPLIES and net not in risers]
     spine_nets += sorted(net for net, count in uses.items() if count > 1 and net not in spine_nets and net not in risers)
     spines, x = {}, 1.0
     for net in spine_nets:
         width = SUPPLIES.get(net, SPINE)
         spines[net] = dev.snap(x + width / 2)
-        x += width + VERTICAL_PITCH - SPINE
+        x += width + SPINE_PITCH - SPINE
     if x > left - 1.0:
         raise ValueError(f"spines need {x:.1f} um, left of the rows is {left}")
 
-    # verticals: (net, x, width, the strips whose channels they join)
-    below_cint = [rrow, prow, nrow, cint]
-    verticals = [(net, x, SUPPLIES.get(net, SPINE), strips) for net, x in spines.items()]
-    verticals += [(net, x, RISER, below_cint) for net, x in risers.items()]
-    verticals += [(net, x, RISER, [cint, upper]) for net, x in links.items()]
+    # verticals: (net, x, width, the channels they join)
+    verticals = [(net, x, SUPPLIES.get(net, SPINE), channels) for net, x in spines.items()]
+    verticals += [(net, x, RISER, [shared, middle, highest] if net == "SUM" else [bias, shared, middle])
+                  for net, x in risers.items()]
+    verticals += [(net, x, RISER, [middle, highest]) for net, x in links.items()]
 
-    def joined(strip):
+    def joined(channel):
         nets = defaultdict(list)
         for net, x, width, reach in verticals:
-            if strip in reach:
+            if channel in reach:
                 nets[net].append(x)
         return nets
 
-    rrow.finish(joined(rrow), rrow.cell.dbbox().bottom)
-    prow.finish(joined(prow))
-    nrow.finish(joined(nrow))
-    cint.finish(joined(cint), MIM_LANDING - 0.3)
-    upper.finish(joined(upper), MIM_LANDING - 0.3)
+    for channel in channels:
+        channel.pack(joined(channel))
 
-    # strips stacked upwards
-    y = 0.0
-    offsets = {}
-    for strip in strips:
-        area = strip.cell.dbbox()
-        offsets[strip] = dev.snap(y - area.bottom)
-        top.insert(db.DCellInstArray(strip.cell.cell_index(), db.DTrans(0, offsets[strip])))
-        y = offsets[strip] + area.top + (MIM_GAP if strip is cint else ROW_GAP)
+    # parts and channels stacked upwards
+    bases = {}
+    bases[bias] = dev.snap(rrow.high)
+    prow.offset = dev.snap(bases[bias] + bias.height - prow.low)
+    bases[shared] = dev.snap(prow.offset + prow.high)
+    nrow.offset = dev.snap(bases[shared] + shared.height - nrow.low)
+    bases[middle] = dev.snap(nrow.offset + nrow.high + 0.3)
+    cint.offset = dev.snap(bases[middle] + middle.height - cint.low)
+    bases[highest] = dev.snap(cint.offset + cint.cell.dbbox().top + 1.0)
+    upper.offset = dev.snap(bases[highest] + highest.height - upper.low)
+    for part in (rrow, prow, nrow, cint, upper):
+        top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(0, part.offset)))
+
+    # tracks, with the verticals that pass through each channel kept clear
+    for channel in channels:
+        low, high = bases[channel], bases[channel] + channel.height
+        crossing = []
+        for net, x, width, reach in verticals:
+            ys = [bases[c] for c in reach] + [bases[c] + c.height for c in reach]
+            if min(ys) < high and max(ys) > low:
+                crossing.append((net, x))
+        channel.finish(bases[channel], joined(channel), crossing)
 
     reach = defaultdict(list)
     for index, (net, x, width, joins) in enumerate(verticals):
-        for strip in joins:
-            for channel in strip.channels.values():
-                if net in channel.track_y:
-                    reach[index].append(offsets[strip] + channel.track_y[net])
+        for channel in joins:
+            if net in channel.track_y:
+                reach[index].append(channel.track_y[net])
     number = {(net, x): index for index, (net, x, width, joins) in enumerate(verticals)}
 
-    # compensation capacitors beside the output devices
-    for strip, zero, gate in ((prow, "zero_p", "gate_p"), (nrow, "zero_n", "gate_n")):
-        y_cap = offsets[strip] + 1.5
+    # compensation capacitors beside the output stage
+    for y_cap, zero, gate in ((prow.offset + 2.0, "zero_p", "gate_p"), (nrow.offset + 1.0, "zero_n", "gate_n")):
         zero_y, gate_y = comp_cap(top, layout, cap_x, y_cap, risers[zero], risers[gate])
         reach[number[zero, risers[zero]]].append(zero_y)
         reach[number[gate, risers[gate]]].append(gate_y)
 
     # tap strips on the supply spines
-    for strip, net in ((rrow, "VSSA"), (prow, "VDDA"), (nrow, "VSSA")):
-        tap = strip.strip
-        y_strip = offsets[strip] + tap.center().y
-        dev.rect(top, "met1", dev.box(spines[net], y_strip - tap.height() / 2, tap.left, y_strip + tap.height() / 2))
-        dev.stack_at(top, spines[net], y_strip, "met1", "met2")
-        reach[number[net, spines[net]]].append(y_strip)
+    for part, net in ((rrow, "VSSA"), (prow, "VDDA"), (nrow, "VSSA")):
+        for tap in part.strips:
+            y_strip = part.offset + tap.center().y
+            dev.rect(top, "met1", dev.box(spines[net], y_strip - tap.height() / 2, tap.left, y_strip + tap.height() / 2))
+            dev.stack_at(top, spines[net], y_strip, "met1", "met2")
+            reach[number[net, spines[net]]].append(y_strip)
 
-    bottom = min(min(ys) for ys in reach.values()) - 1.0
+    floor = min(min(ys) for ys in reach.values()) - 1.0
     labelled = set()
     for index, (net, x, width, joins) in enumerate(verticals):
         ys = reach[index]
         if not ys:
             raise ValueError(f"vertical of {net} at x={x:.2f} joins nothing")
-        low = bottom if net in spines and net in PORTS else min(ys)
+        low = floor if net in spines and net in PORTS else min(ys)
         dev.rect(top, "met2", dev.box(x - width / 2, low - 0.2, x + width / 2, max(ys) + 0.2))
         if net in PORTS and net not in labelled:
             dev.label(top, "met2", x, low + 0.3, net)
             labelled.add(net)
+    for net in PORTS:
+        if net not in labelled:
+            channel = next(c for c in channels if net in c.tracks)
+            x1, x2, y = channel.tracks[net]
+            dev.label(top, "met3", (x1 + x2) / 2, y, net)
     return top
