@@ -25,6 +25,10 @@ SIGNALS = set(RISERS_PAIR + RISERS_OUTPUT + ["branch_left", "mirror_left", "mirr
 # so these never run on neighbouring tracks.
 PARTNERS = {"fold_left": "fold_right", "mirror_left": "mirror_right", "SUM": "VCM"}
 PARTNERS.update({b: a for a, b in PARTNERS.items()})
+HIGH = {"branch_left"}
+# The nets whose capacitance costs the most phase margin get the tracks nearest their pins.
+COST = {"branch_left": 5, "fold_left": 4, "fold_right": 4, "mirror_left": 3, "mirror_right": 3, "gate_p": 2,
+        "gate_n": 2, "SUM": 1}
 
 PITCH = 0.7
 TRACK = 0.4
@@ -121,13 +125,17 @@ class Channel:
             sides[drop["net"]].add(part is self.below)
         # Nets met from one side only keep to that side, so that most drops of the two rows never overlap, and
         # signal tracks run nearest the row that they serve.
+        # The mirror gate has one pin below and four above, so it is kept with the nets from above.
+        for net in HIGH & set(extent):
+            sides[net] = {False}
         groups = [[net for net in extent if sides[net] == {True}], [net for net in extent if len(sides[net]) != 1],
                   [net for net in extent if sides[net] == {False}]]
         slots = []
         self.slot = {}
         placed = []
         for rank, group in enumerate(groups):
-            for net in sorted(group, key=lambda net: (net not in SUPPLIES, (net in SIGNALS) != (rank == 0), net)):
+            for net in sorted(group, key=lambda net: (net not in SUPPLIES, (net in SIGNALS) != (rank == 0),
+                                                     COST.get(net, 0) * (1 if rank == 2 else -1), net)):
                 low, high = extent[net]
                 # above every overlapping net of a lower group
                 index = max([self.slot[other] for other, other_rank in placed
