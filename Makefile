@@ -3,7 +3,6 @@
 CONFIG := signoff/armos.toml
 TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
-PYTHON_EXE ?= python3
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
 .PHONY: all rtl layout sequence test sim clean
@@ -16,8 +15,16 @@ build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
 
-# Drawn core cells, written to build/layout/CELL.gds
+# Drawn core cells: build/layout/CELL.gds, and a PNG of one with make doc/layout_armos_fbsw.png
+PYTHON_EXE ?= python3
+
 layout:
+	$(PYTHON_EXE) layout/core.py
+
+doc/layout_%.png: build/layout/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 700
+
+build/layout/%.gds: layout/*.py
 	$(PYTHON_EXE) layout/core.py
 
 # Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
