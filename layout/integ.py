@@ -14,19 +14,22 @@ PFET, PLVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 PORTS = ["VDDA", "VSSA", "ENA", "IB_INT", "VCM", "SUM", "OUT", "INT_RST"]
 SUPPLIES = {"VDDA": 1.0, "VSSA": 1.0}
 
-# Each pin drops on met2 to its net's met3 track in a channel between two rows. Nets that more than one
-# channel needs go up met2 verticals: bias and control nets on spines left of the rows, signal nets on
-# risers in gaps that every row leaves beside the input pair and beside the output stage.
-RISERS_PAIR = ["SUM", "VCM", "tail", "fold_left", "fold_right"]
+# Each pin drops straight on met2 to its net's met3 track in the channel beside its row, and a track runs
+# straight to the met2 vertical of its net where the net spans channels. Bias and control nets use spines
+# left of the rows. SUM, OUT and the bias that the signal path takes rise in a gap that every row leaves
+# before the input pair, and the output nets in a gap after the output stage. The fold, mirror and gate nets
+# stay in the one channel that the PMOS and both NMOS rows face, so they need no vertical at all.
 RISERS_BIAS = ["bias_p", "casc_p", "class_p", "casc_n", "class_n", "disable"]
 RISERS_OUTPUT = ["OUT", "gate_n", "gate_p", "zero_n", "zero_p"]
-SIGNALS = set(RISERS_PAIR + RISERS_OUTPUT + ["branch_left", "mirror_left", "mirror_right"])
+SIGNALS = set(RISERS_OUTPUT + ["SUM", "VCM", "tail", "fold_left", "fold_right", "branch_left", "mirror_left",
+                               "mirror_right"])
 # The two sides of the fold and of the mirror swing in opposite directions, and the inputs must not couple,
 # so these never run on neighbouring tracks.
 PARTNERS = {"fold_left": "fold_right", "mirror_left": "mirror_right", "SUM": "VCM"}
 PARTNERS.update({b: a for a, b in PARTNERS.items()})
-HIGH = {"branch_left"}
-# The nets whose capacitance costs the most phase margin get the tracks nearest their pins.
+# The mirror gate has one pin on the PMOS row and four on the NMOS rows, so its track keeps to the NMOS side.
+NMOS_SIDE = {"branch_left"}
+# Wiring on these nets costs the most phase margin, so their tracks come nearest their pins.
 COST = {"branch_left": 5, "fold_left": 4, "fold_right": 4, "mirror_left": 3, "mirror_right": 3, "gate_p": 2,
         "gate_n": 2, "SUM": 1}
 
@@ -125,8 +128,7 @@ class Channel:
             sides[drop["net"]].add(part is self.below)
         # Nets met from one side only keep to that side, so that most drops of the two rows never overlap, and
         # signal tracks run nearest the row that they serve.
-        # The mirror gate has one pin below and four above, so it is kept with the nets from above.
-        for net in HIGH & set(extent):
+        for net in NMOS_SIDE & set(extent):
             sides[net] = {False}
         groups = [[net for net in extent if sides[net] == {True}], [net for net in extent if len(sides[net]) != 1],
                   [net for net in extent if sides[net] == {False}]]
@@ -214,14 +216,16 @@ class Channel:
             if any(0.005 < abs(x - x2) < 0.55 for x2 in same):
                 continue
             return x
-        near = [(net, x2) for net, x2, low2, high2 in accepted if abs(x2 - drop["x"]) < 1.5 and low < high2 + 0.5 and low2 < high + 0.5]
-        raise ValueError(f"channel: no room for the drop of {drop['net']} near x={drop['x']:.2f} in {drop['span']}, {near}")
+        near = [(net, x2) for net, x2, low2, high2 in accepted
+                if abs(x2 - drop["x"]) < 1.5 and low < high2 + 0.5 and low2 < high + 0.5]
+        raise ValueError(f"channel: no room for the drop of {drop['net']} near x={drop['x']:.2f}, beside {near}")
 
 
 class Row(Part):
-    """Devices in slots from left to right on a lower row, and optionally on an upper row mirrored above a shared
-    tap strip. The lower row's pins drop into the channel below, the upper row's into the channel above.
-    finger is the tallest finger on each row, which sets the strip and the upper row."""
+    """Devices in slots from left to right on a lower row, and optionally on an upper row above a shared tap
+    strip. The lower row's pins drop into the channel below. The upper row is mirrored and drops into the
+    channel above, or if stacked it faces down too, over the lower row, and has a tap strip of its own.
+    finger is the tallest finger on each row, which sets the strips and the upper row."""
 
     def __init__(self, layout, name, left, finger, supply, pmos=False, slack=None, stacked=False):
         super().__init__(layout, name)
@@ -293,9 +297,6 @@ class Row(Part):
         self.cursor[half] = x + width + SLOT_GAP
         return placed
 
-    def gap(self, half, width):
-        self.cursor[half] += width
-
     @property
     def right(self):
         return max(self.cursor.values()) - SLOT_GAP
@@ -330,7 +331,8 @@ def mim_unit(part, x, w, top_net, bottom_net):
     plate, which every unrelated met3 must clear by 1.2 um (1.34 um from the capm)."""
     cell = part.cell
     dev.place(cell, dev.cap_mim(part.layout, w, w), x, 0.0)
-    for column, net, lane in ((x + 1.0, top_net, (x + 0.7, x + 1.3)), (x + w + 1.4, bottom_net, (x + w + 1.16, x + w + 1.64))):
+    lanes = ((x + 1.0, top_net, (x + 0.7, x + 1.3)), (x + w + 1.4, bottom_net, (x + w + 1.16, x + w + 1.64)))
+    for column, net, lane in lanes:
         dev.rect(cell, "met4", dev.box(lane[0], MIM_LANDING - 0.2, lane[1], 1.0))
         pads = dev.stack_at(cell, column, MIM_LANDING, "met2", "met4")
         part.drop("down", column, [("met2", pads["met2"])], net)
@@ -449,11 +451,11 @@ def draw(layout):
 
     # nulling resistors under the PMOS: halves at RZ_PITCH, joined at their left ends, pins up
     rrow = Part(layout, NAME + "_res")
-    half = dev.res_high_po(layout, RZ_HALF)
+    segment = dev.res_high_po(layout, RZ_HALF)
     right_end = output_x - 3.0
     ends = []
     for index, (net, offset) in enumerate([("OUT", 1.9), ("zero_n", 1.35), ("OUT", 0.8), ("zero_p", 0.25)]):
-        placed = dev.place(rrow.cell, half, right_end, index * RZ_PITCH, rotation=90)
+        placed = dev.place(rrow.cell, segment, right_end, index * RZ_PITCH, rotation=90)
         area = placed.box("a")
         rrow.drop("up", area.left + offset, [("met1", area)], net)
         ends.append(placed.box("b"))
@@ -461,15 +463,17 @@ def draw(layout):
         x = ends[first].center().x
         dev.rect(rrow.cell, "met1", dev.box(x - 0.25, ends[first].center().y, x + 0.25, ends[second].center().y))
     body = rrow.cell.dbbox()
-    rrow.strips = [dev.tap(rrow.cell, dev.box(body.left, body.bottom - 1.2 - dev.TAP_WIDTH, body.right, body.bottom - 1.2), "p")]
+    strip = dev.box(body.left, body.bottom - 1.2 - dev.TAP_WIDTH, body.right, body.bottom - 1.2)
+    rrow.strips = [dev.tap(rrow.cell, strip, "p")]
     rrow.high = body.top
 
-    # Cint: a unit left of the pair risers, which carry SUM and OUT on to the units above, the reset switch
-    # past the upper NMOS row, clear of its drops, and a second unit; three units above
+    # Cint: two units with the reset switch between them, and three above. The SUM riser and the OUT link pass
+    # between the first unit and the switch to reach the upper units.
     cint = Part(layout, NAME + "_cint")
     first = max(left, pair_x - UNIT_CAP - 4.5)
     mim_unit(cint, first, UNIT_CAP, "SUM", "OUT")
-    x = own_tap_mosfet(cint, max(first + UNIT_CAP + 7.0, nrow.cursor["upper"] + 1.0), PFET, 4, 0.5, ("OUT", "reset_bar", "SUM"), "VDDA") + 2.5
+    x = max(first + UNIT_CAP + 7.0, nrow.cursor["upper"] + 1.0)
+    x = own_tap_mosfet(cint, x, PFET, 4, 0.5, ("OUT", "reset_bar", "SUM"), "VDDA") + 2.5
     x = own_tap_mosfet(cint, x, NLVT, 8, 0.5, ("OUT", "INT_RST", "SUM"), "VSSA") + 2.0
     mim_unit(cint, x, UNIT_CAP, "SUM", "OUT")
     upper = Part(layout, NAME + "_cint_upper")
@@ -490,7 +494,8 @@ def draw(layout):
         for net in {drop["net"] for part, drop in channel._drops()}:
             uses[net] += 1
     spine_nets = ["VSSA", "VDDA"] + [net for net in PORTS if net not in SUPPLIES and net not in risers]
-    spine_nets += sorted(net for net, count in uses.items() if count > 1 and net not in spine_nets and net not in risers)
+    spine_nets += sorted(net for net, count in uses.items()
+                         if count > 1 and net not in spine_nets and net not in risers)
     spines, x = {}, 1.0
     for net in spine_nets:
         width = SUPPLIES.get(net, SPINE)
@@ -555,7 +560,8 @@ def draw(layout):
     for part, net in ((rrow, "VSSA"), (prow, "VDDA"), (nrow, "VSSA")):
         for tap in part.strips:
             y_strip = part.offset + tap.center().y
-            dev.rect(top, "met1", dev.box(spines[net], y_strip - tap.height() / 2, tap.left, y_strip + tap.height() / 2))
+            reach_y = tap.height() / 2
+            dev.rect(top, "met1", dev.box(spines[net], y_strip - reach_y, tap.left, y_strip + reach_y))
             dev.stack_at(top, spines[net], y_strip, "met1", "met2")
             reach[number[net, spines[net]]].append(y_strip)
 
