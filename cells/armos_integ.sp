@@ -37,7 +37,7 @@ XM2C fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1
 XM2D fold_right VCM tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ non-inverting input, unit 4 of 4
 
 * folded cascode
-* The fold sources and the mirror are split in two units a side and interdigitated (ABBA).
+* The fold sources, the mirror and its cascodes are split in two units a side and interdigitated (ABBA).
 XM3A fold_left bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 IB: 2 IB for the input device, 2 IB down the fold, unit 1 of 2
 XM3B fold_left bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 2 of 2
 XM4A fold_right bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM3, unit 1 of 2
