@@ -324,3 +324,14 @@ def boundary(cell, margin=0.0):
     area = grow(cell.dbbox(), margin)
     rect(cell, "boundary", area)
     return area
+
+
+def via_on_bus(cell, x, bus):
+    """A via from a met1 bus to met2, its met1 pad kept within the bus height so that it leaves no notch."""
+    y = bus.center().y
+    if bus.height() < 0.265:
+        stack_at(cell, x, y, "met1", "met2")
+        return
+    rect(cell, "via", box(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
+    rect(cell, "met1", box(x - 0.16, bus.bottom, x + 0.16, bus.top))
+    rect(cell, "met2", box(x - 0.16, y - 0.16, x + 0.16, y + 0.16))

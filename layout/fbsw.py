@@ -53,7 +53,7 @@ class Channel:
         y_track = self.y(track)
         ys = [pin.center().y for pin in pins]
         for pin in pins:
-            via_on_bus(self.cell, x, pin)
+            dev.via_on_bus(self.cell, x, pin)
         dev.stack_at(self.cell, x, y_track, "met2", "met3")
         low, high = min(ys + [y_track]), max(ys + [y_track])
         dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
@@ -87,17 +87,6 @@ class Channel:
                     problems.append(f"tracks {first} and {second} overlap on slot {slot}")
         if problems:
             raise ValueError("channel: " + "; ".join(problems))
-
-
-def via_on_bus(cell, x, bus):
-    """A via from a met1 bus to met2, its met1 pad kept within the bus height so that it leaves no notch."""
-    y = bus.center().y
-    if bus.height() < 0.265:
-        dev.stack_at(cell, x, y, "met1", "met2")
-        return
-    dev.rect(cell, "via", dev.box(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
-    dev.rect(cell, "met1", dev.box(x - 0.16, bus.bottom, x + 0.16, bus.top))
-    dev.rect(cell, "met2", dev.box(x - 0.16, y - 0.16, x + 0.16, y + 0.16))
 
 
 def extend(cell, placed, pin, x):

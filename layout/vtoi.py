@@ -61,7 +61,7 @@ class Channel:
         y_track = self.y(net)
         ys = [pin.center().y for pin in pins]
         for pin in pins:
-            via_on_bus(self.cell, x, pin)
+            dev.via_on_bus(self.cell, x, pin)
         dev.stack_at(self.cell, x, y_track, "met2", "met3")
         low, high = min(ys + [y_track]), max(ys + [y_track])
         dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
@@ -81,17 +81,6 @@ class Channel:
                     problems.append(f"{net} at x={x:.2f} and {other} at x={x2:.2f}")
         if problems:
             raise ValueError("channel: " + "; ".join(problems))
-
-
-def via_on_bus(cell, x, bus):
-    """A via from a met1 bus to met2, its met1 pad kept within the bus height so that it leaves no notch."""
-    y = bus.center().y
-    if bus.height() < 0.265:
-        dev.stack_at(cell, x, y, "met1", "met2")
-        return
-    dev.rect(cell, "via", dev.box(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
-    dev.rect(cell, "met1", dev.box(x - 0.16, bus.bottom, x + 0.16, bus.top))
-    dev.rect(cell, "met2", dev.box(x - 0.16, y - 0.16, x + 0.16, y + 0.16))
 
 
 def extend(cell, area, x):
@@ -157,8 +146,8 @@ def draw_mirror(cell, layout, channel):
 
             # main drain to cascode source, tied to the group's track
             drain, source = upper.box("d"), lower.box("s")
-            via_on_bus(cell, x + JUMP, drain)
-            via_on_bus(cell, x + JUMP, source)
+            dev.via_on_bus(cell, x + JUMP, drain)
+            dev.via_on_bus(cell, x + JUMP, source)
             dev.wire(cell, "met2", [(x + JUMP, source.center().y), (x + JUMP, drain.center().y)], DROP)
             channel.vertical(internal, x + JUMP, source.center().y, drain.center().y)
             if internal in ties:
