@@ -1,5 +1,4 @@
 * fbsw_step: armos_fbsw steering the armos_vtoi reference at 5 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_vtoi.sp
 .include ../cells/armos_fbsw.sp
 .param vdd=1.8

@@ -1,5 +1,4 @@
 ARMOS integrator steps of the feedback current with comparator load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_integ.sp
 .include ../cells/armos_comp.sp
 .param vdd=1.8

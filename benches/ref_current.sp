@@ -1,5 +1,4 @@
 * ref_current: supply currents of armos_vtoi and armos_fbsw, enabled and powered down
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armos_vtoi.sp
 .include ../cells/armos_fbsw.sp
 .param vdd=1.8
