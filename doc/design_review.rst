@@ -113,9 +113,12 @@ its clock, selects and Q saved. These findings were fixed or are still open as t
      - Every bench in CI.
    * - comp_speed found no decision at ff.
      - minor
-     - The comparator's decision depends on its previous decision by about 20 mV, so its output alternates every
-       cycle near the threshold and the bench's trip search took the first toggle as the trip point.
-     - comp_speed at three corners over ten mismatch samples (doc/failures_comp.md).
+     - The bench, not the cell. With 0.1 ns steps ngspice crossed the StrongARM's regeneration in two accepted
+       steps, so the decision followed the latch's state and the ramp search was fooled. comp_speed now bisects on
+       a static input after a decision of the opposite sign, with 20 ps steps. The cell is unchanged.
+     - comp_speed at three corners over ten mismatch samples: decision at 1 mV in 1.68 ns at tt, 2.74 ns at
+       ss and 1.21 ns at ff at worst, offset sigma 6.4 to 6.8 mV, no hysteresis above 0.08 mV (schematic,
+       comparator failure notes).
    * - The selects are decoded from the state, so a channel change from 1 to 2 can glitch SEL_OPEN.
      - minor
      - Not fixed yet: registered outputs come with the logic's own bench.

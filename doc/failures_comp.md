@@ -2,7 +2,7 @@
 
 armos_comp is a clock-gated StrongARM whose decision nodes and inner nodes are precharged to VDDA while the clock is low. Two equal inverters on each decision node drive a NAND SR latch, and buffers drive Q and QB. In the channel, INP is the integrator output and INN is VCM, the 450 kOhm divider in armos_bias with its 2.5 pF.
 
-All figures here are from the schematic (no layout is drawn yet). Bench runs are `signoff sim signoff/crossings.toml comp_speed` at the corner named. Scratch runs are plain ngspice decks on the same model files as signoff's run folders, with `ngbehavior=hsa`.
+All figures here are from the schematic, since armos_comp is not drawn. Bench runs are `signoff sim signoff/crossings.toml comp_speed` at the corner named. Scratch runs are plain ngspice decks on the same model files as signoff's run folders, with `ngbehavior=hsa`.
 
 ## What comp_speed reported
 
@@ -62,4 +62,4 @@ The nominal runs gave 7.5, 5.8 and 9.1 mV of offset with zero hysteresis at tt, 
 
 ## The channel benches
 
-The channel benches run `.tran 10n`, so the comparator inside them meets the same hazard. In a scratch copy of the tt channel run with INP and CLK saved, over the 40 cycles after the reset is released, Q was high for INP − INN at or above 133.7 mV and low for values up to 121.7 mV. The same deck with the step limited to 0.1 ns and trtol = 1 (which in the tt scratch runs gave the same decisions as 20 ps steps at ±1, ±3 and ±20 mV, and a decision time within 10 ps) put the threshold between +2.0 and +14.1 mV, with the same 29 ones in 40 cycles. The count hardly moves because the loop takes up any comparator offset, but the integrator output then runs about 120 mV higher in the 10 ns run. Figures of those benches that depend on the integrator's level should be read with this in mind.
+The channel benches run `.tran 10n`, so the comparator inside them meets the same hazard. In a scratch copy of the tt channel run with INP and CLK saved, over the 40 cycles after the reset is released, Q was high for INP − INN at or above 133.7 mV and low for values up to 121.7 mV. The same deck with the step limited to 0.1 ns and trtol = 1 (which in the tt scratch runs gave the same decisions as 20 ps steps at ±1, ±3 and ±20 mV, and a decision time within 10 ps) put the threshold between +2.0 and +14.1 mV, with the same 29 ones in 40 cycles. The count hardly moves because the loop takes up any comparator offset, but the integrator output then runs about 120 mV higher in the 10 ns run. Figures of those benches that depend on the integrator's level should be read with this in mind. The open-input bench, which holds the SUM, VCM and dump-node rows, now limits its steps to 1 ns (see Crossings). The 20 kOhm channel bench and the sequence benches keep 10 ns steps, because their rows are counts and a finer step would cost several times the CPU time.
