@@ -3,10 +3,14 @@
 
 .param vdd=1.8 vddd=1.8
 .param rsens=20000 rext=49.9k
-.param tclk=200n tena=1u
-* Reset is released just after the rising edge that starts the first counted cycle, as the logic does.
-.param trelease={tclk/2 + 70*tclk + 1n}
-.param tstop={tclk/2 + 70*tclk + 256*tclk + tclk}
+.param tclk=200n tena=0.2u
+* Reset is released just after the rising edge that starts the first counted cycle, as the logic does. The
+* 45 cycles before it leave 8.9 us after ENA, where the wake-up and a channel change settle within 5.5 us at
+* every corner.
+.param settle=45
+.param tcount={tclk/2 + settle*tclk}
+.param trelease={tcount + 1n}
+.param tstop={tcount + 256*tclk + tclk}
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -36,6 +40,7 @@ RREXT rext 0 {rext}
 CREXT rext 0 10p
 VPROBE_RSENS rsens_value 0 {rsens}
 VPROBE_SELECT select_value 0 {select_sensor}
+VPROBE_COUNT count_start 0 {tcount}
 
 XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
 
@@ -74,11 +79,11 @@ CQ q 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(xch.xvtoi.vfb) i(VRREF_BANK)
+save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(count_start) v(xch.xvtoi.vfb) i(VRREF_BANK)
 run
 
 * averages over the counted cycles
-let t0 = 70*200e-9 + 100e-9
+let t0 = v(count_start)[0]
 let t1 = t0 + 256*200e-9
 meas tran idd_avg avg i(vdda) from=$&t0 to=$&t1
 meas tran rtop_avg avg v(xch.xvtoi.vfb) from=$&t0 to=$&t1
