@@ -3,7 +3,7 @@
 These are the failures we hit while bringing up armos_integ and armos_comp, with the cause and the fix. Each one
 is a trap that a later change could walk back into.
 
-All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+The figures in the tables below are from the schematic, from before the integrator was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Integrator
 
@@ -16,6 +16,12 @@ All figures in these notes are from the schematic (no layout is drawn yet). They
 | Reset left OUT 0.1 V off SUM at ss after 0.5 us | The reset switch (0.15 um lvt NMOS) had tens of kOhm at 0.81 V of gate drive, and the time constant is that resistance times Cint. | NMOS W = 8 um. The testbench holds reset for 1 us between segments. |
 | 81 nA in power-down at ff, 85 C | The 0.15 um PMOS of the reset switch leaks about 40 nA/um with OUT parked at VDDA. | Reset switch, logic inverters and PMOS clamps at L = 0.5 um. Power-down current is now 0.7 nA. |
 | Operating point with the latch stuck at mid-rail (260 uA in the loop testbench at ff) | A comparator latch with both inputs high has no preferred DC state. | The loop testbench holds the comparator load disabled, which keeps the same input capacitance as the precharge phase. |
+
+## Integrator, drawn
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Loop phase margin of 39.9° at ff on the first extraction of the drawn cell, against 63.4° on the schematic with its wire estimates | The fold nodes, the output gates and the mirror gate ran on separate channels, and each picked up tens of fF. The estimates had 3 to 5 fF on them. | The PMOS row and both NMOS rows share one channel, with the fold, gate and mirror tracks next to their pins. The extracted margin is 56.6° at ff (`signoff run signoff/armos_core.toml`, commit 9f2402e), with 1.6° left. Halving the fold nodes or the mirror gate would give back about 2.5° each, and the Cint bottom plates on OUT cost 5.2°, which the drawing cannot avoid. |
 
 ## Comparator
 

@@ -1,0 +1,50 @@
+# Drawn core against its schematic
+
+The three cells of the matched core are drawn by layout/core.py and simulated from Magic's extraction
+(capacitance only) in every bench. The table sets each cell's main figures on the extraction beside the same
+figures on its schematic. Two schematic columns are given. "Schematic, wire estimate" is the cell as it landed
+before it was drawn, with its estimated wire loads, and "Schematic" is the cell as it is now, split into the
+units that the layout matches and without the estimates, which an extraction replaces.
+
+Runs:
+- Extracted: `signoff run signoff/armos_core.toml` on commit 9f2402e (verdict SIGNOFF PASS). Each bench has the
+  real neighbouring cells around the cell under test, and the other drawn cells are extracted too.
+- Schematic: `signoff sim signoff/armos_core.toml BENCH --corner tt_027C_1v80,ss_n20C_1v62,ff_085C_1v98 --schematic`
+  on the same commit.
+- Schematic, wire estimate: `signoff sim signoff/armos.toml BENCH --corner ...` on the cells of commit acc936e.
+
+| Cell | Figure | Corner | Schematic, wire estimate | Schematic | Extracted | Change from the estimate |
+|---|---|---|---|---|---|---|
+| armos_vtoi | loop phase margin | tt | 62.9° | 62.7° | 63.5° | +0.6° |
+| | | ss | 65.0° | 64.9° | 65.5° | +0.5° |
+| | | ff | 61.0° | 60.8° | 61.8° | +0.8° |
+| | unity-gain frequency | tt | 1.76 MHz | 1.77 MHz | 1.61 MHz | −9 % |
+| | | ff | 2.24 MHz | 2.25 MHz | 2.03 MHz | −9 % |
+| armos_integ | loop phase margin | tt | 71.6° | 83.0° | 65.3° | −6.3° |
+| | | ss | 79.7° | 89.7° | 75.5° | −4.2° |
+| | | ff | 63.4° | 76.6° | 56.6° | −6.8° |
+| | unity-gain frequency | tt | 41.9 MHz | 51.1 MHz | 39.8 MHz | −5 % |
+| | | ff | 43.4 MHz | 52.9 MHz | 42.2 MHz | −3 % |
+| armos_fbsw | charge per transition | tt | | +0.03 fC | +0.68 fC | |
+| | | ss | | +0.55 fC | +0.77 fC | |
+| | | ff | | +0.03 fC | −0.69 fC | |
+| | dump node from VCM, bench peak | tt | | 14.5 mV | 16.2 mV | |
+| | | ff | | 23.8 mV | 27.5 mV | |
+
+The wire estimate column is empty for the charge per transition because the bench on the real neighbours came
+with the drawing.
+
+The V-to-I loop crosses over about 9 % lower on the extraction because its follower gate picks up 39 fF to VSSA
+and 19 fF to VFB from the channel tracks beside it, against 5 fF estimated, and its margin rises a little.
+
+The integrator's margin falls most, by 6.8° at ff, which leaves 1.6° over the 55° row. Its wire estimates were
+optimistic on the inner nodes: each fold node carries about 24 fF on the extraction (3 fF estimated), each output
+gate 25 fF (5 fF) and the mirror gate 13 fF (none). The first routing of the cell gave 39.9° at ff, and 56.6° was
+reached by putting the PMOS row and both NMOS rows on one shared channel (integrator failure notes). No figure
+moved by more than the margin that its schematic had.
+
+The charge per transition stays within ±0.8 fC, against the 3 fC budget, at every corner. The drawn feedback
+switch keeps its regulator's hold node ROUT behind a VSSA wall, and the extraction leaves 0.36 fF from GSHUNT and
+0.005 fF from QB on it, against the 0.3 pF MIM of its own. At ff the charge moves by about 0.7 fC on the
+extraction. A scratch run of the cell with the extracted capacitance of the dump switch's gate GDUMP removed (about
+6 fF, to VSSA, DUMP and QB) gave the schematic's value again, so the shift is that wiring.
