@@ -61,7 +61,7 @@ ABRIDGE_COUNT [n0_11 n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 nex
 
 * ngspice cuts trtol from 7 to 1 when it meets XSPICE devices, which nearly doubles the time points at each clock
 * edge. The analog cells keep the default of 7 here, as in every other bench.
-.options xtrtol=7
+.options xtrtol=7 klu
 .tran 10n {tstop}
 
 .control
