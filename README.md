@@ -35,11 +35,12 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over �
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
-| layout/ | klayout.db scripts that draw the matched core cells (`make layout` writes build/layout/CELL.gds), and their device primitives |
+| layout/ | klayout.db scripts that draw the matched core (armos_vtoi, armos_fbsw, armos_integ) and their device primitives; `make layout` writes build/layout/CELL.gds |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
-| benches/ | plain ngspice testbenches, one for each transistor row and for each design-review finding |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the list of open items |
-| doc/ | the design-review table and the notes on design failures met on the way |
+| benches/ | plain ngspice testbenches, one for each row and for each design-review finding, and measure.py, which computes their figures from the waveforms |
+| signoff/ | the sign-off configurations, the locked limits, and the list of open items |
+| tests/ | measure.py's tests, the planted faults (tests/faults/) and a device test cell of the layout primitives (tests/cases/, checked by hand with `signoff run tests/cases/devtest.toml --only drc,lvs`) |
+| doc/ | the design-review tables, the crossing runs, the comparison of drawn and schematic cells, the failure notes and the layout pictures |
 
 ## Running it
 
@@ -47,64 +48,105 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for co-simulation and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 15 minutes) |
-| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement tests (pytest) and the whole sign-off, and prints the open items |
+| `make` | installs the Python packages it imports, builds the sequencer for co-simulation and the drawn core, and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 25 minutes) |
+| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
 
 `make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make test` runs
-`signoff run signoff/armos.toml`, which simulates every bench at the typical, slow and fast corners of process,
-supply and temperature, with fixed-seed mismatch where a row asks for it, and holds each figure to the
-specification's limits, copied unchanged into signoff/armos.limits.toml. The last line of its output is the
-verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in
-signoff/pending, which also names every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make test` runs two
+configurations whole:
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/armos.toml | models | every bench of the channel at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, against the specification's limits (copied unchanged into signoff/armos.limits.toml) and the project's own rows; the three drawn cells are simulated from their extraction |
+| signoff/armos_core.toml | analog | the three drawn cells: DRC (KLayout's deck and Magic's full rules), LVS with Magic and netgen, extraction, and one row on each cell alone at the three corners |
+
+The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+is on the list of open items in signoff/pending, which also names every part of the specification that is not
+built yet.
+
+signoff/crossings.toml holds the four crossings of process, supply, temperature and passives that the locked
+corners leave out, and the block benches run by hand. It is not run by CI: its benches were run once at each
+crossing when the corners were closed (doc/crossings.md), and the case that missed there is kept as a row of
+signoff/armos.toml.
+
+## Layout
+
+The matched core is drawn by layout/core.py, which calls one script a cell on the device primitives in
+layout/devices.py. No router or generator library is used: every device and wire is placed where the script
+says.
+
+| Cell | Matching | Area |
+|---|---|---|
+| armos_vtoi | mirror input and outputs in a common-centroid array of 6/4 units with dummy columns, Rref interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 7,693 um² |
+| armos_fbsw | steering pair and regulator pair as common-centroid quads, a VSSA wall between the regulator's hold node and the switching gates | 5,655 um² |
+| armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, Cint as five 30 um MIM units with the bottom plate on OUT and the reset switch beside them | 16,218 um² |
+
+![armos_vtoi](doc/layout_armos_vtoi.png)
+![armos_fbsw](doc/layout_armos_fbsw.png)
+![armos_integ](doc/layout_armos_integ.png)
 
 ## Results
 
-Every figure below is from the schematic: the seven cells simulated from their SPICE netlists with estimated wire
-loads, since no layout is drawn yet. The figures come from the sign-off run of `bash .ci/run` on a fresh clone of
-commit b7b83f4 (verdict SIGNOFF OPEN, every failure on the open list). Each row gives the worst value over the
-corners it is held at, with its corner.
+Every figure below comes from the CI run of commit 6dfd731 on a fresh clone (`bash .ci/run`, verdicts SIGNOFF OPEN
+for armos, with every failure on the open list, and SIGNOFF PASS for armos_core). In every bench the three drawn
+cells (armos_vtoi, armos_fbsw, armos_integ) are simulated from their extraction and the other four cells
+(armos_bias, armos_drive_amp, armos_chsel, armos_comp) from their schematics with estimated wire loads, which
+signoff's own report calls "on the schematic". Each row gives the worst value over the corners it is held at.
 
 | Row | Limit | Worst | At (other corners) | Margin |
 |---|---|---|---|---|
-| function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | +0.55 % | tt | 0.45 % |
-| function: R error, 256-cycle sequence | ±5 % | +1.60 % | ss (tt −1.30, ff −1.43) | 3.40 % |
-| wakeup_us: analog wake-up, 100 kOhm | ≤ 8 us | 5.44 us | ss (tt 4.08, ff 5.20) | 2.56 us |
+| function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | −0.03 % | tt | 0.97 % |
+| function: R error, 256-cycle sequence | ±5 % | +0.54 % | ss (tt +0.07, ff +0.11) | 4.46 % |
+| wakeup_us: analog wake-up, 100 kOhm | ≤ 8 us | 5.45 us | ss (tt 4.08, ff 5.21) | 2.55 us |
 | gain_error_pct: 256 cycles at 20 kOhm | ±5 % | +0.58 % | tt (ss +0.53, ff +0.26) | 4.42 % |
-| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +3.91 % | ss (tt −2.85 to +3.44, ff −2.28 to +2.89) | 1.09 % |
+| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +4.32 % | ss (tt −3.12 to +3.72, ff −3.33 to +4.08) | 0.68 % |
 | iref_ua: reference current | ≥ 10 uA | 12.70 uA | ss (tt 13.95, ff 15.61) | 2.70 uA |
 | drive_pm_deg: drive loop, 20 k and 100 k | ≥ 55° | 62.8° | ff, 100 kOhm (lowest elsewhere 69.8° tt) | 7.8° |
-| vtoi_pm_deg: V-to-I loop | ≥ 55° | 61.0° | ff (tt 62.9, ss 65.0) | 6.0° |
-| integ_pm_deg: integrator loop | ≥ 55° | 63.4° | ff (tt 71.6, ss 79.7) | 8.4° |
-| active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 uA | 71.8 uA | tt | 38.2 uA |
-| powerdown_na | ≤ 200 nA | 14.9 nA | ff, 85 °C | 185 nA |
-| startup_us: bias within 1 % after a slow supply ramp | ≤ 8 us | 5.10 us | ss (tt 2.79, ff 2.02) | 2.90 us |
-| sum_excursion_mv (own row): SUM at the end of a cycle, open input | ≤ 10 mV | 8.01 mV | ss (tt 1.74, ff 4.05) | 1.99 mV |
-| channel_change_us (own row): settling to 0.05 % after a channel change | ≤ 12.8 us | 5.47 us | ss (tt 3.92, ff 3.92) | 7.33 us |
-| vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 11.6 mV | ff (tt 7.5, ss 5.2) | missed, open |
-| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 18.2 mV | ff (tt 12.4, ss 12.3) | missed, open |
+| vtoi_pm_deg: V-to-I loop | ≥ 55° | 61.8° | ff (tt 63.5, ss 65.5) | 6.8° |
+| integ_pm_deg: integrator loop | ≥ 55° | 56.6° | ff (tt 65.3, ss 75.5) | 1.6° |
+| active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 uA | 71.9 uA | tt | 38.1 uA |
+| powerdown_na | ≤ 200 nA | 15.2 nA | ff, 85 °C | 184.8 nA |
+| startup_us: bias within 1 % after a slow supply ramp | ≤ 8 us | 5.11 us | ss (tt 2.62, ff 2.06) | 2.89 us |
+| sequence_periods, sequence256_periods (own rows): periods of a conversion against CYCLES | 0 | 0 | every corner | |
+| sequence_count_match, sequence256_count_match (own rows): logic against waveform counts | 0 | 0 | every corner | |
+| sum_excursion_mv (own row): SUM at the end of a cycle, open input, 1 ns steps | ≤ 10 mV | 8.68 mV | tt (ss 7.55, ff 7.67) | 1.32 mV |
+| sum_excursion_ff_1v62_mv (own row): the same at ff and 1.62 V | ≤ 10 mV | 8.42 mV | ff, 1.62 V | 1.58 mV |
+| channel_change_us (own row): settling to 0.05 % after a channel change | ≤ 12.8 us | 5.44 us | ss (tt 3.94, ff 3.92) | 7.36 us |
+| vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 14.7 mV | ff (tt 8.6, ss 10.3) | missed, open |
+| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 20.1 mV | tt (ss 12.1, ff 19.8) | missed, open |
+| fbsw_charge_fc (core configuration): charge per steering transition | ±3 fC | +0.77 fC | ss (tt +0.68, ff −0.69) | 2.23 fC |
+| DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
 
 The model rows (open_count, cal_error_pct, model_agreement_counts and the stretch row code_sigma_counts) and the
 logic's bench and flow rows are not built yet and stand in signoff/pending.
 
-The 2048-cycle sequence at tt gave N0 = 8, NEXT = 596 and NSNS = 1467, so R = 20.11 kOhm for the 20 kOhm sensor
-against the 49.9 kOhm external resistor. The 256-cycle sequences gave N0, NEXT and NSNS of 2, 74 and 184 at tt,
-1, 80 and 195 at ss, and 2, 66 and 164 at ff.
+The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
+against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the
+ones of Q at the falling clock edges. The 256-cycle sequences gave N0, NEXT and NSNS of 2, 75 and 184 at tt, 1, 82
+and 202 at ss, and 2, 67 and 164 at ff. The crossings are in doc/crossings.md, and the drawn cells' figures beside
+their schematics are in doc/extracted.md.
 
 ### Run times
 
-The same sign-off run took 21 minutes on eight cores. The 2048-cycle sequence (6,348 clock cycles with the
-sequencer co-simulated) is the longest single run at about 21 minutes while the other benches share the cores. Alone
-at tt it should take about 15 minutes, estimated from the 256-cycle sequence, which ran 972 cycles in 146 s alone
-(0.14 s a cycle). 100 cycles of the channel bench take about 8 s alone at tt and about 13 s during the sign-off run.
-The 33 channel runs took 31 CPU minutes in all, the three 256-cycle sequences 10 CPU minutes, and every other bench
-less than a minute a corner.
+The same CI run took 24 minutes of wall time on eight cores and 94 minutes of CPU time (93.5 user, 0.7 system),
+which `.ci/run` prints at its end. The 2048-cycle sequence (6,348 clock cycles, 417,331 accepted and 61,377
+rejected time points) is the longest single run: 20.8 minutes there, and 22.4 minutes alone on the same machine
+(`signoff sim signoff/armos.toml sequence --corner tt_027C_1v80`), against its limit of 60 minutes. The 256-cycle
+sequence at tt took 214 s in the CI run and 220 s beside one other simulation. The 33 runs of the 20 kOhm channel
+bench take about 95 s each with the cores shared, and the four open-input runs at 1 ns steps about 200 s each.
+
+Two changes made the sequence fast enough. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE
+devices, which roughly doubled its time points. The benches now set `xtrtol=7`, the value every other bench runs
+with: the 256-cycle sequence at tt went from 113,311 accepted and 35,775 rejected time points in 325 s to 65,447 and
+9,718 in 201 s (doc/failures_sequence.md). The transient benches also use the KLU solver, which took a sixth off the
+channel bench with the same counts.
 
 ### Design benches run by hand
 
 benches/integ_step.sp, comp_speed.sp, fbsw_step.sp and ref_current.sp are the block designers' own benches. They
-are plain ngspice decks with the kit's `.lib` line, run with the corner set by hand, and CI does not run them. Their
-figures are in the failure notes in doc/.
+are benches of signoff/crossings.toml, run with `signoff sim signoff/crossings.toml BENCH --corner CORNER`, and CI
+does not run them. integ_step, fbsw_step and ref_current put bench sources in place of the neighbouring cells.
+Their figures are in the failure notes in doc/.

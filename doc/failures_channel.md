@@ -1,6 +1,6 @@
 # Whole channel: failures met while wiring the blocks together
 
-All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+All figures in these notes are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Gain error collapsed under mismatch
 

@@ -2,7 +2,7 @@
 
 These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. The two listed last were open when the blocks were handed over; the first of them has since been fixed in the bias cell.
 
-All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+All figures in these notes are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Fixed
 

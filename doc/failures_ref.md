@@ -2,7 +2,7 @@
 
 These are the failures we met while bringing up the reference and the feedback switch, with the cause and the fix for each. The figures come from the vtoi_loop, fbsw_step and ref_current benches at the three locked corners.
 
-All figures in these notes are from the schematic (no layout is drawn yet). They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+All figures in these notes are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## armos_vtoi
 
