@@ -335,3 +335,14 @@ def via_on_bus(cell, x, bus):
     rect(cell, "via", box(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
     rect(cell, "met1", box(x - 0.16, bus.bottom, x + 0.16, bus.top))
     rect(cell, "met2", box(x - 0.16, y - 0.16, x + 0.16, y + 0.16))
+
+
+def drop_to_track(cell, x, pins, y_track, width):
+    """A met2 drop at x from each met1 pin box to a met3 track at y_track. Returns the drop's extent in y."""
+    ys = [pin.center().y for pin in pins]
+    for pin in pins:
+        via_on_bus(cell, x, pin)
+    stack_at(cell, x, y_track, "met2", "met3")
+    low, high = min(ys + [y_track]), max(ys + [y_track])
+    wire(cell, "met2", [(x, low), (x, high)], width)
+    return low, high

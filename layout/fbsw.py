@@ -50,13 +50,7 @@ class Channel:
 
     def drop(self, x, pins, track):
         """Via each met1 pin box at x down or up to the track."""
-        y_track = self.y(track)
-        ys = [pin.center().y for pin in pins]
-        for pin in pins:
-            dev.via_on_bus(self.cell, x, pin)
-        dev.stack_at(self.cell, x, y_track, "met2", "met3")
-        low, high = min(ys + [y_track]), max(ys + [y_track])
-        dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
+        low, high = dev.drop_to_track(self.cell, x, pins, self.y(track), DROP)
         self.spans[track].append(x)
         self.verticals.append((net_of(track), x, low, high))
 

@@ -58,13 +58,7 @@ class Channel:
         return SLOT_0 + SLOTS.index(net) * PITCH
 
     def drop(self, x, pins, net):
-        y_track = self.y(net)
-        ys = [pin.center().y for pin in pins]
-        for pin in pins:
-            dev.via_on_bus(self.cell, x, pin)
-        dev.stack_at(self.cell, x, y_track, "met2", "met3")
-        low, high = min(ys + [y_track]), max(ys + [y_track])
-        dev.wire(self.cell, "met2", [(x, low), (x, high)], DROP)
+        low, high = dev.drop_to_track(self.cell, x, pins, self.y(net), DROP)
         self.spans[net].append(x)
         self.verticals.append((net, x, low, high))
 
