@@ -6,7 +6,7 @@ TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all deps rtl layout sequence test sim clean
+.PHONY: all deps rtl layout sequence test sim linearity clean
 
 all: deps sequence
 
@@ -41,6 +41,12 @@ BENCH ?= channel
 CORNER ?= $(TT)
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# 2048-cycle counts at three corners and the model's beside them, into doc/linearity.md; not part of CI.
+JOBS ?= $(shell nproc)
+linearity: rtl layout
+	python3 benches/linearity.py run --jobs $(JOBS)
+	python3 benches/linearity.py report
 
 # Both configurations run whole, the second even when the first fails.
 test: deps rtl layout

@@ -7,10 +7,10 @@
 * Reset is released just after the rising edge that starts the first counted cycle, as the logic does. The
 * 45 cycles before it leave 8.9 us after ENA, where the wake-up and a channel change settle within 5.5 us at
 * every corner.
-.param settle=45
+.param settle=45 cycles=256
 .param tcount={tclk/2 + settle*tclk}
 .param trelease={tcount + 1n}
-.param tstop={tcount + 256*tclk + tclk}
+.param tstop={tcount + cycles*tclk + tclk}
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -41,6 +41,7 @@ CREXT rext 0 10p
 VPROBE_RSENS rsens_value 0 {rsens}
 VPROBE_SELECT select_value 0 {select_sensor}
 VPROBE_COUNT count_start 0 {tcount}
+VPROBE_CYCLES cycles_value 0 {cycles}
 
 XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channel
 
@@ -81,12 +82,12 @@ CQ q 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(count_start) v(xch.xvtoi.vfb) i(VRREF_BANK)
+save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(count_start) v(cycles_value) v(xch.xvtoi.vfb) i(VRREF_BANK)
 run
 
 * averages over the counted cycles
 let t0 = v(count_start)[0]
-let t1 = t0 + 256*200e-9
+let t1 = t0 + v(cycles_value)[0]*200e-9
 meas tran idd_avg avg i(vdda) from=$&t0 to=$&t1
 meas tran rtop_avg avg v(xch.xvtoi.vfb) from=$&t0 to=$&t1
 meas tran ibank_avg avg i(VRREF_BANK) from=$&t0 to=$&t1
@@ -105,7 +106,7 @@ let vcm = v(xch.vcm)
 let dump = v(xch.xfbsw.dump)
 let vdda_level = v(vdda)
 let t_count = zero + t0
-let cycles = zero + 256
+let cycles = zero + v(cycles_value)[0]
 let rref_ohm = zero + rref
 let rsens_ohm = v(rsens_value)
 let select_sensor = v(select_value)
