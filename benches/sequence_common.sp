@@ -68,7 +68,7 @@ ABRIDGE_COUNT [n0_11 n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 nex
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk q int_rst sel_open sel_ext sel_sns ready cycles_value rsens_value rext_value n0_v11 n0_v10 n0_v9 n0_v8 n0_v7 n0_v6 n0_v5 n0_v4 n0_v3 n0_v2 n0_v1 n0_v0 next_v11 next_v10 next_v9 next_v8 next_v7 next_v6 next_v5 next_v4 next_v3 next_v2 next_v1 next_v0 nsns_v11 nsns_v10 nsns_v9 nsns_v8 nsns_v7 nsns_v6 nsns_v5 nsns_v4 nsns_v3 nsns_v2 nsns_v1 nsns_v0
+save clk en ena q int_rst sel_open sel_ext sel_sns ready cycles_value rsens_value rext_value n0_v11 n0_v10 n0_v9 n0_v8 n0_v7 n0_v6 n0_v5 n0_v4 n0_v3 n0_v2 n0_v1 n0_v0 next_v11 next_v10 next_v9 next_v8 next_v7 next_v6 next_v5 next_v4 next_v3 next_v2 next_v1 next_v0 nsns_v11 nsns_v10 nsns_v9 nsns_v8 nsns_v7 nsns_v6 nsns_v5 nsns_v4 nsns_v3 nsns_v2 nsns_v1 nsns_v0
 run
 rusage all
 let last = length(time) - 1
@@ -95,5 +95,8 @@ let int_rst_level = v(int_rst)
 let sel_open_level = v(sel_open)
 let sel_ext_level = v(sel_ext)
 let sel_sns_level = v(sel_sns)
-wrdata sequence_waves.txt clk_level q_level int_rst_level sel_open_level sel_ext_level sel_sns_level
+let en_level = v(en)
+let ena_level = v(ena)
+let ready_flag = v(ready)
+wrdata sequence_waves.txt clk_level q_level int_rst_level sel_open_level sel_ext_level sel_sns_level en_level ena_level ready_flag
 .endc
