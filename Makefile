@@ -6,7 +6,7 @@ TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all deps rtl layout sequence test sim linearity clean
+.PHONY: all deps rtl layout sequence test sim linearity plots clean
 
 all: deps sequence
 
@@ -47,6 +47,12 @@ JOBS ?= $(shell nproc)
 linearity: rtl layout
 	python3 benches/linearity.py run --jobs $(JOBS)
 	python3 benches/linearity.py report
+
+# The datasheet's PNG plots, from fresh runs of the benches they show and the linearity runs; not part of CI.
+plots: rtl layout
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	python3 doc/plots.py
+	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png
 
 # Both configurations run whole, the second even when the first fails.
 test: deps rtl layout
