@@ -6,7 +6,7 @@ TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all deps rtl layout sequence test sim clean
+.PHONY: all deps rtl layout sequence test sim flow clean
 
 all: deps sequence
 
@@ -41,6 +41,10 @@ BENCH ?= channel
 CORNER ?= $(TT)
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Sequencer through the stock OpenROAD flow: worst slacks at the slow and fast corners, and violations
+flow:
+	bash flow/run.sh
 
 # Both configurations run whole, the second even when the first fails.
 test: deps rtl layout
