@@ -37,6 +37,7 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over âˆ
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
 | layout/ | klayout.db scripts that draw the matched core (armos_vtoi, armos_fbsw, armos_integ) and their device primitives; `make layout` writes build/layout/CELL.gds |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow, with the timing script that judges the routed design at the slow and fast corners (work folder build/flow) |
 | benches/ | plain ngspice testbenches, one for each row and for each design-review finding, and measure.py, which computes their figures from the waveforms |
 | signoff/ | the sign-off configurations, the locked limits, and the list of open items |
 | tests/ | measure.py's tests, the planted faults (tests/faults/) and a device test cell of the layout primitives (tests/cases/, checked by hand with `signoff run tests/cases/devtest.toml --only drc,lvs`) |
@@ -51,7 +52,10 @@ Two commands do everything on a fresh machine of this project's kind:
 | `make` | installs the Python packages it imports, builds the sequencer for co-simulation and the drawn core, and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 25 minutes) |
 | `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
 
-`make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing.
+`make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing. `make flow` takes the
+sequencer through the stock OpenROAD flow on sky130hd (flow/run.sh, about two minutes on one thread) and prints
+the worst setup and hold slacks over the slow and fast corners and the routing and antenna violations. The flow
+bench of signoff/armos.toml runs the same script.
 
 ## Sign-off
 
@@ -121,7 +125,9 @@ signoff's own report calls "on the schematic". Each row gives the worst value ov
 | DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
 
 The model rows (open_count, cal_error_pct, model_agreement_counts and the stretch row code_sigma_counts) and the
-logic's bench and flow rows are not built yet and stand in signoff/pending.
+logic's bench rows are not built yet and stand in signoff/pending. The flow rows are not in that CI run. Alone,
+`signoff sim signoff/armos.toml flow` on the current RTL gave a worst setup slack of 17.943 ns (the bound on EN, at
+the slow corner), a worst hold slack of 0.113 ns (fast corner) and 0 violations, in 108 s.
 
 The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
 against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the

@@ -1,0 +1,46 @@
+# Design failures: the sequencer's flow
+
+armos_seq goes through the stock OpenROAD flow on sky130hd with `make flow` (flow/run.sh), which the flow bench
+of signoff/armos.toml also runs. The script then times 6_final.odb with the flow's own extraction at the slow and
+the fast Liberty corner, one corner a session, with the 5 % derate of the committed SDC.
+
+| Figure | Slow (ss, −40 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) |
+|---|---|---|
+| worst setup slack | 17.943 ns | 19.386 ns |
+| worst hold slack | 0.609 ns | 0.113 ns |
+
+Detailed routing ended with 0 violations and check_antennas found 0. The worst setup path is the 20 ns bound on
+EN, which fans out to every register, and the worst hold path is the first stage of the EN synchroniser. The whole
+run takes about 110 s of CPU time on one thread, most of it in pin access (about 22 s in each of global and
+detailed routing) and in the detailed router's iterations.
+
+## A slack of zero that was seconds
+
+The first timing script printed both slacks as 0.000 ns, which the rows would have passed. It read them with
+`sta::worst_slack_cmd`, which returns seconds, so 18 ns became 1.8e-8 before it was rounded. The script now uses
+`worst_slack -max` and `-min`, which return the SDC's units, and the figures agree with the flow's own final
+report (17.94 ns and 0.11 ns) to its two decimals.
+
+## Reports that are empty when clean
+
+The flow writes 5_route_drc.rpt and drt_antennas.log as empty files when nothing is wrong, and an empty file
+cannot be told from a run that never wrote one. The script takes the routing count from the flow's metrics
+(detailedroute__route__drc_errors in 5_2_route.json) and the antenna count from check_antennas on 6_final.odb,
+and stops when either is missing or not a number.
+
+## EN without an input delay
+
+check_setup warned that EN had no input delay, because the asynchronous bound on EN was set with set_max_delay
+alone. EN now has a zero input delay that only gives that bound its start point, and check_setup is clean.
+
+## A stubborn tile in detailed routing
+
+With 35 % core utilization, a version of the RTL with registered analog controls and a four-stage synchroniser
+routed clean, but the detailed router carried one violation through its guide-tile passes into a stubborn-tile
+pass and took 94 s, and the whole run took 157 s. At 25 % the same RTL routed in four iterations (45 s) and the
+whole run took 105 s, so the core is kept at 25 %.
+
+## A missing command
+
+`sta::unconstrained_endpoint_count` does not exist in this OpenROAD, and the first timing script stopped on it
+with exit status 1. The script runs `check_setup -verbose` instead, whose findings stay in the timing logs.
