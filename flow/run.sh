@@ -7,6 +7,7 @@ work=${SIGNOFF_DIR:-$root/build/flow}
 results=$work/results/sky130hd/armos_seq/base
 logs=$work/logs/sky130hd/armos_seq/base
 liberty=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/lib
+rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 
 # Yosys's ABC needs a writable TMPDIR.
 export TMPDIR=/tmp
@@ -22,15 +23,15 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 mkdir -p "$work"
 make -C "${FLOW_HOME:?}" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 \
   "$logs/6_report.log" > "$work/orfs.log" 2>&1 || fail "the flow stopped, see $work/orfs.log" "$work/orfs.log"
-[ -f "$results/6_final.odb" ] && [ -f "$results/6_final.spef" ] || fail "no 6_final.odb or 6_final.spef"
+[ -f "$results/6_final.odb" ] || fail "no 6_final.odb"
 
-# one corner loaded at a time
+# one corner loaded at a time, slow with maximum RC and fast with minimum RC
 for corner in slow fast; do
   case $corner in
-    slow) lib=$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
-    fast) lib=$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+    slow) lib=$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib rc=$rules.max.calibre ;;
+    fast) lib=$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib rc=$rules.min.calibre ;;
   esac
-  FLOW_RESULTS=$results FLOW_CORNER=$corner FLOW_LIBERTY=$lib FLOW_SDC=$root/flow/armos_seq.sdc \
+  FLOW_RESULTS=$results FLOW_CORNER=$corner FLOW_LIBERTY=$lib FLOW_RCX_RULES=$rc FLOW_SDC=$root/flow/armos_seq.sdc \
     openroad -no_init -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 \
     || fail "timing at $corner failed" "$work/timing_$corner.log"
 done

@@ -1,4 +1,4 @@
-# Routed armos_seq at one Liberty corner: worst slacks and antenna count
+# Routed armos_seq at one corner: worst slacks and antenna count
 
 set results $::env(FLOW_RESULTS)
 set corner $::env(FLOW_CORNER)
@@ -6,7 +6,12 @@ set corner $::env(FLOW_CORNER)
 read_db $results/6_final.odb
 read_liberty $::env(FLOW_LIBERTY)
 read_sdc $::env(FLOW_SDC)
-read_spef $results/6_final.spef
+
+# parasitics with the kit's RC rules for this corner
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+write_spef $results/6_final_${corner}.spef
+read_spef $results/6_final_${corner}.spef
 set_propagated_clock [all_clocks]
 
 check_setup -verbose

@@ -126,8 +126,8 @@ signoff's own report calls "on the schematic". Each row gives the worst value ov
 
 The model rows (open_count, cal_error_pct, model_agreement_counts and the stretch row code_sigma_counts) and the
 logic's bench rows are not built yet and stand in signoff/pending. The flow rows are not in that CI run. Alone,
-`signoff sim signoff/armos.toml flow` on the current RTL gave a worst setup slack of 17.943 ns (the bound on EN, at
-the slow corner), a worst hold slack of 0.113 ns (fast corner) and 0 violations, in 108 s.
+`signoff sim signoff/armos.toml flow` on the current RTL gave a worst setup slack of 17.904 ns (the bound on EN, at
+the slow corner), a worst hold slack of 0.112 ns (fast corner) and 0 violations, in 105 s.
 
 The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
 against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the

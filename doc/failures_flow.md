@@ -1,25 +1,26 @@
 # Design failures: the sequencer's flow
 
 armos_seq goes through the stock OpenROAD flow on sky130hd with `make flow` (flow/run.sh), which the flow bench
-of signoff/armos.toml also runs. The script then times 6_final.odb with the flow's own extraction at the slow and
-the fast Liberty corner, one corner a session, with the 5 % derate of the committed SDC.
+of signoff/armos.toml also runs. The script then times 6_final.odb at the slow and the fast corner, one corner a
+session, with parasitics extracted afresh by the kit's maximum and minimum OpenRCX rules and with the 5 % derate
+of the committed SDC.
 
-| Figure | Slow (ss, −40 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) |
+| Figure | Slow (ss, −40 °C, 1.60 V, maximum RC) | Fast (ff, −40 °C, 1.95 V, minimum RC) |
 |---|---|---|
-| worst setup slack | 17.943 ns | 19.386 ns |
-| worst hold slack | 0.609 ns | 0.113 ns |
+| worst setup slack | 17.904 ns | 19.396 ns |
+| worst hold slack | 0.612 ns | 0.112 ns |
 
 Detailed routing ended with 0 violations and check_antennas found 0. The worst setup path is the 20 ns bound on
-EN, which fans out to every register, and the worst hold path is the first stage of the EN synchroniser. The whole
-run takes about 110 s of CPU time on one thread, most of it in pin access (about 22 s in each of global and
-detailed routing) and in the detailed router's iterations.
+EN, which fans out to every register, and the worst hold path is the first stage of the EN synchroniser. The
+whole run takes about 105 s of wall time and as much CPU time on one thread, most of it in pin access (about
+22 s in each of global and detailed routing) and in the detailed router's iterations.
 
 ## A slack of zero that was seconds
 
 The first timing script printed both slacks as 0.000 ns, which the rows would have passed. It read them with
 `sta::worst_slack_cmd`, which returns seconds, so 18 ns became 1.8e-8 before it was rounded. The script now uses
-`worst_slack -max` and `-min`, which return the SDC's units, and the figures agree with the flow's own final
-report (17.94 ns and 0.11 ns) to its two decimals.
+`worst_slack -max` and `-min`, which return the SDC's units. With the flow's own nominal extraction they gave
+17.943 ns and 0.113 ns, the same as the flow's final report (17.94 ns and 0.11 ns) to its two decimals.
 
 ## Reports that are empty when clean
 
