@@ -6,7 +6,7 @@ TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
-.PHONY: all deps rtl layout sequence test sim clean
+.PHONY: all deps rtl layout sequence logic test sim clean
 
 all: deps sequence
 
@@ -19,6 +19,10 @@ rtl: $(SEQ_VVP)
 build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
+
+# Sequencer's self-checking testbench in Verilator and reset test in Icarus: prints failures and reset_unknowns.
+logic:
+	python3 tb/logic_bench.py
 
 # Drawn core cells: build/layout/CELL.gds, and a PNG of one with make doc/layout_armos_fbsw.png
 PYTHON_EXE ?= python3
