@@ -52,8 +52,11 @@ plan, and the bench or run that now covers it. Figures from these runs are in th
    * - Power-up with EN already high leaves the logic unreset, so READY can sit high over garbage counts.
      - minor
      - EN low is the logic's reset and must be held for two clocks after VDDD is valid. A sequence starts only
-       on a synchronised rising edge of EN, which clears READY and the counts. Unused states return to idle.
-     - The logic's self-checking bench (not built yet, listed as open).
+       on a synchronised rising edge of EN, which clears READY and the counts. The logic also holds power-up with
+       EN high: its state is a 16-bit token that EN low loads with ARM, a start needs ARM and READY needs DONE,
+       so a random power-up state misbehaves only if it matches a code (2^-16 for each code, with unbiased bits).
+     - Bench ``logic`` (row logic_failures): EN high from time zero over eight fixed seeds of random initial
+       state in Verilator, where READY must stay low and no sequence may start until an EN edge.
    * - The gain-error budget had no margin at ff with an Iref/128 pedestal.
      - minor
      - Pedestal of Iref/256. The budget is taken as mean plus 3 sigma, about 3.6%.
@@ -121,8 +124,10 @@ its clock, selects and Q saved. These findings were fixed or are still open as t
        comparator failure notes).
    * - The selects are decoded from the state, so a channel change from 1 to 2 can glitch SEL_OPEN.
      - minor
-     - Not fixed yet: registered outputs come with the logic's own bench.
-     - Open (signoff/pending, logic-bench).
+     - ENA, INT_RST and the selects come straight from flip-flops loaded from the next state, with the same
+       timing against CLK.
+     - Bench ``logic`` checks the order, length and exclusivity of the selects twice a cycle. Bench
+       ``sequence256`` at tt gave N0, NEXT and NSNS of 2, 75 and 184 before and after the change.
    * - Two fresh-clone CI runs passed the sequence bench's 40-minute limit. With the logic at the real clock the
        sequence ran with trtol cut to 1 by ngspice for the XSPICE devices.
      - serious

@@ -120,7 +120,8 @@ module armos_seq_tb #(
     #30 EN = 1'b1;
   endtask
 
-  // One sequence after an EN rising edge, sampled after every rising edge. A positive abort_edge drops EN there.
+  // One sequence after an EN rising edge, sampled after every rising edge. A positive abort_edge stops the sampling
+  // there, and the caller then drops EN.
   task automatic run_sequence(input int abort_edge, input int hold_cycles);
     int ena_cycles = 0, ena_rises = 0, ena_first = -1, ena_last = -1;
     int select_cycles[3] = '{0, 0, 0};

@@ -37,6 +37,7 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over âˆ
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
 | layout/ | klayout.db scripts that draw the matched core (armos_vtoi, armos_fbsw, armos_integ) and their device primitives; `make layout` writes build/layout/CELL.gds |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
+| tb/ | the sequencer's self-checking testbench (Verilator), its reset test (Icarus) and logic_bench.py, which builds and runs both |
 | benches/ | plain ngspice testbenches, one for each row and for each design-review finding, and measure.py, which computes their figures from the waveforms |
 | signoff/ | the sign-off configurations, the locked limits, and the list of open items |
 | tests/ | measure.py's tests, the planted faults (tests/faults/) and a device test cell of the layout primitives (tests/cases/, checked by hand with `signoff run tests/cases/devtest.toml --only drc,lvs`) |
@@ -51,7 +52,8 @@ Two commands do everything on a fresh machine of this project's kind:
 | `make` | installs the Python packages it imports, builds the sequencer for co-simulation and the drawn core, and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 25 minutes) |
 | `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
 
-`make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing.
+`make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing. `make logic` runs the
+sequencer's testbench and reset test alone, in about 15 seconds.
 
 ## Sign-off
 
@@ -121,13 +123,30 @@ signoff's own report calls "on the schematic". Each row gives the worst value ov
 | DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
 
 The model rows (open_count, cal_error_pct, model_agreement_counts and the stretch row code_sigma_counts) and the
-logic's bench and flow rows are not built yet and stand in signoff/pending.
+logic's flow rows are not built yet and stand in signoff/pending.
 
 The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
 against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the
 ones of Q at the falling clock edges. The 256-cycle sequences gave N0, NEXT and NSNS of 2, 75 and 184 at tt, 1, 82
 and 202 at ss, and 2, 67 and 164 at ff. The crossings are in doc/crossings.md, and the drawn cells' figures beside
 their schematics are in doc/extracted.md.
+
+### Wake-up logic
+
+The sequencer's figures come from `signoff sim signoff/armos.toml logic`, run outside CI after ENA, INT_RST and
+the selects became registered outputs and its state a 16-bit token (see The wake-up sequencer, in doc/). No CI
+run has included the `logic` bench yet.
+
+| Row | Limit | Value |
+|---|---|---|
+| logic_failures: failed checks of the self-checking testbench, 20 runs | 0 | 0 |
+| logic_reset_unknowns: output bits unknown after EN low, in Icarus | 0 | 0 |
+
+With the registered outputs the 256-cycle sequence at tt (`signoff sim signoff/armos.toml sequence256 --corner
+tt_027C_1v80`) gave the same N0, NEXT and NSNS of 2, 75 and 184 as before the change, with period_miss = 0 and
+count_miss = 0. The planted fault seq_q_rising_edge gives failures = 48. It was shown caught by signoff's faults
+check in a scratch configuration under build/ that holds only the `logic` bench and this fault, because `--only faults` on
+signoff/armos.toml first runs the whole specification once on one core.
 
 ### Run times
 
