@@ -24,7 +24,7 @@ A count holds the ones among the decisions made at the CYCLES rising edges that 
 INT_RST, and is latched into N0, NEXT or NSNS at the edge that ends the conversion. EN low clears every register
 asynchronously, so ENA, the selects and READY fall at once and a new EN edge starts the whole sequence again.
 
-ENA, INT_RST and the selects come straight from flip-flops that are loaded from the next state. No output is
+ENA, INT_RST and the selects come straight from flip-flops that are loaded from the next state. None of them is
 decoded from the state, so a change of channel (say from Rext to the sensor) cannot glitch a select.
 
 ## Power-up with EN already high
