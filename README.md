@@ -146,9 +146,9 @@ With the registered outputs the 256-cycle sequence at tt (`signoff sim signoff/a
 tt_027C_1v80`) gave the same N0, NEXT and NSNS of 2, 75 and 184 as before the change, with period_miss = 0 and
 count_miss = 0, and the 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473 (R −0.03 %), the
 figures of the CI run above, with period_miss = 0 and count_miss = 0. The planted fault seq_q_rising_edge gives
-failures = 48. It was shown caught by signoff's faults
-check in a scratch configuration under build/ that holds only the `logic` bench and this fault, because `--only faults` on
-signoff/armos.toml first runs the whole specification once on one core.
+failures = 48. It was shown caught by signoff's faults check in a scratch configuration under build/ that holds
+only the `logic` bench and this fault, because `--only faults` on signoff/armos.toml first runs the whole
+specification once on one core.
 
 ### Run times
 
