@@ -1,0 +1,187 @@
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import armos_model as model  # noqa: E402
+import model_bench as bench  # noqa: E402
+
+IREF = 14e-6
+IDEAL = model.Channel(period=200e-9, cint=9e-12, iref=IREF, feedback_low=0.0, pedestal=0.0, vref=0.2,
+                      pad_offset=0.0, pad_slope=0.0, leak_sensor=0.0, leak_ext=0.0, ext_pad_offset=0.0,
+                      open_current=0.0, reset_state=0.0, comparator_offset=0.0, leak_per_cycle=0.0,
+                      transition_charge=0.0)
+
+
+# calibration arithmetic
+
+def test_exact_counts_give_the_exact_resistance():
+    assert model.calibrated_resistance(50e3, 10, 110, 210) == pytest.approx(25e3, rel=1e-12)
+    assert model.calibrated_resistance(49.9e3, 8, 594, 1471) == pytest.approx(49.9e3 * 586 / 1463, rel=1e-12)
+
+
+def test_one_count_off_moves_r_by_the_right_amount_and_sign():
+    nominal = model.calibrated_resistance(50e3, 10, 110, 210)
+    open_high = model.calibrated_resistance(50e3, 11, 110, 210)
+    ext_high = model.calibrated_resistance(50e3, 10, 111, 210)
+    sensor_high = model.calibrated_resistance(50e3, 10, 110, 211)
+    assert open_high == pytest.approx(50e3 * 99 / 199, rel=1e-12) and open_high < nominal
+    assert ext_high == pytest.approx(50e3 * 101 / 200, rel=1e-12) and ext_high > nominal
+    assert sensor_high == pytest.approx(50e3 * 100 / 201, rel=1e-12) and sensor_high < nominal
+
+
+def test_sensor_count_equal_to_open_count_fails():
+    with pytest.raises(model.ModelError):
+        model.calibrated_resistance(50e3, 10, 110, 10)
+
+
+# conversions
+
+def test_ideal_loop_at_three_eighths_counts_exactly_768():
+    assert model.convert(IDEAL, 3 / 8 * IREF, 2048) == 768
+
+
+def test_counts_follow_the_current_ratio():
+    assert model.convert(IDEAL, 3 / 4 * IREF, 2048) == 1536
+    assert model.convert(IDEAL, 3 / 8 * IREF, 256) == 96
+    assert list(model.convert(IDEAL, np.array([1 / 8, 3 / 8]) * IREF, 2048)) == [256, 768]
+
+
+def test_pedestal_gives_the_open_count():
+    channel = replace(IDEAL, pedestal=IREF / 256)
+    assert model.convert(channel, channel.input_current("open"), 2048) == 8
+
+
+def test_pad_current_is_the_pad_voltage_over_r():
+    channel = replace(IDEAL, pad_offset=1e-3)
+    assert channel.input_current("sensor", 20e3) == pytest.approx(0.201 / 20e3, rel=1e-12)
+    assert channel.input_current("ext", 50e3) == pytest.approx(0.2 / 50e3, rel=1e-12)
+
+
+def test_transition_charge_into_sum_lowers_the_count():
+    charged = replace(IDEAL, transition_charge=0.01 * IREF * 200e-9)
+    count = model.convert(charged, IREF / 2, 2048)
+    assert 1000 < count < 1024
+
+
+def test_reset_state_above_the_threshold_starts_with_a_one():
+    early = replace(IDEAL, reset_state=1e-3)
+    assert model.convert(early, IREF / 2, 1) == 1
+    assert model.convert(IDEAL, IREF / 2, 1) == 0
+
+
+def test_ideal_calibration_stays_within_the_quantization():
+    channel = replace(IDEAL, pedestal=IREF / 256)
+    sweep = model.calibration_sweep(channel, 49.9e3, np.geomspace(20e3, 100e3, 101), 2048)
+    assert sweep.n0 == 8
+    assert abs(model.worst(sweep.error)) < 0.004
+
+
+def test_gain_offset_before_calibration():
+    channel = replace(IDEAL, pedestal=IREF / 256, pad_offset=2e-3, ext_pad_offset=2e-3)
+    rref = 0.2 / IREF
+    sweep = model.calibration_sweep(channel, 49.9e3, np.geomspace(20e3, 100e3, 201), 2048)
+    errors = model.errors_before_and_after(channel, 49.9e3, rref, sweep, 2048)
+    assert errors["gain_before_pct"] == pytest.approx(1.0, abs=0.1)
+    assert errors["offset_before_counts"] == pytest.approx(8, abs=0.6)
+    assert abs(errors["gain_after_pct"]) < 0.05
+    assert abs(errors["offset_after_counts"]) < 0.6
+
+
+# worst case
+
+@pytest.mark.parametrize("values, expected", [([0.3, -0.5], -0.5), ([-0.5, 0.3], -0.5), ([0.5, -0.3], 0.5),
+                                              ([-0.3, 0.5], 0.5)])
+def test_worst_keeps_the_sign_of_the_largest(values, expected):
+    assert model.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(model.ModelError):
+        model.worst([])
+    with pytest.raises(model.ModelError):
+        model.worst([0.1, math.nan])
+
+
+# mismatch and noise
+
+def test_gain_sigma_adds_the_three_terms_in_quadrature():
+    assert model.gain_error_sigma(0.2, 1e-3, 0, 0) == pytest.approx(0.005)
+    assert model.gain_error_sigma(0.2, 0.6e-3, 0.8e-3, 0) == pytest.approx(0.005)
+    assert model.gain_error_sigma(0.2, 0, 0, 0.003) == pytest.approx(0.003)
+
+
+def test_white_current_noise_gives_the_window_variance():
+    # A white one-sided density S over a window tau has a charge variance of S tau / 2.
+    density = 1e-24
+    frequency = np.geomspace(0.1, 1e9, 200)
+    sigma, current_part, threshold_part = model.count_sigma(frequency, np.full(200, density), np.zeros(200), 0.5,
+                                                            0.0, IDEAL, 2048)
+    expected = math.sqrt(density * 2048 * 200e-9 / 2) / (IREF * 200e-9)
+    assert current_part == pytest.approx(expected, rel=0.02)
+    assert sigma == pytest.approx(expected, rel=0.02) and threshold_part == 0
+
+
+def test_reference_noise_is_weighted_by_the_ones_density():
+    frequency = np.geomspace(0.1, 1e9, 200)
+    flat = np.full(200, 1e-24)
+    alone, _, _ = model.count_sigma(frequency, flat, np.zeros(200), 0.5, 0.0, IDEAL, 2048)
+    reference, _, _ = model.count_sigma(frequency, np.zeros(200), flat, 0.5, 0.0, IDEAL, 2048)
+    assert reference == pytest.approx(alone / 2, rel=1e-9)
+
+
+def test_threshold_noise_counts_twice_in_power():
+    frequency = np.geomspace(1, 1e8, 50)
+    sigma, _, threshold_part = model.count_sigma(frequency, np.zeros(50), np.zeros(50), 0.5, 1e-3, IDEAL, 2048)
+    assert threshold_part == pytest.approx(math.sqrt(2) * 1e-3 * 9e-12 / (IREF * 200e-9))
+
+
+def test_garbled_spectrum_fails():
+    frequency = np.geomspace(1, 1e8, 50)
+    with pytest.raises(model.ModelError):
+        model.count_sigma(frequency, np.full(50, -1.0), np.zeros(50), 0.5, 0.0, IDEAL, 2048)
+    with pytest.raises(model.ModelError):
+        model.count_sigma(frequency[::-1], np.zeros(50), np.zeros(50), 0.5, 0.0, IDEAL, 2048)
+
+
+# block figures
+
+def test_printed_figures_are_read():
+    output = "Doing analysis\nfb_open_1 = 13.9644\nrref_ohm = 14291.6\n"
+    assert bench.read_printed(output, ["fb_open_1", "rref_ohm"], "deck") == {"fb_open_1": 13.9644,
+                                                                            "rref_ohm": 14291.6}
+
+
+@pytest.mark.parametrize("output", ["rref_ohm = 14291.6\n",
+                                    "fb_open_1 = 1.2.3\nrref_ohm = 14291.6\n",
+                                    "fb_open_1 = nan\nrref_ohm = 14291.6\n",
+                                    "fb_open_1 = 1\nfb_open_1 = 2\nrref_ohm = 14291.6\n",
+                                    "fb_open_1 = $&fb_open_1\nrref_ohm = 14291.6\n"])
+def test_missing_or_garbled_block_figure_fails(output):
+    with pytest.raises(bench.BenchError):
+        bench.read_printed(output, ["fb_open_1", "rref_ohm"], "deck")
+
+
+def test_parameter_that_is_not_a_number_fails():
+    with pytest.raises(model.ModelError):
+        replace(IDEAL, iref=math.nan).validated()
+    with pytest.raises(model.ModelError):
+        replace(IDEAL, iref=-1e-6).validated()
+
+
+def test_open_network_figures_become_parameters():
+    output = "\n".join(["ch_open_0 = 5e-06", "ped_open_0 = 0.0541982", "fb_open_0 = 1.1e-07", "ch_open_1 = 5e-06",
+                        "ped_open_1 = 0.0541986", "fb_open_1 = 13.9644", "sum_open = 0.5308",
+                        "vtoi_offset = -0.5976", "rref_ohm = 14291.6"])
+    parameters = bench.open_parameters(output)
+    assert parameters["iref"] == pytest.approx((13.9644 - 1.1e-07) * 1e-6)
+    assert parameters["pedestal"] == pytest.approx(54.1982e-9)
+    assert parameters["reset_state"] == pytest.approx(0.5308e-3)
+    with pytest.raises(bench.BenchError):
+        bench.open_parameters(output.replace("fb_open_1 = 13.9644", "fb_open_1 ="))
