@@ -15,7 +15,7 @@ CORNERS = ["tt_027C_1v80", "ss_n20C_1v62", "ff_085C_1v98"]
 CYCLES = 2048
 REXT = 49.9e3
 SENSORS = {"open": None, "20k": 20e3, "49k9": 49.9e3, "100k": 100e3}
-MODEL_FIGURES = {"open": "count_open", "20k": "count_20k", "49k9": "count_49k9", "100k": "count_100k"}
+MODEL_FIGURES = {"open": "n0_counts", "20k": "n20k_counts", "49k9": "n49k9_counts", "100k": "n100k_counts"}
 OUT = Path("build/linearity")
 
 

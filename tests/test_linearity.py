@@ -17,8 +17,8 @@ def test_figure_reads_the_nominal_line():
 
 
 def test_figure_does_not_take_a_longer_name():
-    text = "model tt_027C_1v80: count_20k=1466, count_20k_raw=1470"
-    assert linearity.figure(text, "model", "count_20k") == 1466
+    text = "model tt_027C_1v80: n20k_counts_raw=1470, n20k_counts=1466"
+    assert linearity.figure(text, "model", "n20k_counts") == 1466
 
 
 def test_figure_missing_or_garbled_fails():
