@@ -380,6 +380,9 @@ def main():
         "leak_per_cycle_ppm": 1e6 * channel_model.leak_per_cycle,
         "rref_ohm": block["rref"],
     }
+    # the sweep for the datasheet's plot
+    np.savetxt(folder / "model_sweep.txt", np.column_stack([sweep.resistance, sweep.sensor_counts, 100 * sweep.error]),
+               header="resistance_ohm counts calibrated_error_pct", fmt="%.6g")
     if typical:
         transistors = transistor_count(folder)
         figures["transistor_n256_counts"] = transistors
