@@ -88,7 +88,7 @@ def read_log(label, bench, name):
     if not log.is_file():
         raise LinearityError(f"{log} is missing: run the transistor and model jobs first")
     text = log.read_text()
-    source = text.split("\n")[0].removeprefix("# commit ").strip()
+    source = text.split("\n")[0].removeprefix("# commit ").split()[0]
     return figure(text, bench, name), source
 
 
@@ -122,8 +122,8 @@ def report():
     for corner, transistor, model in rows:
         for case in SENSORS:
             lines.append(f"| {corner} | {case} | {transistor[case]:.0f} | {model[case]:.0f} | {model[case] - transistor[case]:+.0f} |")
-    lines += ["", f"Made by `make linearity` (benches/linearity.py) from the runs of commit {', '.join(sorted(sources))}.",
-              "This target is not part of CI.", ""]
+    lines += ["", f"Made by `make linearity` (benches/linearity.py) from runs on commit {', '.join(sorted(sources))}, where",
+              "a + marks a tree with uncommitted edits at the time of the run. This target is not part of CI.", ""]
     Path("doc/linearity.md").write_text("\n".join(lines))
 
 

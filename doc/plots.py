@@ -81,6 +81,36 @@ def wakeup_plot(folders, path):
     plt.close(figure)
 
 
+def transfer_plot(path):
+    """Model sweeps and transistor counts of the linearity runs (make linearity), 2048 cycles."""
+    figure, (counts_axis, error_axis) = plt.subplots(1, 2, figsize=(7.2, 3.4))
+    for corner in CORNERS:
+        sweep_file = linearity.OUT / f"{corner}_model" / "spec" / "model" / corner / "model_sweep.txt"
+        if not sweep_file.is_file():
+            raise SystemExit(f"{sweep_file} is missing: run make linearity first")
+        resistance, counts, error = np.loadtxt(sweep_file, unpack=True)
+        line, = counts_axis.plot(resistance / 1e3, counts, linewidth=1, label=f"{corner} model")
+        error_axis.plot(resistance / 1e3, error, linewidth=0.6, color=line.get_color())
+        transistor = {case: linearity.read_log(f"{corner}_{case}", "channel", "n_counts")[0] for case in linearity.SENSORS}
+        points = [(20.0, transistor["20k"]), (49.9, transistor["49k9"]), (100.0, transistor["100k"])]
+        counts_axis.plot(*zip(*points), "o", markersize=4, color=line.get_color())
+        errors = [(value, linearity.host_error_pct(transistor["open"], transistor["49k9"], transistor[case], 1e3 * value))
+                  for value, case in ((20.0, "20k"), (100.0, "100k"))]
+        error_axis.plot(*zip(*errors), "o", markersize=4, color=line.get_color())
+    counts_axis.set_xlabel("sensor resistance (kOhm)")
+    counts_axis.set_ylabel("NSNS, 2048 cycles")
+    counts_axis.legend(fontsize=7)
+    error_axis.axhline(1, color="grey", linewidth=0.5, linestyle="--")
+    error_axis.axhline(-1, color="grey", linewidth=0.5, linestyle="--")
+    error_axis.set_ylim(-1.2, 1.2)
+    error_axis.set_xlabel("sensor resistance (kOhm)")
+    error_axis.set_ylabel("calibrated error (%)")
+    figure.suptitle("Lines: model. Points: transistors (extracted core)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--doc", default="doc")
@@ -90,6 +120,7 @@ def main(arguments):
     OUT.mkdir(parents=True, exist_ok=True)
 
     timing_diagram(simulate("sequence256", TT, options.reuse), doc / "plot_sequence.png")
+    transfer_plot(doc / "plot_transfer.png")
     wakeup_plot({corner: simulate("wakeup", corner, options.reuse) for corner in CORNERS}, doc / "plot_wakeup.png")
     return 0
 
