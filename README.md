@@ -37,12 +37,13 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over âˆ
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
 | layout/ | klayout.db scripts that draw the matched core (armos_vtoi, armos_fbsw, armos_integ) and their device primitives; `make layout` writes build/layout/CELL.gds |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
+| model/ | armos_model.py, the behavioural model of full conversions and calibration, and model_bench.py with its decks, which take the model's parameters from block simulations at each corner |
 | tb/ | the sequencer's self-checking testbench (Verilator), its reset test (Icarus) and logic_bench.py, which builds and runs both |
 | flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow, with the timing script that judges the routed design at the slow and fast corners (work folder build/flow) |
 | benches/ | plain ngspice testbenches, one for each row and for each design-review finding, and measure.py, which computes their figures from the waveforms |
 | signoff/ | the sign-off configurations, the locked limits, and the list of open items |
 | tests/ | measure.py's tests, the planted faults (tests/faults/) and a device test cell of the layout primitives (tests/cases/, checked by hand with `signoff run tests/cases/devtest.toml --only drc,lvs`) |
-| doc/ | the design-review tables, the crossing runs, the comparison of drawn and schematic cells, the failure notes and the layout pictures |
+| doc/ | the datasheet and its plots (doc/plots.py, `make plots`), the linearity runs (`make linearity`), the design-review tables, the crossing runs, the comparison of drawn and schematic cells, the sequencer's notes, the failure notes and the layout pictures |
 
 ## Running it
 
@@ -96,6 +97,9 @@ says.
 
 ## Results
 
+The datasheet (doc/datasheet.md) gathers every figure with its limit, its value at each corner, its source (model,
+schematic or extracted layout) and the run that made it, with the wake-up timing and the main curves.
+
 Every figure below comes from the CI run of commit 6dfd731 on a fresh clone (`bash .ci/run`, verdicts SIGNOFF OPEN
 for armos, with every failure on the open list, and SIGNOFF PASS for armos_core). In every bench the three drawn
 cells (armos_vtoi, armos_fbsw, armos_integ) are simulated from their extraction and the other four cells
@@ -127,7 +131,8 @@ signoff's own report calls "on the schematic". Each row gives the worst value ov
 | DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
 
 The model rows (open_count, cal_error_pct, model_agreement_counts and the stretch row code_sigma_counts) and the
-logic's bench and flow rows are not in that CI run.
+logic's bench and flow rows are not in that CI run. Their figures, from `signoff sim` runs of the model, logic and
+flow benches, are in the datasheet.
 
 The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
 against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the

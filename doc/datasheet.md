@@ -1,0 +1,198 @@
+# ARMOS datasheet
+
+ARMOS is a SKY130 hard macro that reads one chemoresistive gas sensor of 20 to 100 kOhm for a duty-cycled
+wireless sensor node. On every wake-up it converts three inputs in turn (the open input, an external reference
+resistor Rext and the sensor) and returns three 12-bit counts and READY. The host computes the sensor's resistance
+from the three counts, which removes the channel's own offset and gain.
+
+## How it works
+
+The converter is a current-input, incremental, first-order sigma-delta loop. A regulated cascode holds the selected
+pad at the 200 mV reference VREF, so the sensor's own conductance sets the input current Is = VREF/R, which flows
+out of the summing node SUM. A reference current Iref, made from the same VREF across an on-chip res_high_po
+resistor Rref, is steered into SUM in every clock cycle in which the comparator's output Q is high, and to a dump
+node otherwise. A pedestal of Iref/256 is always sunk from SUM beside the sensor current. A folded-cascode
+integrator on a 9 pF MIM capacitor integrates the difference, and a StrongARM comparator decides its sign on every
+rising clock edge. Over K cycles the count of ones is
+
+    N = K·(Is + Iped)/Iref = K·(Rref/R + 1/256)
+
+so VREF cancels. The integrator is reset before every conversion, which makes the count incremental: each count
+lies within one count of its ideal value. At the typical corner a 2048-cycle conversion gives about 9 counts on
+the open input, 301 at 100 kOhm, 595 at 49.9 kOhm and 1474 at 20 kOhm.
+
+The host then forms
+
+    R = Rext·(NEXT − N0)/(NSNS − N0)
+
+The pedestal, the offsets of the amplifiers and the comparator, and the absolute values of Rref and of the mirror
+ratio all drop out. What remains is the quantization of the three counts and the nonlinearity of the channel.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V | analog channel |
+| VDDD, VSSD | supply | 1.62 to 1.98 V | wake-up logic |
+| CLK | input | CMOS | 5 MHz clock |
+| EN | input | CMOS, asynchronous | a rising edge starts a wake-up sequence, and low resets the logic |
+| VREF | input | 0.200 V | reference, loaded by amplifier gates only |
+| SNS | analog | 0 to 0.2 V | sensor to ground, 10 pF pad |
+| REXT | analog | 0 to 0.2 V | external reference resistor to ground (49.9 kOhm, 0.1 %), 10 pF pad |
+| N0, NEXT, NSNS [11:0] | output | CMOS | counts of the open input, Rext and the sensor |
+| READY | output | CMOS | the three counts are valid, held until EN falls |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | −20 | 27 | 85 | °C |
+| CLK frequency | | 5 | | MHz |
+| VREF | | 0.200 | | V |
+| Sensor resistance | 20 | | 100 | kOhm |
+| Rext | | 49.9 | | kOhm |
+| EN low after VDDD is valid | 2 | | | CLK cycles |
+
+EN must be held low for two clock cycles after VDDD is valid, because the logic has no power-on reset of its own.
+
+## Wake-up sequence
+
+![Wake-up sequence](plot_sequence.png)
+
+The plot is the whole channel on transistors with the sequencer co-simulated, at tt with CYCLES = 256 (bench
+sequence256, run by `make plots`). The product runs CYCLES = 2048. Clock edges are counted from the first rising
+edge of CLK after EN rises. EN passes a two-stage synchroniser, so the sequence starts at edge 3, and every output
+changes just after a rising edge.
+
+| Phase | Outputs | Starts at edge | Cycles | Time at 5 MHz |
+|---|---|---|---|---|
+| EN synchroniser | all low | 1 | 2 | 0.4 µs |
+| open input, settle | ENA, SEL_OPEN, INT_RST | 3 | 64 | 12.8 µs |
+| open input, convert into N0 | ENA, SEL_OPEN | 67 | 2048 | 409.6 µs |
+| Rext, settle | ENA, SEL_EXT, INT_RST | 2,115 | 64 | 12.8 µs |
+| Rext, convert into NEXT | ENA, SEL_EXT | 2,179 | 2048 | 409.6 µs |
+| sensor, settle | ENA, SEL_SNS, INT_RST | 4,227 | 64 | 12.8 µs |
+| sensor, convert into NSNS | ENA, SEL_SNS | 4,291 | 2048 | 409.6 µs |
+| done | READY high, ENA low | 6,339 | until EN falls | |
+
+A whole sequence takes 6,338 cycles, 1.268 ms. The comparator decides on each rising edge and the logic counts Q
+on the falling edge half a cycle later. Each count is latched into N0, NEXT or NSNS at the edge that ends its
+conversion, and the three counts hold with READY until EN falls. EN low clears every register at once, so ENA,
+the selects and READY fall together, and the next rising edge of EN runs a whole sequence again.
+
+ENA, INT_RST and the selects come straight from flip-flops, so a change of channel cannot glitch a select. The
+logic also holds a power-up with EN already high. Its state is a 16-bit token that EN low loads with one code, a
+start needs and replaces with a second, and the end of the third conversion replaces with a third, which READY
+needs. With unbiased flip-flops a random power-up state starts a sequence without an EN edge, or raises READY
+over counts that no whole sequence made, about once in 22,000 power-ups. Real flip-flops are biased, so this is an
+estimate and EN low after power-up stays the operating condition. The sequencer's own notes (doc/sequencer.md)
+give the details.
+
+The analog wake-up from ENA, with the sensor selected, is shown below for a 100 kOhm sensor with its 10 pF pad,
+at the three corners (bench wakeup, extracted core). The sensor pad is inside 0.5 % of its final value 4.1 µs
+(tt) to 5.5 µs (ss) after ENA, inside the 12.8 µs of SETTLE.
+
+![Analog wake-up](plot_wakeup.png)
+
+## Transfer and calibration
+
+![Count and calibrated error against R](plot_transfer.png)
+
+| Input (2048 cycles) | tt | ss | ff |
+|---|---|---|---|
+| open, N0 | 9 | 8 | 9 |
+| 100 kOhm | 301 | 330 | 270 |
+| 49.9 kOhm (as Rext) | 595 | 654 | 533 |
+| 20 kOhm | 1474 | 1621 | 1315 |
+| calibrated error at 20 kOhm | −0.200 % | −0.076 % | +0.106 % |
+| calibrated error at 100 kOhm | +0.142 % | +0.110 % | +0.182 % |
+
+The counts are transistor-level conversions of the channel bench with the extracted core (`make linearity`,
+doc/linearity.md), where the sensor channel at 49.9 kOhm stands in for Rext. The model, run at each corner with
+its parameters from that corner's block simulations, gives the same counts within 2 (doc/linearity.md). As an
+example at tt, R = 49.9 kOhm × (595 − 9)/(1474 − 9) = 19.96 kOhm for the 20 kOhm sensor.
+
+Offset and gain before and after calibration come from the model, as a straight-line fit of the count against
+K·Rref/R over the sweep of 20 to 100 kOhm (offset in counts of a 2048-cycle conversion) and of the calibrated R
+against the true R (gain).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset before calibration | 8.34 counts | 7.39 counts | 9.26 counts |
+| offset after calibration | 0.34 counts | −0.61 counts | 0.26 counts |
+| gain error before calibration | +0.17 % | +0.37 % | −0.06 % |
+| gain error after calibration | −0.08 % | +0.11 % | +0.04 % |
+| gain error sigma from mismatch, before calibration | 1.19 % | 1.38 % | 1.05 % |
+
+The offset before calibration is mostly the pedestal of Iref/256, which puts about 8 counts on the open input on
+purpose, so that the channel's offset is measured and never clipped. Calibration removes offset and gain, and the
+calibrated error that remains is the quantization of the three counts, which is at most about 1 count in 270 at
+100 kOhm.
+
+## Electrical characteristics
+
+VDDA = VDDD = 1.8 V, 27 °C (tt) unless a corner is named. The corners are tt at 1.8 V and 27 °C, ss with high
+resistors and capacitors at 1.62 V and −20 °C, and ff with low resistors and capacitors at 1.98 V and 85 °C.
+Transistor figures come from benches in which the three drawn cells (armos_vtoi, armos_fbsw, armos_integ) are
+simulated from their extraction and the other cells from their schematics.
+
+| Parameter | Condition | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.03 % | | | extracted core, co-simulated logic | CI run A |
+| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | +0.07 % | +0.54 % | +0.11 % | extracted core, co-simulated logic | CI run A |
+| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | −0.21 % | +0.20 % | −0.29 % | model | model runs M |
+| Open-input count N0 | 2048 cycles | ≥ 1 | 8 | 8 | 9 | model | model runs M |
+| Model count less transistor count | 256 cycles, 20 kOhm | ±2 | 0 (184, 184) | | | model and extracted core | model runs M |
+| Code noise sigma (estimate from .noise) | 100 kOhm, 2048 cycles | ≤ 0.5 count (goal) | 0.019 | 0.021 | 0.017 | model | model runs M |
+| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.58 % | +0.53 % | +0.26 % | extracted core | CI run A |
+| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −3.12 to +3.72 % | up to +4.32 % | −3.33 to +4.08 % | extracted core | CI run A |
+| Reference current Iref | | ≥ 10 µA | 13.95 µA | 12.70 µA | 15.61 µA | extracted core | CI run A |
+| Analog wake-up to 0.5 % | 100 kOhm, 10 pF | ≤ 8 µs | 4.08 µs | 5.45 µs | 5.21 µs | extracted core | CI run A |
+| Start-up of the bias | slow supply ramp | ≤ 8 µs | 2.62 µs | 5.11 µs | 2.06 µs | extracted core | CI run A |
+| Channel change settled to 0.05 % | open to Rext, Rext to 100 kOhm | ≤ 12.8 µs | 3.94 µs | 5.44 µs | 3.92 µs | extracted core | CI run A |
+| Drive loop phase margin | 20 and 100 kOhm | ≥ 55° | 69.8° | | 62.8° | schematic | CI run A |
+| V-to-I loop phase margin | | ≥ 55° | 63.5° | 65.5° | 61.8° | extracted | CI run A |
+| Integrator loop phase margin | | ≥ 55° | 65.3° | 75.5° | 56.6° | extracted | CI run A |
+| Active analog current | 256 cycles, 20 kOhm | ≤ 110 µA | 71.9 µA | | | extracted core | CI run A |
+| Power-down current | ENA low, clock running | ≤ 200 nA | | | 15.2 nA | extracted core | CI run A |
+| Charge per feedback transition | | ±3 fC | +0.68 fC | +0.77 fC | −0.69 fC | extracted | CI run A |
+| Logic testbench failures | | 0 | 0 | | | RTL, Verilator | logic run L |
+| Logic outputs unknown after EN low | | 0 | 0 | | | RTL, Icarus | logic run L |
+| Logic setup slack, 5 % derate | slow and fast Liberty | ≥ 0 ns | 17.71 ns (worst) | | | routed sky130hd | flow run F |
+| Logic hold slack, 5 % derate | slow and fast Liberty | ≥ 0 ns | 0.102 ns (worst) | | | routed sky130hd | flow run F |
+| Routing and antenna violations | | 0 | 0 | | | routed sky130hd | flow run F |
+| Logic supply power | 5 MHz, the flow's default switching activity | | | 25.3 µW (slow Liberty, 1.60 V) | 37.9 µW (fast Liberty, 1.95 V) | routed sky130hd, report_power | flow run F |
+
+The drive loop's phase margin is the lowest of the two sensor values at each corner. Runs:
+
+| Run | What was run |
+|---|---|
+| CI run A | `bash .ci/run` on a fresh clone of commit 6dfd731. The analog cells and their benches have not changed since. |
+| model runs M | `signoff sim signoff/armos.toml model --corner C` at each corner on commit 8bdd3b7, by `make linearity` |
+| logic run L | `signoff sim signoff/armos.toml logic` on commit 01369bb |
+| flow run F | `signoff sim signoff/armos.toml flow` on commit 01369bb |
+
+Two of the project's own figures are not met. VCM moves by 8.6 to 14.7 mV peak to peak over a conversion of the
+open input, against a 5 mV goal, and the dump node of the feedback switch moves 12 to 20 mV from VCM against 5 mV.
+Neither current enters SUM, so their cost is under 0.3 count at 20 kOhm, and the calibrated error above already
+contains it.
+
+## Layout
+
+The matched core is drawn by a klayout.db script (layout/), checked by the kit's KLayout deck and Magic's full
+rules with no error, matched to its schematic by Magic and netgen, and simulated from its extraction in every
+bench.
+
+| Cell | Contents | Area |
+|---|---|---|
+| armos_vtoi | Rref, the PMOS reference mirror and the pedestal sink, in common-centroid arrays | 7,693 µm² |
+| armos_fbsw | the steering pair and the dump node's regulator | 5,655 µm² |
+| armos_integ | the integrator's amplifier and its 9 pF MIM capacitor | 16,218 µm² |
+
+![armos_vtoi](layout_armos_vtoi.png)
+![armos_fbsw](layout_armos_fbsw.png)
+![armos_integ](layout_armos_integ.png)
+
+The plots in this datasheet are made by `make plots` (doc/plots.py), from fresh bench runs and the runs of
+`make linearity`.
