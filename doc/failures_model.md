@@ -24,9 +24,12 @@ alone at INP the kickback pulled INP down by 100 mV at each decision, and with 9
 more than the ramp moved INP, so the decisions never changed. The model takes the threshold at VCM. Only the reset
 state less the threshold enters a count, and it moves a count by less than one.
 
-## Planted pedestal fault not caught yet
+## Planted pedestal fault not caught
 
 With the gate of XMP_O dropped on ENB (tests/faults/vtoi_pedestal_gate_on_enb.patch) the extraction of armos_vtoi
 no longer matches its schematic, so its inner nets lose their names. The model bench probes VFB inside armos_vtoi
 and stopped with an ngspice error at every corner, which signoff counts as no catch. The bench must read the
-V-to-I reference from its ports before this fault can enter the configuration.
+V-to-I reference from its ports, or from a net labelled in the cell's top, before this fault can be caught. The
+fault stays in the configuration and on the open list as a miss. The circuit fault that moves a model figure is
+chsel_open_source_on_rext, the open-input cascode's source on the REXT pad, which the model catches at tt with
+N0 = 2048 and a calibrated error of +531 % (`signoff sim` on a patched copy).
