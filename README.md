@@ -130,9 +130,12 @@ signoff's own report calls "on the schematic". Each row gives the worst value ov
 | fbsw_charge_fc (core configuration): charge per steering transition | ±3 fC | +0.77 fC | ss (tt +0.68, ff −0.69) | 2.23 fC |
 | DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
 
-The model rows (open_count, cal_error_pct, model_agreement_counts and the stretch row code_sigma_counts) and the
-logic's bench and flow rows are not in that CI run. Their figures, from `signoff sim` runs of the model, logic and
-flow benches, are in the datasheet.
+The model, logic and flow rows were first run in CI on commit 979ac58 (26 minutes of wall time, 106 minutes of CPU
+time), which gave every figure above again and met them all: open_count 8 counts at tt and ss (9 at ff) against at
+least 1, cal_error_pct −0.29 % at ff against ±1 %, model_agreement_counts 0 (184 against 184) against ±2,
+code_sigma_counts 0.021 count at ss (stretch, ≤ 0.5), logic_failures and logic_reset_unknowns 0, and a worst setup
+slack of 17.708 ns, a worst hold slack of 0.102 ns and 0 routing and antenna violations for the routed sequencer.
+The datasheet (doc/datasheet.md) has them at each corner.
 
 The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
 against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the
