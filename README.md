@@ -158,9 +158,14 @@ With the registered outputs the 256-cycle sequence at tt (`signoff sim signoff/a
 tt_027C_1v80`) gave the same N0, NEXT and NSNS of 2, 75 and 184 as before the change, with period_miss = 0 and
 count_miss = 0, and the 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473 (R −0.03 %), the
 figures of the CI run above, with period_miss = 0 and count_miss = 0. The planted fault seq_q_rising_edge gives
-failures = 48. It was shown caught by signoff's faults check in a scratch configuration under build/ that holds
-only the `logic` bench and this fault, because `--only faults` on signoff/armos.toml first runs the whole
-specification once on one core.
+failures = 48.
+
+The CI run of 979ac58 caught three of the four planted faults of signoff/armos.toml: drive_cc_unit_to_ground
+(drive_pm_deg), chsel_open_source_on_rext (cal_error_pct, the open-input cascode's source on the REXT pad, which
+saturates N0 in the model) and seq_q_rising_edge (logic_failures). The layout fault vtoi_pedestal_gate_on_enb is
+not caught and stands on the open list, because the model bench reads a net inside armos_vtoi that loses its name
+when the extraction no longer matches (doc/failures_model.md). The layout fault of signoff/armos_core.toml is
+caught by LVS.
 
 ### Run times
 
