@@ -1,5 +1,5 @@
-* Channel with one input selected and the bench in place of the logic: shared body of the channel benches
-.include channel_cells.sp
+* Channel with one input selected and the bench in place of the logic: shared body of the channel benches, which
+* include the cells first
 
 .param vdd=1.8 vddd=1.8
 .param rsens=20000 rext=49.9k

@@ -4,5 +4,6 @@ ARMOS channel, one 256-cycle count of the open input
 * step over the dump node's spikes. At ff with high resistors the SUM excursion read 23 mV with 10 ns steps,
 * 8.9 mV with 2 ns and 7.9 mV with 1 ns.
 .param tmax=1n
+.include channel_cells.sp
 .include channel_common.sp
 .end

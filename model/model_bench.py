@@ -223,7 +223,7 @@ def transitions(folder):
 
 def channel(folder):
     return write_deck(folder, "model_channel.sp", "channel256.sp", SENSOR=f"{AGREEMENT_SENSOR:g}",
-                      CYCLES=AGREEMENT_CYCLES)
+                      CYCLES=AGREEMENT_CYCLES, VDD=supply(), VDDD=setting("SIGNOFF_VDDD"))
 
 
 # parameters
@@ -295,9 +295,11 @@ def transition_parameters(output):
 
 
 def transistor_count(folder):
-    waves = measure.read_waves(folder / "model_channel.txt")
-    start = measure.scalar(waves, "t_count")
-    return measure.count_ones(waves["time"], waves["q"], start + PERIOD / 2, AGREEMENT_CYCLES, supply() / 2)
+    figures = measure.channel(folder)
+    waves = measure.read_waves(folder / "channel.txt")
+    if measure.scalar(waves, "cycles") != AGREEMENT_CYCLES or measure.scalar(waves, "rsens_ohm") != AGREEMENT_SENSOR:
+        raise BenchError("the channel run did not take the agreement's cycles and sensor")
+    return figures["n_counts"]
 
 
 # bench
