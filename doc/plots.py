@@ -56,7 +56,7 @@ def timing_diagram(folder, path):
     axis.set_ylim(-1.2, len(traces))
     axis.set_xlabel("time (us)")
     axis.set_xlim(-1, time[-1])
-    axis.set_title("Wake-up sequence, 256-cycle conversions, tt (co-simulation)", fontsize=9)
+    axis.set_title("Wake-up sequence, 256-cycle conversions, tt (extracted core, co-simulated logic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)

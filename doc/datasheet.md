@@ -61,7 +61,7 @@ EN must be held low for two clock cycles after VDDD is valid, because the logic 
 ![Wake-up sequence](plot_sequence.png)
 
 The plot is the whole channel on transistors with the sequencer co-simulated, at tt with CYCLES = 256 (bench
-sequence256, run by `make plots`). The product runs CYCLES = 2048. Clock edges are counted from the first rising
+sequence256, run by `make plots` on commit ab217ae). The product runs CYCLES = 2048. Clock edges are counted from the first rising
 edge of CLK after EN rises. EN passes a two-stage synchroniser, so the sequence starts at edge 3, and every output
 changes just after a rising edge.
 
@@ -194,5 +194,6 @@ bench.
 ![armos_fbsw](layout_armos_fbsw.png)
 ![armos_integ](layout_armos_integ.png)
 
-The plots in this datasheet are made by `make plots` (doc/plots.py), from fresh bench runs and the runs of
-`make linearity`.
+The plots in this datasheet are made by `make plots` (doc/plots.py). The sequence and wake-up plots come from
+fresh runs of the sequence256 and wakeup benches on commit ab217ae (with the registered sequencer), and the
+transfer plot from the runs of `make linearity` (doc/linearity.md).
