@@ -130,8 +130,8 @@ signoff's own report calls "on the schematic". Each row gives the worst value ov
 | fbsw_charge_fc (core configuration): charge per steering transition | ±3 fC | +0.77 fC | ss (tt +0.68, ff −0.69) | 2.23 fC |
 | DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
 
-The model, logic and flow rows were first run in CI on commit 979ac58 (26 minutes of wall time, 106 minutes of CPU
-time), which gave every figure above again and met them all: open_count 8 counts at tt and ss (9 at ff) against at
+The model, logic and flow rows were run in CI on commits 979ac58 and 4756cc9 (each about 26 minutes of wall time
+and 106 minutes of CPU time), which gave every figure above again and met them all: open_count 8 counts at tt and ss (9 at ff) against at
 least 1, cal_error_pct −0.29 % at ff against ±1 %, model_agreement_counts 0 (184 against 184) against ±2,
 code_sigma_counts 0.021 count at ss (stretch, ≤ 0.5), logic_failures and logic_reset_unknowns 0, and a worst setup
 slack of 17.708 ns, a worst hold slack of 0.102 ns and 0 routing and antenna violations for the routed sequencer.
@@ -160,7 +160,7 @@ count_miss = 0, and the 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NS
 figures of the CI run above, with period_miss = 0 and count_miss = 0. The planted fault seq_q_rising_edge gives
 failures = 48.
 
-The CI run of 979ac58 caught three of the four planted faults of signoff/armos.toml: drive_cc_unit_to_ground
+The CI runs of 979ac58 and 4756cc9 caught three of the four planted faults of signoff/armos.toml: drive_cc_unit_to_ground
 (drive_pm_deg), chsel_open_source_on_rext (cal_error_pct, the open-input cascode's source on the REXT pad, which
 saturates N0 in the model) and seq_q_rising_edge (logic_failures). The layout fault vtoi_pedestal_gate_on_enb is
 not caught and stands on the open list, because the model bench reads a net inside armos_vtoi that loses its name

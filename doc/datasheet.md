@@ -168,7 +168,7 @@ The drive loop's phase margin is the lowest of the two sensor values at each cor
 
 | Run | What was run |
 |---|---|
-| CI run A | `bash .ci/run` on a fresh clone of commit 979ac58, which also gave every model, logic and flow figure of the table as quoted (verdicts SIGNOFF OPEN for armos, with every failure on the open list, and SIGNOFF PASS for the drawn core) |
+| CI run A | `bash .ci/run` on a fresh clone of commit 4756cc9 (an earlier run of 979ac58 gave the same figures), which also gave every model, logic and flow figure of the table as quoted (verdicts SIGNOFF OPEN for armos, with every failure on the open list, and SIGNOFF PASS for the drawn core) |
 | model runs M | `signoff sim signoff/armos.toml model --corner C` at each corner on commit 8bdd3b7, by `make linearity`, for the offset and gain figures and the model's counts |
 | logic run L | `signoff sim signoff/armos.toml logic` on commit 01369bb |
 | flow run F | `signoff sim signoff/armos.toml flow` on commit 01369bb, whose report_power gives the logic's power |

@@ -5,6 +5,10 @@ of signoff/armos.toml also runs. The script then times 6_final.odb at the slow a
 session, with parasitics extracted afresh by the kit's maximum and minimum OpenRCX rules and with the 5 % derate
 of the committed SDC.
 
+The table comes from `make flow` on the sequencer before its analog controls were registered. The current
+sequencer gave a worst setup slack of 17.708 ns and a worst hold slack of 0.102 ns in `signoff sim
+signoff/armos.toml flow` on commit 01369bb and in the CI run of commit 4756cc9.
+
 | Figure | Slow (ss, −40 °C, 1.60 V, maximum RC) | Fast (ff, −40 °C, 1.95 V, minimum RC) |
 |---|---|---|
 | worst setup slack | 17.904 ns | 19.396 ns |

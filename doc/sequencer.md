@@ -79,6 +79,9 @@ eight different tokens.
 | failures | 0 |
 | reset_unknowns | 0 |
 
+Both figures come from the logic bench (RTL, Verilator and Icarus) in `signoff sim signoff/armos.toml logic` on
+commit 01369bb and in the CI run of commit 4756cc9.
+
 With the sequencer of the earlier design, which decoded its outputs from a 3-bit state, the same testbench passes
 from EN low and fails every one of the eight power-up seeds (READY over garbage counts, or a sequence without an
 EN edge). The planted fault clocks the Q counter on the rising edge. It fails the `logic` bench with
