@@ -10,9 +10,17 @@ SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 
 all: deps sequence
 
-# Python packages that the measurements and the layout scripts import
-deps:
-	@python3 -c "import numpy, klayout.db" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy klayout
+# Python packages go into a virtual environment under build/, because a Debian python3 refuses pip installs
+# into its own site. Its bin/ leads PATH, so signoff's bench scripts run on it too.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PIP := $(VENV)/bin/python3 -m pip install -q --disable-pip-version-check
+
+deps: $(VENV)/bin/python3
+	@$(VENV)/bin/python3 -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PIP) numpy pytest klayout
+
+$(VENV)/bin/python3:
+	python3 -m venv --system-site-packages $(VENV)
 
 rtl: $(SEQ_VVP)
 
@@ -21,13 +29,13 @@ build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
 
 # Sequencer's self-checking testbench in Verilator and reset test in Icarus: prints failures and reset_unknowns.
-logic:
+logic: deps
 	python3 tb/logic_bench.py
 
 # Drawn core cells: build/layout/CELL.gds, and a PNG of one with make doc/layout_armos_fbsw.png
 PYTHON_EXE ?= python3
 
-layout:
+layout: deps
 	$(PYTHON_EXE) layout/core.py
 
 doc/layout_%.png: build/layout/%.gds layout/snapshot.py
@@ -37,24 +45,24 @@ build/layout/%.gds: layout/*.py
 	$(PYTHON_EXE) layout/core.py
 
 # Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
-sequence: rtl layout
+sequence: deps rtl layout
 	signoff sim $(CONFIG) sequence --corner $(TT)
 
 # One bench at one corner while designing, e.g. make sim BENCH=channel CORNER=ss_n20C_1v62
 BENCH ?= channel
 CORNER ?= $(TT)
-sim: rtl layout
+sim: deps rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # 2048-cycle counts at three corners and the model's beside them, into doc/linearity.md; not part of CI.
 JOBS ?= $(shell nproc)
-linearity: rtl layout
+linearity: deps rtl layout
 	python3 benches/linearity.py run --jobs $(JOBS)
 	python3 benches/linearity.py report
 
 # The datasheet's PNG plots, from fresh runs of the benches they show and the linearity runs; not part of CI.
-plots: rtl layout
-	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+plots: deps rtl layout
+	@python3 -c "import matplotlib" 2>/dev/null || $(PIP) matplotlib
 	python3 doc/plots.py
 	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png
 

@@ -82,21 +82,19 @@ CQ q 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(count_start) v(cycles_value) v(xch.xvtoi.vfb) i(VRREF_BANK)
+save i(vdda) v(q) v(xch.sum) v(xch.vcm) v(xch.xfbsw.dump) v(rext) v(vdda) v(rsens_value) v(select_value) v(count_start) v(cycles_value) i(VRREF_BANK)
 run
 
 * averages over the counted cycles
 let t0 = v(count_start)[0]
 let t1 = t0 + v(cycles_value)[0]*200e-9
 meas tran idd_avg avg i(vdda) from=$&t0 to=$&t1
-meas tran rtop_avg avg v(xch.xvtoi.vfb) from=$&t0 to=$&t1
 meas tran ibank_avg avg i(VRREF_BANK) from=$&t0 to=$&t1
 meas tran rext_avg avg v(rext) from=$&t0 to=$&t1
 let rref = 16*0.2/abs(ibank_avg)
-let iref_ua = 1e6*rtop_avg/rref
 let idd_ua = -idd_avg*1e6
 let rext_leak_na = rext_avg/49.9e3*1e9
-print iref_ua idd_ua rext_leak_na
+print idd_ua rext_leak_na
 
 * waveforms for the count and the deviations, computed by measure.py
 let zero = 0*time

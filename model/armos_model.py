@@ -2,7 +2,7 @@
 calibration, and the error and noise figures built on them."""
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
@@ -83,6 +83,19 @@ def convert(channel, input_current, cycles):
     return count if np.ndim(input_current) else int(count[0])
 
 
+def open_count_floor(channel, cycles):
+    """Open-input count from the input's own charge, with the integrator starting one whole step below the
+    comparator's threshold.
+
+    The decision taken in reset compares the integrator's offset with the comparator's, which the model does
+    not simulate, and any offset that lies above the reset state puts the first one off until the input has
+    charged the difference. Starting a whole step low bounds every such offset, so only the pedestal and the
+    channel's own offset currents raise the count, and zero means that the offset is clipped.
+    """
+    low = replace(channel, reset_state=channel.comparator_offset - channel.iref * channel.period / channel.cint)
+    return convert(low, low.input_current("open"), cycles)
+
+
 def calibrated_resistance(rext, n0, next_count, nsns):
     """R = Rext (NEXT - N0) / (NSNS - N0), as the host computes it."""
     n0, next_count, nsns = (np.asarray(value, dtype=float) for value in (n0, next_count, nsns))
@@ -139,12 +152,12 @@ def errors_before_and_after(channel, rext, rref, sweep, cycles):
             "offset_after_counts": intercept_cal, "gain_after_pct": 100 * (slope_cal - 1)}
 
 
-def gain_error_sigma(vref, drive_offset_sigma, vtoi_offset_sigma, mirror_sigma):
+def gain_error_sigma(vref, drive_offset_sigma, reference_sigma):
     """Sigma of the uncalibrated gain from mismatch, as a fraction.
 
-    N/(K Rref/R) = (VREF + Vos,drive) / ((VREF + Vos,vtoi) Rref m / Rref,nominal)
+    N/(K Rref/R) = (VREF + Vos,drive) / (Iref Rref,nominal), with the reference's own spread of Iref Rref/VREF
     """
-    return math.sqrt((drive_offset_sigma / vref) ** 2 + (vtoi_offset_sigma / vref) ** 2 + mirror_sigma ** 2)
+    return math.sqrt((drive_offset_sigma / vref) ** 2 + reference_sigma ** 2)
 
 
 def window_weight(frequency, duration):

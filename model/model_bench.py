@@ -27,7 +27,7 @@ AGREEMENT_SENSOR = 20e3
 NOISE_SENSOR = 100e3
 REXT = 49.9e3
 PERIOD = 200e-9
-CINT = 9e-12
+VREF = 0.2
 SENSORS = (20e3, 40e3, 60e3, 80e3, 100e3)
 SWEEP = np.geomspace(20e3, 100e3, 1601)
 SHIFT = 0.01
@@ -156,12 +156,17 @@ def network_open(folder):
         f"XU{unit} {top} {bottom} 0 sky130_fd_pr__res_high_po w=0.69 l=6.47"
         for unit, top, bottom in ((1, "top", "n1"), (2, "n1", "n2"), (3, "n2", "n3"), (4, "n3", "0"))] + [
         ".ends rref_string", "VRREF_BANK rref_bank 0 0.2"] + [f"XRB{index} rref_bank rref_string" for index in range(1, 17)]
+    # Cint of this corner: the integrator's five MIM units, read at 1 MHz
+    integrator = ["* Cint of this corner, the integrator's five MIM units on an AC source",
+                  "VCINT cint_top 0 dc 0 ac 1"] + [
+        f"XCINT{unit} cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for unit in range(1, 6)]
     analysis = [f"dc VQ 0 {supply()} {supply()}"] + currents("open", 0) + currents("open", 1) + [
         echo("sum_open", "1e3*(v(xopen.sum)[0] - v(xopen.vcm)[0])"),
-        echo("vtoi_offset", "1e3*(v(xopen.xvtoi.vfb)[0] - v(vref)[0])"),
-        echo("rref_ohm", "16*0.2/abs(i(VRREF_BANK)[0])")]
+        echo("rref_ohm", "16*0.2/abs(i(VRREF_BANK)[0])"),
+        "ac lin 1 1meg 1meg",
+        echo("cint_pf", "1e12*abs(imag(i(VCINT)))/(2*pi*1e6)")]
     return write_deck(folder, "model_open.sp", "network_op.sp", TITLE="open input with Q low and high", MISMATCH="",
-                      NETWORKS="\n".join([network("open", "q_open", "open"), "VQ q_open 0 0"] + bank),
+                      NETWORKS="\n".join([network("open", "q_open", "open"), "VQ q_open 0 0"] + bank + integrator),
                       ANALYSIS="\n".join(analysis))
 
 
@@ -204,9 +209,7 @@ def network_mismatch(folder, ext_output):
             target = node.replace("_ext", f"_{name}") if node in ("sns_ext", "rext_ext") else f"x{name}.{node}"
             nodesets.append(f".nodeset v({target})={value}")
         analysis += [echo(f"ch_{name}", f"v(i_ch_{name})"), echo(f"fb_{name}", f"v(i_fb_{name})"),
-                     echo(f"drive_{name}", f"1e3*(v(rext_{name}) - v(vref))"),
-                     echo(f"vtoi_{name}", f"1e3*(v(x{name}.xvtoi.vfb) - v(vref))"),
-                     echo(f"vfb_{name}", f"v(x{name}.xvtoi.vfb)")]
+                     echo(f"drive_{name}", f"1e3*(v(rext_{name}) - v(vref))")]
     mismatch = "\n".join(["* Every copy draws its own mismatch with the kit's switch on, from the run's fixed seed.",
                           ".param MC_MM_SWITCH=1"])
     return write_deck(folder, "model_mismatch.sp", "network_op.sp", TITLE="offsets and mirror ratio over mismatch copies",
@@ -233,12 +236,15 @@ MILLI = 1e-3
 
 
 def open_parameters(output):
+    """Iref is read at the switch's port. Its error against VREF/Rref holds the V-to-I offset and the mirror's
+    error together, referred to VREF, because no net inside the drawn reference is read."""
     names = [f"{kind}_open_{index}" for index in (0, 1) for kind in ("ch", "ped", "fb")]
-    values = read_printed(output, names + ["sum_open", "vtoi_offset", "rref_ohm"], "model_open")
-    return {"iref": (values["fb_open_1"] - values["fb_open_0"]) * MICRO, "feedback_low": values["fb_open_0"] * MICRO,
+    values = read_printed(output, names + ["sum_open", "rref_ohm", "cint_pf"], "model_open")
+    iref = (values["fb_open_1"] - values["fb_open_0"]) * MICRO
+    return {"iref": iref, "feedback_low": values["fb_open_0"] * MICRO,
             "pedestal": values["ped_open_0"] * MICRO, "open_current": values["ch_open_0"] * MICRO,
-            "reset_state": values["sum_open"] * MILLI, "vtoi_offset": values["vtoi_offset"] * MILLI,
-            "rref": values["rref_ohm"]}
+            "reset_state": values["sum_open"] * MILLI, "reference_offset": iref * values["rref_ohm"] - VREF,
+            "rref": values["rref_ohm"], "cint": values["cint_pf"] * 1e-12}
 
 
 def ext_parameters(output):
@@ -259,15 +265,16 @@ def sensor_parameters(output):
 
 
 def mismatch_parameters(output, rref):
-    kinds = ("ch", "fb", "drive", "vtoi", "vfb")
+    """The reference's spread is Iref at the port against VREF over the nominal Rref, so it holds the V-to-I
+    offset, Rref's own mismatch and the mirror's."""
+    kinds = ("ch", "fb", "drive")
     names = [f"{kind}_m{index}" for index in range(1, MISMATCH_COPIES + 1) for kind in kinds]
     values = read_printed(output, names, "model_mismatch")
     column = {kind: np.array([values[f"{kind}_m{index}"] for index in range(1, MISMATCH_COPIES + 1)]) for kind in kinds}
     gain = (column["ch"] / column["fb"]) * REXT / rref
-    mirror = column["fb"] * MICRO * rref / column["vfb"]
+    reference = column["fb"] * MICRO * rref / VREF
     return {"drive_offset_sigma": float(np.std(column["drive"], ddof=1)) * MILLI,
-            "vtoi_offset_sigma": float(np.std(column["vtoi"], ddof=1)) * MILLI,
-            "mirror_sigma": float(np.std(mirror, ddof=1) / np.mean(mirror)),
+            "reference_sigma": float(np.std(reference, ddof=1) / np.mean(reference)),
             "gain_sigma": float(np.std(gain, ddof=1) / np.mean(gain))}
 
 
@@ -331,11 +338,11 @@ def main():
     noise = noise_parameters(folder, outputs["noise"])
     block.update(integ_gain=noise["integ_gain"], sum_conductance=noise["sum_conductance"])
     channel_model = model.Channel(
-        period=PERIOD, cint=CINT, iref=block["iref"], feedback_low=block["feedback_low"], pedestal=block["pedestal"],
-        vref=0.2, pad_offset=block["pad_offset"], pad_slope=block["pad_slope"], leak_sensor=block["leak_sensor"],
+        period=PERIOD, cint=block["cint"], iref=block["iref"], feedback_low=block["feedback_low"], pedestal=block["pedestal"],
+        vref=VREF, pad_offset=block["pad_offset"], pad_slope=block["pad_slope"], leak_sensor=block["leak_sensor"],
         leak_ext=block["leak_ext"], ext_pad_offset=block["ext_pad_offset"], open_current=block["open_current"],
         reset_state=block["reset_state"], comparator_offset=COMPARATOR_OFFSET,
-        leak_per_cycle=PERIOD * block["sum_conductance"] / (block["integ_gain"] * CINT),
+        leak_per_cycle=PERIOD * block["sum_conductance"] / (block["integ_gain"] * block["cint"]),
         transition_charge=block["transition_charge"]).validated()
 
     # full conversions and calibration
@@ -352,7 +359,8 @@ def main():
         CYCLES)
 
     figures = {
-        "n0_counts": sweep.n0,
+        "n0_counts": model.open_count_floor(channel_model, CYCLES),
+        "n0_reset_state_counts": sweep.n0,
         "next_counts": sweep.next_count,
         "n20k_counts": counts["n20k"],
         "n49k9_counts": counts["n49k9"],
@@ -361,12 +369,11 @@ def main():
         "cal_error_rms_pct": 100 * float(np.sqrt(np.mean(sweep.error ** 2))),
         **errors,
         "gain_error_256_pct": 100 * (short / (AGREEMENT_CYCLES * block["rref"] / AGREEMENT_SENSOR) - 1),
-        "gain_sigma_pct": 100 * model.gain_error_sigma(0.2, mismatch["drive_offset_sigma"],
-                                                      mismatch["vtoi_offset_sigma"], mismatch["mirror_sigma"]),
+        "gain_sigma_pct": 100 * model.gain_error_sigma(VREF, mismatch["drive_offset_sigma"],
+                                                      mismatch["reference_sigma"]),
         "gain_sigma_copies_pct": 100 * mismatch["gain_sigma"],
         "drive_offset_sigma_mv": 1e3 * mismatch["drive_offset_sigma"],
-        "vtoi_offset_sigma_mv": 1e3 * mismatch["vtoi_offset_sigma"],
-        "mirror_sigma_pct": 100 * mismatch["mirror_sigma"],
+        "reference_sigma_pct": 100 * mismatch["reference_sigma"],
         "code_sigma_counts": sigma,
         "code_sigma_current_counts": current_part,
         "code_sigma_threshold_counts": threshold_part,
@@ -374,7 +381,8 @@ def main():
         "iref_ua": 1e6 * channel_model.iref,
         "iped_na": 1e9 * channel_model.pedestal,
         "pad_offset_mv": 1e3 * channel_model.pad_offset,
-        "vtoi_offset_mv": 1e3 * block["vtoi_offset"],
+        "reference_offset_mv": 1e3 * block["reference_offset"],
+        "cint_pf": 1e12 * block["cint"],
         "reset_state_mv": 1e3 * channel_model.reset_state,
         "transition_charge_fc": 1e15 * channel_model.transition_charge,
         "integ_gain_db": 20 * math.log10(block["integ_gain"]),

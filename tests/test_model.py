@@ -76,6 +76,21 @@ def test_reset_state_above_the_threshold_starts_with_a_one():
     assert model.convert(IDEAL, IREF / 2, 1) == 0
 
 
+def test_open_count_floor_counts_only_the_input_charge():
+    # The pedestal brings 2048/256 = 8 steps of charge, so just over 8 steps count 8 and just under count 7,
+    # wherever the reset state sat. With no pedestal and no offset current nothing is counted.
+    for reset_state in (0.2, 1e-3, -1e-3, -0.2):
+        above = replace(IDEAL, pedestal=IREF / 256 * 1.001, reset_state=reset_state)
+        below = replace(IDEAL, pedestal=IREF / 256 * 0.999, reset_state=reset_state)
+        assert model.open_count_floor(above, 2048) == 8
+        assert model.open_count_floor(below, 2048) == 7
+    without = replace(IDEAL, reset_state=1e-3)
+    assert model.convert(without, without.input_current("open"), 2048) == 1
+    assert model.open_count_floor(without, 2048) == 0
+    leaking = replace(IDEAL, open_current=IREF / 512 * 1.001, reset_state=-1e-3)
+    assert model.open_count_floor(leaking, 2048) == 4
+
+
 def test_ideal_calibration_stays_within_the_quantization():
     channel = replace(IDEAL, pedestal=IREF / 256)
     sweep = model.calibration_sweep(channel, 49.9e3, np.geomspace(20e3, 100e3, 101), 2048)
@@ -111,10 +126,11 @@ def test_worst_of_nothing_fails():
 
 # mismatch and noise
 
-def test_gain_sigma_adds_the_three_terms_in_quadrature():
-    assert model.gain_error_sigma(0.2, 1e-3, 0, 0) == pytest.approx(0.005)
-    assert model.gain_error_sigma(0.2, 0.6e-3, 0.8e-3, 0) == pytest.approx(0.005)
-    assert model.gain_error_sigma(0.2, 0, 0, 0.003) == pytest.approx(0.003)
+def test_gain_sigma_adds_the_two_terms_in_quadrature():
+    assert model.gain_error_sigma(0.2, 1e-3, 0) == pytest.approx(0.005)
+    assert model.gain_error_sigma(0.2, 0, 0.005) == pytest.approx(0.005)
+    assert model.gain_error_sigma(0.2, 0.6e-3, 0.004) == pytest.approx(0.005)
+    assert model.gain_error_sigma(0.2, 0.8e-3, 0.003) == pytest.approx(0.005)
 
 
 def test_white_current_noise_gives_the_window_variance():
@@ -178,10 +194,30 @@ def test_parameter_that_is_not_a_number_fails():
 def test_open_network_figures_become_parameters():
     output = "\n".join(["ch_open_0 = 5e-06", "ped_open_0 = 0.0541982", "fb_open_0 = 1.1e-07", "ch_open_1 = 5e-06",
                         "ped_open_1 = 0.0541986", "fb_open_1 = 13.9644", "sum_open = 0.5308",
-                        "vtoi_offset = -0.5976", "rref_ohm = 14291.6"])
+                        "rref_ohm = 14291.6", "cint_pf = 9.12"])
     parameters = bench.open_parameters(output)
     assert parameters["iref"] == pytest.approx((13.9644 - 1.1e-07) * 1e-6)
     assert parameters["pedestal"] == pytest.approx(54.1982e-9)
     assert parameters["reset_state"] == pytest.approx(0.5308e-3)
+    assert parameters["reference_offset"] == pytest.approx((13.9644 - 1.1e-07) * 1e-6 * 14291.6 - 0.2, abs=1e-9)
+    assert parameters["reference_offset"] < 0
+    assert parameters["cint"] == pytest.approx(9.12e-12)
     with pytest.raises(bench.BenchError):
         bench.open_parameters(output.replace("fb_open_1 = 13.9644", "fb_open_1 ="))
+    with pytest.raises(bench.BenchError):
+        bench.open_parameters(output.replace("cint_pf = 9.12", "cint = 9.12"))
+
+
+def test_mismatch_copies_give_the_reference_spread():
+    # Iref of 14 uA in every copy but two, which sit 1 % high and 1 % low, over Rref = 0.2 V / 14 uA
+    currents = [14.0] * bench.MISMATCH_COPIES
+    currents[0], currents[1] = 14.14, 13.86
+    lines = []
+    for index, current in enumerate(currents, start=1):
+        lines += [f"ch_m{index} = 4.0", f"fb_m{index} = {current}", f"drive_m{index} = {0.5 if index % 2 else -0.5}"]
+    parameters = bench.mismatch_parameters("\n".join(lines), 0.2 / 14e-6)
+    expected = math.sqrt(2 * 0.01 ** 2 / (bench.MISMATCH_COPIES - 1))
+    assert parameters["reference_sigma"] == pytest.approx(expected, rel=1e-3)
+    assert parameters["drive_offset_sigma"] == pytest.approx(0.5e-3 * math.sqrt(12 / 11), rel=1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_parameters("\n".join(lines[:-1]), 0.2 / 14e-6)

@@ -27,9 +27,21 @@ state less the threshold enters a count, and it moves a count by less than one.
 ## Planted pedestal fault not caught
 
 With the gate of XMP_O dropped on ENB (tests/faults/vtoi_pedestal_gate_on_enb.patch) the extraction of armos_vtoi
-no longer matches its schematic, so its inner nets lose their names. The model bench probes VFB inside armos_vtoi
-and stopped with an ngspice error at every corner, which signoff counts as no catch. The bench must read the
-V-to-I reference from its ports, or from a net labelled in the cell's top, before this fault can be caught. The
-fault stays in the configuration and on the open list as a miss. The circuit fault that moves a model figure is
-chsel_open_source_on_rext, the open-input cascode's source on the REXT pad, which the model catches at tt with
-N0 = 2048 and a calibrated error of +531 % (`signoff sim` on a patched copy).
+no longer matches its schematic, so its inner nets lose their names. The model bench probed VFB inside armos_vtoi
+for the V-to-I offset and the mirror's share of the mismatch, and stopped with an ngspice error at every corner,
+which signoff counts as no catch.
+
+The bench now reads no net inside a drawn cell. Iref is read at the feedback switch's port as before, and the
+V-to-I offset and the mirror's error are taken together as Iref·Rref − VREF, with Rref from the resistor bank.
+Over the mismatch copies their spread is one term, the spread of Iref·Rref/VREF, beside the drive amplifier's
+offset. The channel bench reads Iref at the IREF port of a second reference of the same corner.
+
+The patched copy then ran, but still gave N0 = 1 at ss and ff (`signoff sim ... model` on a patched copy). Without
+the pedestal the open input carries only the leakage of the open cascode, well under a nanoampere. The count
+of 1 came from the reset state alone: it sits 0.15 mV (ss) and 0.8 mV (ff) above the threshold that the model
+takes at VCM, so the decision made in reset was a one, and the leakage never brought in another step. On a die
+that decision compares the integrator's offset with the comparator's (about 6.5 mV sigma), so it falls either
+way, and it says nothing about whether the offset is measured. The open count of the open_count row is now the
+count that the input's own charge buys from one step below the threshold. It is 8 at ss and ff with the
+pedestal and 0 without, so the fault is caught. The count from the simulated reset state is still printed as
+n0_reset_state_counts, and calibration uses it.
