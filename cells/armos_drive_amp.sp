@@ -78,17 +78,4 @@ XCC3 null_node OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ Cc unit, 1.27 pF
 XMOFFX stage1 enable_b VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, holds XM5 off
 XMOFFO OUT enable_b VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls OUT and the cascode gate low
 
-
-* wire load estimate
-CW1 IB_DRV VSSA 20f
-CW2 tail VSSA 5f
-CW3 stage1 VSSA 5f
-CW4 diode VSSA 5f
-CW5 OUT VSSA 10f
-CW6 enable_b VSSA 2f
-CW7 null_node VSSA 3f
-CW8 source_p VSSA 3f
-CW9 source_n VSSA 3f
-CW10 diode_low VSSA 2f
-CW11 stage1_low VSSA 2f
 .ends armos_drive_amp
