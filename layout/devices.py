@@ -306,6 +306,34 @@ def res_high_po(layout, l, name=None):
     return Device(cell, pins, "sky130_fd_pr__res_high_po")
 
 
+def resistor(layout, w, l, name=None, implants=True):
+    """A straight sky130_fd_pr__res_high_po of any of the kit's widths, running up from the origin, with as many
+    contact slots across each end as Magic's own rule gives (0.19 um slots 0.52 um apart, 0.08 um in from the
+    edge). Terminals "a" (bottom) and "b" (top) are met1. With implants=False the caller draws rpm, psdm and npc
+    over a whole row of segments, which then sit closer than rpm's own spacing allows."""
+    w, l = snap(w), snap(l)
+    cell = layout.create_cell(name or f"res_high_po_w{w:g}_l{l:g}".replace(".", "p"))
+    half = w / 2
+    poly = rect(cell, "poly", box(-half, -2.08, half, l + 2.08))
+    rect(cell, "polyres", box(-half, 0, half, l))
+    if implants:
+        rect(cell, "psdm", grow(poly, 0.11))
+        rect(cell, "npc", grow(poly, 0.095))
+        rect(cell, "rpm", grow(poly, max(0.29, (1.27 - w) / 2), 0.2))
+    slots = max(1, int((w - 0.16 + 0.52) / 0.71 + 1e-6))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    pins = {}
+    for end, bottom in (("a", -2.0), ("b", l)):
+        for index in range(slots):
+            x = -span / 2 + index * 0.71
+            rect(cell, "licon", box(x, bottom, x + 0.19, bottom + 2.0))
+        li = rect(cell, "li", box(-half, bottom - 0.08 if bottom > 0 else -2.08, half, bottom + 2.08 if bottom > 0 else 0.08))
+        cuts(cell, "mcon", box(-half + 0.08, li.bottom + 0.09, half - 0.08, li.top - 0.09), 0.17, 0.19)
+        inner = max(half - 0.05, 0.125)
+        pins[end] = ("met1", rect(cell, "met1", box(-inner, li.bottom + 0.025, inner, li.top - 0.025)))
+    return Device(cell, pins, "sky130_fd_pr__res_high_po")
+
+
 def cap_mim(layout, w, l, name=None):
     """A sky130_fd_pr__cap_mim_m3_1 whose capm is w by l with its lower left corner at the origin.
     Terminal "top" is the met4 plate over the capm; "bottom" is a met4 strip on the met3 plate, right of it."""
