@@ -21,3 +21,16 @@ All figures in these notes are from the schematic, from before the core was draw
 **armos_bias does not start fully at ss and −20 °C in transient (fixed since).** After an ENA step its core settles at about 42 nA instead of the 0.71 µA that its operating point gives, with the start-up node still high. The wakeup bench therefore reads 19.8 µs at ss_n20C_1v62 against 8 µs, and the sensor current has not settled by the end of the run. The same bench with a bench current sink of 1 µA (0.7 µA at ss) reads 5.8 µs (6.0 µs). The cell was copied unchanged and the fix belonged to the bias core. The bias notes describe it; the channel's wake-up bench now reads 5.4 us at ss.
 
 **Miller-limited slew of 0.25 V/µs at ss when the loop changes from the open input to Rext.** The gate of the newly selected cascode must rise from about 0.4 V to 0.9 V while the input difference can never exceed 0.2 V (VREF against a pad at 0 V). A transconductor that stays linear up to 0.2 V can then only slew at about 0.2 V times the unity-gain angular frequency, which is 0.25 V/µs at 180 kHz. The degeneration raises the current available at 0.2 V but cannot go past that bound. The change still settles to 0.05% in 5.5 µs, inside the 12.8 µs of SETTLE. At wake-up the gate rises at 9 to 13 V/µs, because both amplifier nodes start from VSSA and Cc needs almost no new charge. Reaching 0.5 V/µs in the channel change needs an input stage whose current grows faster than linearly (an adaptive tail), and with a 0.2 V common mode and 1.62 V that leaves too little headroom for a degenerated standard-threshold pair.
+
+## Drive amplifier, drawn
+
+The figures in this section are from the drawn cell. Phase margins come from `signoff sim signoff/armos_core.toml drive_loop --corner ff_085C_1v98` on the extraction, or with `--schematic` where the text says so, and the worst case is always ff with 100 kOhm.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS matched while the pair's dummies and the resistor dummies sat on a net of their own, neither VDDA nor VSSA | The VDDA and VSSA drops were taken from the source buses of XMENP and XMENN, whose third drop fell 0.2 um past the end of a 1.08 um bus, so the via landed beside it. netgen drops shorted dummies before matching, so nothing failed. A look at the extracted netlist for nets that the schematic lacks showed it. | VDDA drops from the first bias unit's source bus and VSSA from XM5's, both wide. Every dummy is now on its supply in the extraction. |
+| rpm.1a on Rz | A W = 0.35 resistor with the usual 0.29 um of rpm each side gets 0.93 um of rpm, and the kit wants 1.27 um. | The resistor primitive widens rpm to 1.27 um on narrow resistors. |
+| via2.1a_b and met2 spacing in the channel | Two drops of one net (the Rz and XM5 drops of stage1, the pair and load drops of diode and stage1) landed 0.1 to 0.5 um apart on their track. Their via2 cuts merged into one too long, and the pads left a notch. The channel check only compared drops of different nets. | A drop within 0.7 um of one of its own net takes that drop's column. |
+| The planted fault drive_cc_unit_to_ground was no longer caught | It moved one Cc unit to VSSA in the schematic, but with the layout key the benches simulate the unpatched extraction, which still gave 63.6°. | The fault is now drive_cc_unit_open, a layout patch whose null_node bridge stops at the second unit and leaves the third open. In a copy of the project with the patch applied and the layout rebuilt, `signoff sim signoff/armos.toml drive_loop` gives 52.1°, below the 55° row. |
+
+Drawing the cell moved the worst margin from 63.0° on the split schematic (`--schematic`) to 63.6° on the extraction. The MIM plates add about 170 fF between null_node and OUT beside the 3.8 pF of Cc, which lowers the crossover by about 5 %. stage1 carries 56 fF and OUT 68 fF to other nets than null_node, and a schematic sweep showed that 100 fF on OUT costs only 0.3°. Before that, splitting the devices into units and dropping the wire estimates raised the schematic's worst margin from 62.8° to 63.0°. Part of it is Rs, whose seven extra contact heads add about 2 kOhm to each side.
