@@ -9,10 +9,10 @@ XIEN ext_b SEL_EXT VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218
 XISP sns_b SEL_SNS VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic only; L = 0.5 keeps ff 85 C leakage low
 XISN sns_b SEL_SNS VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only; L = 0.5 keeps ff 85 C leakage low
 
-* cascodes
-XCOPEN SUM gate_open open VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the others so the open count sees the same leakage
-XCEXT SUM gate_ext REXT VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 2 to 10 uA for gm; L = 1 keeps off leakage at pA
-XCSNS SUM gate_sns SNS VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 2 to 10 uA for gm; L = 1 keeps off leakage at pA
+* cascodes, two 5 um fingers each with SUM on the shared middle drain
+XCOPEN SUM gate_open open VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ same as the others so the open count sees the same leakage
+XCEXT SUM gate_ext REXT VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ weak inversion at 2 to 10 uA for gm; L = 1 keeps off leakage at pA
+XCSNS SUM gate_sns SNS VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ weak inversion at 2 to 10 uA for gm; L = 1 keeps off leakage at pA
 
 * gate switches and pull-downs
 XGON GATE SEL_OPEN gate_open VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only gate charge
@@ -30,15 +30,4 @@ XSO open SEL_OPEN SENSE VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0
 XSE REXT SEL_EXT SENSE VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pad is at 0.2 V, NMOS alone; L = 0.5 for low off leakage
 XSS SNS SEL_SNS SENSE VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pad is at 0.2 V, NMOS alone; L = 0.5 for low off leakage
 
-* wire load estimate
-CW1 GATE VSSA 20f
-CW2 SENSE VSSA 20f
-CW3 SUM VSSA 30f
-CW4 gate_open VSSA 5f
-CW5 gate_ext VSSA 5f
-CW6 gate_sns VSSA 5f
-CW7 open VSSA 5f
-CW8 open_b VSSA 2f
-CW9 ext_b VSSA 2f
-CW10 sns_b VSSA 2f
 .ends armos_chsel
