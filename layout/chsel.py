@@ -151,7 +151,7 @@ def draw_logic(cell, layout, channel, x, nets):
 def draw_cascodes(cell, layout, channel, x0):
     """The three cascodes side by side, SUM joined over their drains, each pad on a wide strap down to the
     cell's lower edge with its Kelvin riser leaving from the strap's far end. Returns the right edge."""
-    unit = dev.mosfet(layout, NFET, 10, 1, nf=2, body="left", bus=0.5)
+    unit = dev.mosfet(layout, NFET, 10, 1, nf=2, body="left", bus=0.5, gate_gap=0.6)
     placed = {}
     for index, name in enumerate(("ext", "open", "sns")):
         placed[name] = dev.place(cell, unit, x0 + index * CASCODE_PITCH, NMOS_Y, mirror=True)
