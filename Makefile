@@ -56,7 +56,7 @@ linearity: rtl layout
 plots: rtl layout
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
 	python3 doc/plots.py
-	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png
+	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png doc/layout_armos_chsel.png
 
 # Sequencer through the stock OpenROAD flow: worst slacks at the slow and fast corners, and violations
 flow:

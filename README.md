@@ -81,19 +81,21 @@ signoff/armos.toml.
 
 ## Layout
 
-The matched core is drawn by layout/core.py, which calls one script a cell on the device primitives in
-layout/devices.py. No router or generator library is used: every device and wire is placed where the script
-says.
+The matched core and the channel select are drawn by layout/core.py, which calls one script a cell on the device
+primitives in layout/devices.py. No router or generator library is used: every device and wire is placed where
+the script says.
 
 | Cell | Matching | Area |
 |---|---|---|
 | armos_vtoi | mirror input and outputs in a common-centroid array of 6/4 units with dummy columns, Rref interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 7,693 um² |
 | armos_fbsw | steering pair and regulator pair as common-centroid quads, a VSSA wall between the regulator's hold node and the switching gates | 5,655 um² |
 | armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, Cint as five 30 um MIM units with the bottom plate on OUT and the reset switch beside them | 16,218 um² |
+| armos_chsel | the three cascodes identical and side by side in one orientation, each split in two fingers with SUM on the shared middle drain, SNS and REXT on 2 um straps whose far ends also feed the Kelvin sense switches | 982 um² |
 
 ![armos_vtoi](doc/layout_armos_vtoi.png)
 ![armos_fbsw](doc/layout_armos_fbsw.png)
 ![armos_integ](doc/layout_armos_integ.png)
+![armos_chsel](doc/layout_armos_chsel.png)
 
 ## Results
 

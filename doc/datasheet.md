@@ -180,19 +180,21 @@ contains it.
 
 ## Layout
 
-The matched core is drawn by a klayout.db script (layout/), checked by the kit's KLayout deck and Magic's full
-rules with no error, matched to its schematic by Magic and netgen, and simulated from its extraction in every
-bench.
+The matched core and the channel select are drawn by klayout.db scripts (layout/). Each cell is checked by the
+kit's KLayout deck and Magic's full rules with no error, matched to its schematic by Magic and netgen, and
+simulated from its extraction in every bench.
 
 | Cell | Contents | Area |
 |---|---|---|
 | armos_vtoi | Rref, the PMOS reference mirror and the pedestal sink, in common-centroid arrays | 7,693 µm² |
 | armos_fbsw | the steering pair and the dump node's regulator | 5,655 µm² |
 | armos_integ | the integrator's amplifier and its 9 pF MIM capacitor | 16,218 µm² |
+| armos_chsel | the three channel cascodes with their gate, pull-down and Kelvin sense switches | 982 µm² |
 
 ![armos_vtoi](layout_armos_vtoi.png)
 ![armos_fbsw](layout_armos_fbsw.png)
 ![armos_integ](layout_armos_integ.png)
+![armos_chsel](layout_armos_chsel.png)
 
 The plots in this datasheet are made by `make plots` (doc/plots.py). The sequence and wake-up plots come from
 fresh runs of the sequence256 and wakeup benches on commit ab217ae (with the registered sequencer), and the

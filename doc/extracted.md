@@ -48,3 +48,27 @@ switch keeps its regulator's hold node ROUT behind a VSSA wall, and the extracti
 0.005 fF from QB on it, against the 0.3 pF MIM of its own. At ff the charge moves by about 0.7 fC on the
 extraction. A scratch run of the cell with the extracted capacitance of the dump switch's gate GDUMP removed (about
 6 fF, to VSSA, DUMP and QB) gave the schematic's value again, so the shift is that wiring.
+
+## Channel select
+
+armos_chsel is drawn by layout/chsel.py and has its own row in the core configuration, the channel change settled
+to 0.05 % (limit 12.8 µs). Its bench runs the whole channel, so the three core cells are extracted in the
+"Extracted" column as well, and every cell is on its schematic in the "Schematic" column. The wire estimate column
+is the CI run of 4756cc9, where the core was extracted and armos_chsel was still its schematic with estimated wire
+loads.
+
+Runs:
+- Extracted: `signoff sim signoff/armos_core.toml chsel_change --corner CORNER` on commit 2fa17f8.
+- Schematic: `signoff sim signoff/armos_core.toml chsel_change --corner CORNER --schematic` on commit 46166d8,
+  whose schematics are those of 2fa17f8.
+
+| Figure | Corner | Schematic, wire estimate | Schematic | Extracted |
+|---|---|---|---|---|
+| channel change settled to 0.05 % | tt | 3.94 µs | 3.91 µs | 3.93 µs |
+| | ss | 5.44 µs | 5.61 µs | 5.43 µs |
+| | ff | 3.92 µs | 3.93 µs | 3.94 µs |
+
+The open to Rext change is the longer of the two at every corner. The extraction leaves far less wiring than
+was estimated: 6.0 fF on SUM (30 fF estimated), 14.6 fF on GATE (20 fF) and 9.4 fF on SENSE (20 fF). The pad's
+ripple at half the clock rate sits close to the 0.05 % band on the extraction, so this figure can move by a few
+hundred nanoseconds when a ripple peak crosses the band (channel select failure notes).

@@ -1,8 +1,8 @@
 # Drive amplifier and channel select: failures met during design
 
-These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. The two listed last were open when the blocks were handed over; the first of them has since been fixed in the bias cell.
+These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. The two under Open were open when the blocks were handed over; the first of them has since been fixed in the bias cell.
 
-All figures in these notes are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+The figures under Fixed and Open are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Fixed
 
@@ -21,3 +21,13 @@ All figures in these notes are from the schematic, from before the core was draw
 **armos_bias does not start fully at ss and −20 °C in transient (fixed since).** After an ENA step its core settles at about 42 nA instead of the 0.71 µA that its operating point gives, with the start-up node still high. The wakeup bench therefore reads 19.8 µs at ss_n20C_1v62 against 8 µs, and the sensor current has not settled by the end of the run. The same bench with a bench current sink of 1 µA (0.7 µA at ss) reads 5.8 µs (6.0 µs). The cell was copied unchanged and the fix belonged to the bias core. The bias notes describe it; the channel's wake-up bench now reads 5.4 us at ss.
 
 **Miller-limited slew of 0.25 V/µs at ss when the loop changes from the open input to Rext.** The gate of the newly selected cascode must rise from about 0.4 V to 0.9 V while the input difference can never exceed 0.2 V (VREF against a pad at 0 V). A transconductor that stays linear up to 0.2 V can then only slew at about 0.2 V times the unity-gain angular frequency, which is 0.25 V/µs at 180 kHz. The degeneration raises the current available at 0.2 V but cannot go past that bound. The change still settles to 0.05% in 5.5 µs, inside the 12.8 µs of SETTLE. At wake-up the gate rises at 9 to 13 V/µs, because both amplifier nodes start from VSSA and Cc needs almost no new charge. Reaching 0.5 V/µs in the channel change needs an input stage whose current grows faster than linearly (an adaptive tail), and with a 0.2 V common mode and 1.62 V that leaves too little headroom for a degenerated standard-threshold pair.
+
+## Drawing armos_chsel
+
+The notes below come from the drawn cell. Its figures are from `signoff sim signoff/armos_core.toml chsel_change`, where the three core cells and armos_chsel are simulated from their extraction, and from plain ngspice runs of that bench's deck with parts of the extracted armos_chsel netlist taken out, as each note says.
+
+**Planted open-cascode fault no longer applied.** The fault chsel_open_source_on_rext moved the open cascode's source onto REXT in the schematic only. Once the cell is simulated from its extraction, such a patch leaves the simulated circuit unchanged and only breaks the match, and after the schematic was split into fingers it did not even apply. The patch now moves the source in the schematic and in layout/chsel.py together, and the fault is rebuilt with `make layout`. The patched cell passes DRC and matches its patched schematic, and its extraction has XCOPEN's source on REXT.
+
+**Channel change at ff 0.4 µs slower on the first extraction.** The first drawing read 4.31 µs at ff against 3.93 µs on the schematic, while the settling itself was unchanged. The REXT pad carries a ripple at half the clock rate, −2.5 to +3.5 × 10⁻⁴ of the pad voltage at ff on the extraction against −1.2 to +1.9 × 10⁻⁴ on the schematic, and one ripple peak at 14.31 µs reached −5.1 × 10⁻⁴, just outside the 0.05 % band. With the cell's wiring capacitance to SUM left out the bench read 3.92 µs, and with that to gate_ext left out 3.94 µs, so the path is SUM's switching steps through the cascode's gate. The gate bars of the cascodes now sit 0.6 µm from the drain buses instead of 0.19 µm, which cuts the wiring capacitance from SUM to each cascode gate from 1.12 fF to 0.97 fF, and the bench reads 3.94 µs at ff. The ripple barely moved, so most of that return is where the ripple's peaks fall. The rest of the SUM-to-gate capacitance lies between the drain stripe and the poly fingers inside the device.
+
+Note that the ripple uses up to 85 % of the band at tt (−3.2 to +4.2 × 10⁻⁴, and ±0.5 × 10⁻⁴ on the schematic). Without the cell's wiring capacitance it is −2.5 to +3.0 × 10⁻⁴ there, so most of it comes with the rest of the extraction. If it grew past the band, the measure would read the whole 20 µs window and the row would fail, although the pad would have settled.
