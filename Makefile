@@ -64,7 +64,7 @@ linearity: deps rtl layout
 plots: deps rtl layout
 	@python3 -c "import matplotlib" 2>/dev/null || $(PIP) matplotlib
 	python3 doc/plots.py
-	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png
+	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png doc/layout_armos_chsel.png
 
 # Sequencer through the stock OpenROAD flow: worst slacks at the slow and fast corners, and violations
 flow:

@@ -1,8 +1,8 @@
 # Drive amplifier and channel select: failures met during design
 
-These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. The two listed last were open when the blocks were handed over; the first of them has since been fixed in the bias cell.
+These are the design failures we met while bringing up armos_drive_amp and armos_chsel, each with its cause and the fix that went into the cells. The two under Open were open when the blocks were handed over; the first of them has since been fixed in the bias cell.
 
-All figures in these notes are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+The figures under Fixed and Open are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Fixed
 
@@ -34,3 +34,13 @@ The figures in this section are from the drawn cell. Phase margins come from `si
 | The planted fault drive_cc_unit_to_ground was no longer caught | It moved one Cc unit to VSSA in the schematic, but with the layout key the benches simulate the unpatched extraction, which still gave 63.6°. | The fault is now drive_cc_unit_open, a layout patch whose null_node bridge stops at the second unit and leaves the third open. In a copy of the project with the patch applied and the layout rebuilt, `signoff sim signoff/armos.toml drive_loop` gives 52.1°, below the 55° row. |
 
 Drawing the cell moved the worst margin from 63.0° on the split schematic (`--schematic`) to 63.6° on the extraction. The MIM plates add about 170 fF between null_node and OUT beside the 3.8 pF of Cc, which lowers the crossover by about 5 %. stage1 carries 56 fF and OUT 68 fF to other nets than null_node, and a schematic sweep showed that 100 fF on OUT costs only 0.3°. Before that, splitting the devices into units and dropping the wire estimates raised the schematic's worst margin from 62.8° to 63.0°. Part of it is Rs, whose seven extra contact heads add about 2 kOhm to each side.
+
+## Drawing armos_chsel
+
+The notes below come from the drawn cell. Its figures are from `signoff sim signoff/armos_core.toml chsel_change`, where the three core cells and armos_chsel are simulated from their extraction, and from plain ngspice runs of that bench's deck with parts of the extracted armos_chsel netlist taken out, as each note says.
+
+**Planted open-cascode fault no longer applied.** The fault chsel_open_source_on_rext moved the open cascode's source onto REXT in the schematic only. Once the cell is simulated from its extraction, such a patch leaves the simulated circuit unchanged and only breaks the match, and after the schematic was split into fingers it did not even apply. The patch now moves the source in the schematic and in layout/chsel.py together, and the fault is rebuilt with `make layout`. The patched cell passes DRC and matches its patched schematic, and its extraction has XCOPEN's source on REXT.
+
+**Channel change at ff 0.4 µs slower on the first extraction.** The first drawing read 4.31 µs at ff against 3.93 µs on the schematic, while the settling itself was unchanged. The REXT pad carries a ripple at half the clock rate, −2.5 to +3.5 × 10⁻⁴ of the pad voltage at ff on the extraction against −1.2 to +1.9 × 10⁻⁴ on the schematic, and one ripple peak at 14.31 µs reached −5.1 × 10⁻⁴, just outside the 0.05 % band. With the cell's wiring capacitance to SUM left out the bench read 3.92 µs, and with that to gate_ext left out 3.94 µs, so the path is SUM's switching steps through the cascode's gate. The gate bars of the cascodes now sit 0.6 µm from the drain buses instead of 0.19 µm, which cuts the wiring capacitance from SUM to each cascode gate from 1.12 fF to 0.97 fF, and the bench reads 3.94 µs at ff. The ripple barely moved, so most of that return is where the ripple's peaks fall. The rest of the SUM-to-gate capacitance lies between the drain stripe and the poly fingers inside the device.
+
+Note that the ripple uses up to 85 % of the band at tt (−3.2 to +4.2 × 10⁻⁴, and ±0.5 × 10⁻⁴ on the schematic). Without the cell's wiring capacitance it is −2.5 to +3.0 × 10⁻⁴ there, so most of it comes with the rest of the extraction. If it grew past the band, the measure would read the whole 20 µs window and the row would fail, although the pad would have settled.
