@@ -8,10 +8,10 @@ ARMOS channel, one 256-cycle count of a 20 kOhm sensor
 * A second bias and reference of this corner on a supply of their own, loaded like the channel's by a feedback
 * switch with Q high, give Iref at the IREF port. No net inside the drawn reference is read.
 VDDA_PROBE vdda_probe 0 {vdd}
-XPROBE_BIAS vdda_probe 0 ena probe_ib_drv probe_ib_vi probe_vcm armos_bias
+XPROBE_BIAS vdda_probe 0 ena probe_ib_drv probe_ib_vi probe_vcm probe_vcm_comp probe_vcm_dump armos_bias
 XPROBE_VTOI vdda_probe 0 ena vref probe_ib_vi probe_iref_out probe_sum probe_ib_int armos_vtoi
 VPROBE_IREF probe_iref_out probe_iref 0
-XPROBE_FBSW vdda_probe 0 probe_vcm probe_iref vdda_probe 0 probe_sum armos_fbsw
+XPROBE_FBSW vdda_probe 0 probe_vcm_dump probe_iref vdda_probe 0 probe_sum armos_fbsw
 VPROBE_SUM probe_sum 0 {vdd/2}
 * stand in for the drive amplifier's and the integrator's bias inputs
 XPROBE_DRVLOAD probe_ib_drv probe_ib_drv vdda_probe vdda_probe sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -16,12 +16,12 @@ VREFSRC vref_source 0 0.2
 RREF vref_source vref 1k
 
 * The sensor is selected, the integrator holds SUM in reset, and Q high steers Iref into SUM.
-XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
+XBIAS vdda 0 ena ib_drv ib_vi vcm vcm_comp vcm_dump armos_bias
 XVTOI vdda 0 ena vref ib_vi iref sum ib_int armos_vtoi
 XAMP vdda 0 ena ib_drv vref inn gate armos_drive_amp
 XCHSEL vdda 0 gate sense sum sns rext 0 0 vdda armos_chsel
 XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
-XFBSW vdda 0 vcm iref vdda 0 sum armos_fbsw
+XFBSW vdda 0 vcm_dump iref vdda 0 sum armos_fbsw
 
 * pads
 RSNS sns 0 {rsens}

@@ -10,7 +10,7 @@ VDD vdda 0 {vdd}
 VENA ena 0 {vdd}
 VREFSRC vref_src 0 0.2
 RVREF vref_src vref 1k
-XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
+XBIAS vdda 0 ena ib_drv ib_vi vcm vcm_comp vcm_dump armos_bias
 * stands in for the drive amplifier's bias input
 XDRVLOAD ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVTOI vdda 0 ena vref ib_vi iref_out sum ib_int armos_vtoi
@@ -21,7 +21,7 @@ CSUM sum 0 0.15p
 
 * steering pair between two ammeters
 VIREFSENSE iref_out iref 0
-XFBSW vdda 0 vcm iref q qb sum_pin armos_fbsw
+XFBSW vdda 0 vcm_dump iref q qb sum_pin armos_fbsw
 VSUMSENSE sum_pin sum 0
 
 * complementary steering signals, 1 ns edges through 100 Ohm

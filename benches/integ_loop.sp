@@ -15,10 +15,10 @@ VCLK clk 0 0
 * reference and bias cells around the integrator, with the feedback switch dumping
 VVREF vref_src 0 0.2
 RVREF vref_src vref 1k
-XBIAS vdda 0 ena ib_drv ib_vi vcm_div armos_bias
+XBIAS vdda 0 ena ib_drv ib_vi vcm_div vcm_comp vcm_dump armos_bias
 XDRVLOAD ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVTOI vdda 0 ena vref ib_vi iref sum ib_int armos_vtoi
-XFBSW vdda 0 vcm_div iref 0 vdda sum armos_fbsw
+XFBSW vdda 0 vcm_dump iref 0 vdda sum armos_fbsw
 
 * loop-break fixture
 * Cint closes the loop inside the cell, so the test signal goes into the non-inverting input. The amplifier sees
@@ -36,7 +36,7 @@ XINT vdda 0 ena ib_int vcm sum out int_rst armos_integ
 * The comparator sits disabled: its inputs then load OUT and VCM exactly as during the precharge half
 * cycle, and its latch has a defined DC state.
 VENA_COMP ena_comp 0 0
-XCMP vdda 0 ena_comp clk out vcm q qb armos_comp
+XCMP vdda 0 ena_comp clk out vcm_comp q qb armos_comp
 CQ q 0 20f
 CQB qb 0 20f
 

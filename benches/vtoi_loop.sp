@@ -10,14 +10,14 @@ VDD vdda 0 {vdd}
 VENA ena 0 {vdd}
 VREFSRC vref_src 0 DC 0.2 AC 1
 RVREF vref_src vref 1k
-XBIAS vdda 0 ena ib_drv ib_vi vcm armos_bias
+XBIAS vdda 0 ena ib_drv ib_vi vcm vcm_comp vcm_dump armos_bias
 * stands in for the drive amplifier's bias input
 XDRVLOAD ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference loaded by the steering pair with Q high, SUM held by the integrator in reset
 XVTOI vdda 0 ena vref ib_vi iref_out sum ib_int armos_vtoi
 VIREFSENSE iref_out iref 0
-XFBSW vdda 0 vcm iref vdda 0 sum armos_fbsw
+XFBSW vdda 0 vcm_dump iref vdda 0 sum armos_fbsw
 XINTEG vdda 0 ena ib_int vcm sum out ena armos_integ
 
 .control

@@ -1,5 +1,5 @@
 * ARMOS bias: beta-multiplier core, start-up, enable gating and the VCM divider
-.subckt armos_bias VDDA VSSA ENA IB_DRV IB_VI VCM
+.subckt armos_bias VDDA VSSA ENA IB_DRV IB_VI VCM VCM_COMP VCM_DUMP
 
 * enable inverter
 XMIN1 enb ENA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives four gates, L=0.5 for low leakage hot
@@ -41,19 +41,30 @@ XMO1 IB_DRV vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58
 XMO2 IB_VI vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the core unit
 
 * VCM divider
-* 2 x 900 kOhm of res_high_po keep the divider at 1 uA; VCM drives gates only.
-XMD1 dtop enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 900 kOhm, L=0.5 for low leakage when off
-XRD1 dtop d1 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg, four segments of 225 kOhm
-XRD2 d1 d2 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg
-XRD3 d2 d3 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg
-XRD4 d3 VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg
-XRD5 VCM d5 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg, same segments as the upper
-XRD6 d5 d6 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
-XRD7 d6 d7 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
-XRD8 d7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg
+* 2 x 225 kOhm of res_high_po, 4 uA, so that VCM with the taps' capacitors behind it settles within the
+* reset phase. VCM drives gates only, and the comparator and the dump regulator take it through taps of
+* their own.
+XMD1 dtop enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 225 kOhm, L=0.5 for low leakage when off
+XRD1 dtop VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ upper leg, one segment of 225 kOhm
+XRD2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ lower leg, same segment as the upper
 XMD2 VCM enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ discharges VCM in power-down
-XCD1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ two units, 2.5 pF, hold comparator kickback near 5 mV; tau 1.1 us with the divider
-XCD2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ second unit of the VCM decoupling
+* The integrator's input pair kicks VCM through its tail when the reset switch releases SUM, about 4 mV on
+* 2.5 pF. Four units halve that.
+XCD1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ VCM decoupling unit, 1.25 pF
+XCD2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ VCM decoupling unit
+XCD3 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ VCM decoupling unit
+XCD4 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ VCM decoupling unit
+
+* filtered VCM taps
+* The comparator's input pair and the dump regulator's gates each draw a charge at every clock or dump edge
+* and hold it for half a cycle, which stepped VCM by about 4 mV. Each now has a tap of its own behind two
+* divider segments, so their kicks stay off the integrator's VCM.
+XRT1 VCM tc1 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ comparator tap, same segment as the divider
+XRT2 tc1 VCM_COMP VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ 450 kOhm with 1.25 pF: tau 0.56 us, a tenth of a kick reaches VCM
+XCT1 VCM_COMP VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ takes the comparator's kick
+XRT3 VCM td1 VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ dump regulator tap
+XRT4 td1 VCM_DUMP VSSA sky130_fd_pr__res_high_po w=0.35 l=240 $ as the comparator tap
+XCT2 VCM_DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ takes the regulator's tail and pair kicks
 
 * wire load estimate
 CW1 vn VSSA 10f
@@ -61,4 +72,6 @@ CW2 vp VSSA 10f
 CW3 IB_DRV VSSA 20f
 CW4 IB_VI VSSA 20f
 CW5 VCM VSSA 30f
+CW6 VCM_COMP VSSA 10f
+CW7 VCM_DUMP VSSA 10f
 .ends armos_bias

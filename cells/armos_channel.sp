@@ -1,18 +1,20 @@
 * ARMOS analog channel: the seven leaf cells wired as the analog top
 .subckt armos_channel VDDA VSSA ENA CLK VREF SNS REXT SEL_OPEN SEL_EXT SEL_SNS INT_RST Q
 
-XBIAS VDDA VSSA ENA ib_drv ib_vi vcm armos_bias
+XBIAS VDDA VSSA ENA ib_drv ib_vi vcm vcm_comp vcm_dump armos_bias
 XVTOI VDDA VSSA ENA VREF ib_vi iref sum ib_int armos_vtoi
 XDRIVE VDDA VSSA ENA ib_drv VREF sense gate armos_drive_amp
 XCHSEL VDDA VSSA gate sense sum SNS REXT SEL_OPEN SEL_EXT SEL_SNS armos_chsel
 XINTEG VDDA VSSA ENA ib_int vcm sum out INT_RST armos_integ
-XCOMP VDDA VSSA ENA CLK out vcm Q qb armos_comp
-XFBSW VDDA VSSA vcm iref Q qb sum armos_fbsw
+XCOMP VDDA VSSA ENA CLK out vcm_comp Q qb armos_comp
+XFBSW VDDA VSSA vcm_dump iref Q qb sum armos_fbsw
 
 * wire load estimate
 * Routes between cells across a core of about 250 um by 200 um, 0.1 fF/um on metal 2.
 CWSUM sum VSSA 30f
 CWVCM vcm VSSA 40f
+CWVCMC vcm_comp VSSA 20f
+CWVCMD vcm_dump VSSA 20f
 CWIREF iref VSSA 15f
 CWGATE gate VSSA 20f
 CWSENSE sense VSSA 20f
