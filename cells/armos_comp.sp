@@ -11,9 +11,16 @@ XMG5 clock clock_bar VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.5
 XMG6 clock clock_bar VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the NMOS for a sharp rising edge
 
 * StrongARM
-XMT tail clock VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, wide for a fast first phase
-XM1 node_p INP tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ input pair, lvt for overdrive at VCM 0.81 V, area for a few mV sigma
-XM2 node_n INN tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches XM1
+XMT1 tail clock VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, W=4 in all for a fast first phase, one unit each side of the pair
+XMT2 tail clock VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMT1
+* The input pair is drawn D A B in each half of one row, XM3 and XM4 between the halves, so each device is two
+* 4 um fingers with drains of their own.
+XM1A node_p INP tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, W=8 in all, lvt for overdrive at VCM 0.81 V, area for a few mV sigma
+XM1B node_p INP tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit of XM1
+XM2A node_n INN tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM1A
+XM2B node_n INN tail VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM1B
+XMD1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, pair row end
+XMD2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, pair row end
 XM3 decide_p decide_n node_p VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration NMOS
 XM4 decide_n decide_p node_n VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM3
 XM5 decide_p decide_n VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration PMOS
@@ -57,14 +64,5 @@ XB5 qb_mid qb_latch VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0
 XB6 qb_mid qb_latch VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XB2
 XB7 QB qb_mid VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XB3
 XB8 QB qb_mid VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XB4
-
-* wire load estimate
-CW1 clock VSSA 5f
-CW2 decide_p VSSA 2f
-CW3 decide_n VSSA 2f
-CW4 INP VSSA 10f
-CW5 INN VSSA 10f
-CW6 Q VSSA 10f
-CW7 QB VSSA 10f
 
 .ends armos_comp
