@@ -9,7 +9,7 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-CELLS = ["fbsw", "vtoi", "integ"]
+CELLS = ["fbsw", "vtoi", "integ", "comp"]
 
 
 def main():
