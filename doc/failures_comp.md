@@ -2,7 +2,7 @@
 
 armos_comp is a clock-gated StrongARM whose decision nodes and inner nodes are precharged to VDDA while the clock is low. Two equal inverters on each decision node drive a NAND SR latch, and buffers drive Q and QB. In the channel, INP is the integrator output and INN is VCM, the 450 kOhm divider in armos_bias with its 2.5 pF.
 
-All figures here are from the schematic, since armos_comp is not drawn. Bench runs are `signoff sim signoff/crossings.toml comp_speed` at the corner named. Scratch runs are plain ngspice decks on the same model files as signoff's run folders, with `ngbehavior=hsa`.
+The figures up to the section on the drawn cell are from the schematic, from before armos_comp was drawn. Bench runs are `signoff sim signoff/crossings.toml comp_speed` at the corner named. Scratch runs are plain ngspice decks on the same model files as signoff's run folders, with `ngbehavior=hsa`.
 
 ## What comp_speed reported
 
@@ -63,3 +63,24 @@ The nominal runs gave 7.5, 5.8 and 9.1 mV of offset with zero hysteresis at tt, 
 ## The channel benches
 
 The channel benches run `.tran 10n`, so the comparator inside them meets the same hazard. In a scratch copy of the tt channel run with INP and CLK saved, over the 40 cycles after the reset is released, Q was high for INP − INN at or above 133.7 mV and low for values up to 121.7 mV. The same deck with the step limited to 0.1 ns and trtol = 1 (which in the tt scratch runs gave the same decisions as 20 ps steps at ±1, ±3 and ±20 mV, and a decision time within 10 ps) put the threshold between +2.0 and +14.1 mV, with the same 29 ones in 40 cycles. The count hardly moves because the loop takes up any comparator offset, but the integrator output then runs about 120 mV higher in the 10 ns run. Figures of those benches that depend on the integrator's level should be read with this in mind. The open-input bench, which holds the SUM, VCM and dump-node rows, now limits its steps to 1 ns (see Crossings). The 20 kOhm channel bench and the sequence benches keep 10 ns steps, because their rows are counts and a finer step would cost several times the CPU time.
+
+## The drawn cell
+
+armos_comp is drawn by layout/comp.py. The StrongARM core is mirror-symmetric about the cell's axis. The input pair is one row of D A B | B A D units with XM3 and XM4 between the halves, and each regeneration pair is cross-coupled at its own row, so decide_p stays left of the axis and decide_n right of it. The clock runs on the top track, six tracks above INN, and the extraction leaves less than 0.01 fF between the clock and either input. The clock gate sits on the left and the SR latch and buffers on the right. Figures on the extraction come from `signoff sim signoff/armos_core.toml comp_speed --corner NAME`, and on the schematic from the same command with `--schematic`, both on the cell as committed.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Decision time of 5.42 ns at ss and 3.09 ns at tt on the first extraction, against the 5 ns row | The first routing put XM3 and XM4 outside the input pair, ran 15 tracks in one channel and placed the latch at the far end. Each decision node carried 16.7 fF of wiring, 5.8 fF of it to the other decision node, which counts twice while the two split. The inner nodes carried 10 fF, the clock 15.7 fF, and q_latch and qb_latch 12.6 and 16.7 fF with 4.5 fF between them. | XM3 and XM4 sit at the axis under XM5 and XM6, and each pair is joined at its row with one met1 and one met2 link per node, so both decision nodes share one track slot. The core channel has 9 tracks, the clock gate, latch and buffers have a lower PMOS row with 5, and set_bar and ENA run over the PMOS row. Tracks are 0.3 um wide between their landings, and one implant covers each row, so that devices sit at the diffusion spacing. Each decision node now carries 9.0 fF (1.5 fF to the other), each inner node 8.5 fF and the clock 11.6 fF. |
+| 12 via2 spacing errors (via2.2) in the first drawing | The NMOS and PMOS of a column have different lengths, and each dropped its drain at its own right end, so one net landed twice on its track 0.35 um apart. | Every drain drops 0.63 um from its device's left edge, so the drops of a column coincide. |
+| Met2 and met3 spacing errors beside the landings of one net 0.47 and 0.57 um apart | Two landing pads that close leave a notch narrower than the spacing rule. | Landings of one net closer than 0.9 um are joined by a bar as wide as the pads. |
+| Systematic offset 1 mV higher on the extraction at tt and ff | INN carries 4.2 fF of wiring against 3.5 fF on INP, and 1.09 fF to node_n against 0.82 fF from INP to node_p, because the gate drops of the inner units run beside the drops of their drains for longer. The kickback therefore differs a little more between the two inputs. | Not removed. The inner nodes and the decision nodes match to within 0.4 % of their wiring, and the offset is calibrated out with the rest of the loop offset. |
+
+The decision time at 1 mV past each trip point, the offset and the hysteresis of the committed cell are below. The schematic now has the units of the layout and no wire estimates.
+
+| Corner | t_decide_ns, schematic | t_decide_ns, extracted | vos_mv, schematic | vos_mv, extracted | hysteresis_mv, extracted |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.49 | 2.47 | 7.58 | 8.52 | 0.08 |
+| ss_n20C_1v62 | 2.40 | 4.13 | 5.82 | 6.33 | 0.08 |
+| ff_085C_1v98 | 1.07 | 1.76 | 9.26 | 10.63 | 0.08 |
+
+The extra time is spread over the whole path. At tt a scratch run of one decision, 1 mV above the offset and after a decision of the opposite sign, put the rising clock edge to set_bar at 1.36 ns on the extraction against 0.82 ns on the schematic (0.14 ns of it in the clock gate), and set_bar to Q at 1.06 ns against 0.65 ns. set_bar crosses the whole core to the latch, because the isolation inverters stay mirror-symmetric. Every run decided correctly, and the hysteresis is one bisection step.
