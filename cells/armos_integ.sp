@@ -64,10 +64,10 @@ XMO2 OUT gate_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=
 * Miller compensation with nulling resistors
 * Rz sits well above 1/gm of the output devices, so the zero is in the left half plane and adds phase
 * near the unity-gain frequency. Compensation into the cascode sources rang near 100 MHz with this light load.
-XRZ1 OUT zero_p VSSA sky130_fd_pr__res_high_po w=0.69 l=93 $ 45 kOhm, puts the zero near the output pole
-XRZ2 OUT zero_n VSSA sky130_fd_pr__res_high_po w=0.69 l=93 $ matches XRZ1
-XCC1 zero_p gate_p sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 $ 0.15 pF, 40 MHz unity gain; 8 um left 56.6 deg at ff on the drawn wiring, 9 um raised the SUM error of a Q-high cycle to 10 mV
-XCC2 zero_n gate_n sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 $ 0.15 pF, matches XCC1
+XRZ1 OUT zero_p VSSA sky130_fd_pr__res_high_po w=0.69 l=86 $ about 42 kOhm, puts the zero near the output pole; 45 kOhm left a slow tail in SUM's settling
+XRZ2 OUT zero_n VSSA sky130_fd_pr__res_high_po w=0.69 l=86 $ matches XRZ1
+XCC1 zero_p gate_p sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 $ 0.15 pF, 38 MHz unity gain; 8 um left 56.6 deg at ff on the drawn wiring, and more slows SUM in a Q-high cycle
+XCC2 zero_n gate_n sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 $ matches XCC1
 
 * integrating capacitor
 XCI1 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cint unit, 1.8 pF

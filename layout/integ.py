@@ -48,12 +48,12 @@ STRIP_GAP = 0.4
 TRACK_END = 1.0
 
 UNIT_CAP = 30
-COMP_CAP = 8.5
+COMP_CAP = 8.4
 MIM_LANDING = -2.0
 MIM_GAP = 3.5
 # Each nulling resistor is two straight halves in series, joined at the far end, so that both of its
 # terminals sit beside the compensation capacitors.
-RZ_HALF = 46.5
+RZ_HALF = 43
 RZ_PITCH = 2.5
 
 
