@@ -9,11 +9,13 @@ VDD vdda 0 {vdd}
 VCLK clk_source 0 pulse(0 {vdd} {tcycle} 1n 1n {tcycle/2-1n} {tcycle})
 RCLK clk_source clk 1k
 
-* INN on VCM, the armos_bias divider (1 uA, 450 kOhm) and its 2.5 pF
+* INN on the comparator's VCM tap of armos_bias: 450 kOhm and 1.25 pF behind the divider (225 kOhm legs, 5 pF)
 VDIV vdda_divider 0 {vdd}
-RDIV1 vdda_divider inn 900k
-RDIV2 inn 0 900k
-CDEC inn 0 2.5p
+RDIV1 vdda_divider vcm 225k
+RDIV2 vcm 0 225k
+CDEC vcm 0 5p
+RTAP vcm inn 450k
+CTAP inn 0 1.25p
 
 * INP as the integrator output, changed on the falling clock edge at 300 ns
 * Edge 1 (200 ns) sets Q from preset_level and edge 2 (400 ns) decides on test_level, so every test decision

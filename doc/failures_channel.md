@@ -54,3 +54,44 @@ schematic with `signoff sim ... channel_open`:
 What is left on VCM is a step of about 5 mV when the integrator reset is released and the decisions change from
 mostly high to mostly low, which then recovers with the divider's time constant. It starts with the first dump
 phase, so the dump regulator's gates on VCM are the likely path, but it has not been traced.
+
+## Third attempt: VCM taps, and what holds the dump node
+
+The step that the second attempt left untraced was traced with the open-input bench at tt and ff (armos_vtoi,
+armos_fbsw and armos_integ extracted, the rest on the schematic), with the comparator's and the regulator's
+inner nodes saved. VCM moved for three reasons:
+
+- **The comparator's evaluation.** VCM was a square wave of 3.8 mV at the clock rate: about 9.5 fC leaves VCM
+  when the StrongARM's tail and inner nodes fall on the rising edge, and it stays out for the whole half cycle.
+  The 1.1 us of the divider could not restore it within 100 ns.
+- **The dump regulator's tail.** The first dump phase after the reset release (the decisions change from ones to
+  zeros there) turns the regulator's tail on, and TAILR falls by 200 mV under XMR_INN, whose 32 um² gate sits on
+  VCM. That took VCM 3.7 mV down, and it recovered over some 20 cycles.
+- **The reset release.** The reset switch throws SUM 130 mV down and then 70 mV up within 2 ns. The integrator's
+  input pair takes its tail 35 mV along, and the gate of the VCM side pulls VCM by about 4 mV on 2.5 pF.
+
+armos_bias now gives the comparator and the dump regulator taps of their own (VCM_COMP and VCM_DUMP), each behind
+450 kOhm with 1.25 pF. The tap's kick then stays on the tap, and less than a tenth of it reaches VCM. The first
+version kept the 1 uA divider, and VCM, now carrying the taps' 2.5 pF as well, was still settling during the count
+(46 mV peak to peak at tt). The divider is now two 225 kOhm legs (4 uA), and VCM has four MIM units (5 pF) for the
+reset-release kick. With the drive amplifier and the channel select drawn too, `signoff sim signoff/armos.toml
+channel_open` gives a VCM peak to peak of 3.29 mV at tt and 3.01 mV at ff, against 8.6 and 14.7 mV before, so
+the VCM row is met. The comparator's own tap swings by about 11 mV at the clock rate. It moves INN only while the
+decision has already been taken, and its share at the decision is the same for both outcomes.
+
+The dump node did not follow. Its distance from VCM is 23.5 mV at tt and 23.7 mV at ff on the same runs, and
+all of it comes from the first dump phase after a cycle with Q high (the first counted cycle, and the rare ones
+later in the count). In the steady dump phases it stays within 1 to 3 mV of VCM. The trace shows why:
+
+- While Q is high the regulator is open and its held gate (ROUT) drifts. When the tail switch opens, the channel
+  charge of the regulator pair and the residual current of its PMOS load land on ROUT, which rose by 7.5 mV in
+  the first held cycle and by 11 mV over six.
+- The next dump phase starts with the shunt about 10 mV too strong, pulls the dump node 25 to 30 mV down, and the
+  regulator loop rings back over some 200 ns.
+
+That is a property of the clocked regulator, and the taps cannot change it. It would take a regulator that stays
+closed while Q is high (a flipped voltage follower with a standing current, as first planned, with a loop fast
+enough for the 14 uA step) or a true sample switch between the regulator's output and its hold capacitor. Either
+redraws armos_fbsw and has to keep its charge per transition within 3 fC. The count sees the dump node only
+through that charge per transition, which fbsw_charge holds at about 0.7 fC, so the row stays open with this
+analysis after three recorded attempts.
