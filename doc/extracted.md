@@ -72,3 +72,51 @@ The open to Rext change is the longer of the two at every corner. The extraction
 was estimated: 6.0 fF on SUM (30 fF estimated), 14.6 fF on GATE (20 fF) and 9.4 fF on SENSE (20 fF). The pad's
 ripple at half the clock rate sits close to the 0.05 % band on the extraction, so this figure can move by a few
 hundred nanoseconds when a ripple peak crosses the band (channel select failure notes).
+
+## Drive amplifier
+
+armos_drive_amp is drawn by layout/drive_amp.py: the input pair as four W = 15 um units a side in an ABBABAAB row
+with a dummy at each end and each unit in an n-well of its own tied to its source, the degeneration resistors as
+eight interleaved segments each, the stacked load mirror interdigitated in two rows, and Cc as three MIM units on
+one bottom plate (OUT) over the pair. Its row is the drive loop's phase margin with the 10 pF pad, the lower of 20
+and 100 kOhm.
+
+Runs, on commit 7ac9379:
+- Extracted: `signoff sim signoff/armos_core.toml drive_loop --corner CORNER`.
+- Schematic: the same with `--schematic`, on the schematic split into the units that the layout matches.
+- Schematic, wire estimate: the CI run of 4756cc9.
+
+| Figure | Corner | Schematic, wire estimate | Schematic | Extracted |
+|---|---|---|---|---|
+| drive loop phase margin, 20 / 100 kOhm | tt | 69.8° (lower) | 79.0° / 69.9° | 79.0° / 70.2° |
+| | ss | | 72.4° / 73.2° | 72.7° / 73.5° |
+| | ff | 62.8° (lower) | 75.1° / 63.0° | 75.1° / 63.6° |
+
+The MIM plates add about 170 fF between null_node and OUT beside the 3.8 pF of Cc, which lowers the crossover by
+about 5 % and raises the margin a little. stage1 carries 56 fF and OUT 68 fF to other nets, and a schematic sweep
+showed that 100 fF on OUT costs only 0.3°. Each degeneration resistor keeps its 345 um of length but gains seven
+contact heads, about 2 kOhm a side.
+
+## Comparator
+
+armos_comp is drawn by layout/comp.py: the input pair common-centroid in one row (dummy, A, B, regeneration pair,
+B, A, dummy), and the regeneration pairs, the precharge devices and the isolation inverters mirror-symmetric
+about the cell's axis, with the clock on the top track. Its row is the decision time 1 mV past each trip point
+after a decision of the opposite sign, against the 5 ns budget.
+
+Runs, on commit 6c88c4e: `signoff sim signoff/armos_core.toml comp_speed --corner CORNER`, and with `--schematic`.
+There is no wire estimate column because the comparator's decision time had no row before it was drawn.
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| decision time at 1 mV | tt | 1.49 ns | 2.47 ns |
+| | ss | 2.40 ns | 4.13 ns |
+| | ff | 1.07 ns | 1.76 ns |
+| offset | tt | 7.58 mV | 8.52 mV |
+| hysteresis | every corner | | 0.078 mV |
+
+The decision time grows by about 70 % on the extraction. Each decision node carries 9.0 fF of wiring (decide_p
+9.00 fF, decide_n 9.03 fF), and the first drawing, with 16.7 fF a node of which 5.8 fF lay between the two, gave
+5.42 ns at ss (comparator failure notes). The systematic offset is about 1 mV higher because INN carries a little
+more wiring than INP, and calibration removes it. Since these runs the comparator's INN has its own VCM tap of
+450 kOhm and 1.25 pF, and the bench's fixture follows it: ss then gives 4.13 ns again.

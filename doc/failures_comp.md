@@ -1,6 +1,6 @@
 # Comparator: the decision memory that was the simulator's
 
-armos_comp is a clock-gated StrongARM whose decision nodes and inner nodes are precharged to VDDA while the clock is low. Two equal inverters on each decision node drive a NAND SR latch, and buffers drive Q and QB. In the channel, INP is the integrator output and INN is VCM, the 450 kOhm divider in armos_bias with its 2.5 pF.
+armos_comp is a clock-gated StrongARM whose decision nodes and inner nodes are precharged to VDDA while the clock is low. Two equal inverters on each decision node drive a NAND SR latch, and buffers drive Q and QB. In the channel, INP is the integrator output and INN is the comparator's own VCM tap in armos_bias, 450 kOhm and 1.25 pF behind VCM.
 
 The figures up to the section on the drawn cell are from the schematic, from before armos_comp was drawn. Bench runs are `signoff sim signoff/crossings.toml comp_speed` at the corner named. Scratch runs are plain ngspice decks on the same model files as signoff's run folders, with `ngbehavior=hsa`.
 

@@ -29,7 +29,7 @@ The figures in the tables below are from the schematic, from before the integrat
 |---|---|---|
 | Q never changed for inputs up to 15 mV | The StrongARM outputs drove the NAND latch directly. The latch input capacitance depends on its state, so the node on the held side was always slower and the comparator had about 14 mV of hysteresis. | Equal inverters isolate both decision nodes from the latch. Hysteresis is now one ramp step (0.25 mV). |
 | 545 nA with ENA low at ff, 85 C | Static-logic PMOS at L = 0.15 um leak about 35 nA/um. | Every static PMOS at L = 0.5 um. Power-down current is now about 1 nA. |
-| About 10 mV of systematic input offset | Kickback of the input pair lands on 0.5 pF at INP (the integrator output) and on 5 pF at INN (VCM decoupling), so the inputs move by different amounts during the decision. | Not removed. The offset is calibrated out with the rest of the loop offset. A smaller input pair makes the mismatch part larger instead. |
+| About 10 mV of systematic input offset | Kickback of the input pair lands on 0.5 pF at INP (the integrator output) and on the VCM decoupling at INN (5 pF then, now the comparator's own 1.25 pF tap), so the inputs move by different amounts during the decision. | Not removed. The offset is calibrated out with the rest of the loop offset. A smaller input pair makes the mismatch part larger instead. |
 
 ## Testbenches
 
