@@ -104,13 +104,4 @@ XRT4_4 rt4_3 rt4_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT4_5 rt4_4 rt4_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT4_6 rt4_5 VCM_DUMP VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XCT2 VCM_DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ takes the regulator's tail and pair kicks
-
-* wire load estimate
-CW1 vn VSSA 10f
-CW2 vp VSSA 10f
-CW3 IB_DRV VSSA 20f
-CW4 IB_VI VSSA 20f
-CW5 VCM VSSA 30f
-CW6 VCM_COMP VSSA 10f
-CW7 VCM_DUMP VSSA 10f
 .ends armos_bias
