@@ -9,7 +9,7 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-CELLS = ["fbsw", "vtoi", "integ", "drive_amp", "chsel"]
+CELLS = ["fbsw", "vtoi", "integ", "drive_amp", "chsel", "bias"]
 
 
 def main():
