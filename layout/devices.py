@@ -205,9 +205,10 @@ def mosfet(layout, model, w, l, nf=1, name=None, body="left", well=True, bus=0.3
     rule), a list of these, or None. A PMOS gets its own n-well unless well is False. gate_gap is the met1 space
     between the drain bus and the gate bar. Widen it to cut the coupling from drain to gate.
     """
+    # A layout's id can come back for a later layout once the first is freed, so each entry keeps its layout.
     key = (id(layout), model, w, l, nf, name, str(body), well, bus, gate_gap)
-    if key in _made:
-        return _made[key]
+    if key in _made and _made[key][0] is layout:
+        return _made[key][1]
     pmos, lvt = "pfet" in model, model.endswith("_lvt")
     finger = snap(w / nf)
     if abs(finger * nf - w) > 1e-6 or finger < 0.42:
@@ -271,8 +272,8 @@ def mosfet(layout, model, w, l, nf=1, name=None, body="left", well=True, bus=0.3
     covered = diff + sum(taps, db.DBox())
     if pmos and well:
         rect(cell, "nwell", grow(covered, WELL))
-    _made[key] = Device(cell, pins, model, covered)
-    return _made[key]
+    _made[key] = (layout, Device(cell, pins, model, covered))
+    return _made[key][1]
 
 
 def junctions(w, nf):
