@@ -180,7 +180,7 @@ contains it.
 
 ## Layout
 
-The matched core and the channel select are drawn by klayout.db scripts (layout/). Each cell is checked by the
+The matched core, the channel select and the bias cell are drawn by klayout.db scripts (layout/). Each cell is checked by the
 kit's KLayout deck and Magic's full rules with no error, matched to its schematic by Magic and netgen, and
 simulated from its extraction in every bench.
 
@@ -190,11 +190,13 @@ simulated from its extraction in every bench.
 | armos_fbsw | the steering pair and the dump node's regulator | 5,655 µm² |
 | armos_integ | the integrator's amplifier and its 9 pF MIM capacitor | 16,218 µm² |
 | armos_chsel | the three channel cascodes with their gate, pull-down and Kelvin sense switches | 982 µm² |
+| armos_bias | the beta-multiplier core with its 1:8 pair, Rs, the VCM divider with its taps, and six 1.25 pF MIM units | 10,638 µm² |
 
 ![armos_vtoi](layout_armos_vtoi.png)
 ![armos_fbsw](layout_armos_fbsw.png)
 ![armos_integ](layout_armos_integ.png)
 ![armos_chsel](layout_armos_chsel.png)
+![armos_bias](layout_armos_bias.png)
 
 The plots in this datasheet are made by `make plots` (doc/plots.py). The sequence and wake-up plots come from
 fresh runs of the sequence256 and wakeup benches on commit ab217ae (with the registered sequencer), and the

@@ -72,3 +72,28 @@ The open to Rext change is the longer of the two at every corner. The extraction
 was estimated: 6.0 fF on SUM (30 fF estimated), 14.6 fF on GATE (20 fF) and 9.4 fF on SENSE (20 fF). The pad's
 ripple at half the clock rate sits close to the 0.05 % band on the extraction, so this figure can move by a few
 hundred nanoseconds when a ripple peak crosses the band (channel select failure notes).
+
+## Bias
+
+armos_bias is drawn by layout/bias.py and has its own row in the core configuration, the start-up after a slow
+supply ramp (limit 8 µs). Its bench runs the whole channel, so the other drawn cells are extracted in the
+"Extracted" column as well, and every cell is on its schematic in both schematic columns.
+
+Runs:
+- Extracted: `signoff run signoff/armos_core.toml` on commit 85db94e (verdict SIGNOFF PASS), and
+  `signoff sim signoff/armos_core.toml startup --corner tt_027C_1v80,ss_n20C_1v62,ff_085C_1v98` gave the same.
+- Schematic: `signoff sim signoff/armos_core.toml startup --corner ... --schematic` on the same commit.
+- Schematic, wire estimate: `signoff sim signoff/armos.toml startup --corner ... --schematic` on commit d499847,
+  whose start-up bench read the core current through a device probe. The bench of 60c819b gave the same figures.
+
+| Figure | Corner | Schematic, wire estimate | Schematic | Extracted |
+|---|---|---|---|---|
+| start-up, every bias within 1 % | tt | 2.08 µs | 2.13 µs | 2.24 µs |
+| | ss | 5.15 µs | 5.31 µs | 5.77 µs |
+| | ff | 1.42 µs | 1.45 µs | 1.61 µs |
+
+VCM is the slowest signal at tt and ff and the sensor current at ss. The locked row in the channel configuration,
+where armos_comp is still its schematic, reads 5.77 µs at ss (`signoff sim signoff/armos.toml startup --corner
+ss_n20C_1v62`). The divider's segments are six pieces each
+as drawn, which adds about 2 % to each. On the extraction VCM carries 254 fF to VSSA beside its 5 pF (bias cell
+failure notes).

@@ -1,6 +1,6 @@
 # Bias cell: failures met during design
 
-All figures in these notes are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
+The figures in the notes before Drawing the cell are from the schematic, from before the core was drawn. They come from the benches named beside them, run with `signoff sim` at the locked corner given, or as plain ngspice decks with the kit's corner set by hand where the text says so.
 
 ## Core stuck near 40 nA at ss and −20 °C
 
@@ -20,3 +20,26 @@ and 0.34 µs at ff and 85 °C (bias alone, hand-run ngspice, kit corners with ty
 
 A pfet_01v8 of W = 0.42 µm and L = 20 µm fails the kit's BSIM parameter check at ss (Pclm goes negative in that
 bin), so the run stops with a fatal error. The pull-up uses W = 0.55 µm, which falls in the next bin.
+
+## Drawing the cell
+
+The notes below come from the drawn cell (layout/bias.py). Start-up figures are from
+`signoff sim signoff/armos_core.toml startup --corner CORNER`, on the extraction or with `--schematic` where the
+text says so. In that configuration the other drawn cells are extracted too.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The start-up bench could not have read the core current from the drawn cell | It read the current of XRS1 as a device probe, and Magic renumbers every device of an extracted cell. | The bench reads v(src) and divides it by Rs of the corner, which it takes from a string of four segments like XRS1 to XRS4 held at 94 mV. On the unchanged schematic the figure stayed 2.0797, 5.1539 and 1.4154 µs at tt, ss and ff, and the final core current agreed to ten digits. |
+| Drops from the resistor rows ran into the PMOS row's drops (vp and VSSA, ENA and VSSA, pm and VCM, vn and VSSA) | The resistor rows sit over the PMOS row, and their drops to the channel pass it. The channel check in the script refused the first placement. | Rs now sits over the small enable and switch devices and the divider over the two long start-up PMOS, at offsets where every drop clears the others by a via landing and a met2 space. |
+| capm.11, capm.2b_a and met3.3d next to the MIM array | The VCM_COMP track ended in a met3 landing 0.8 µm from the array's plate. Unrelated met3 must keep 1.34 µm from a capm, 1.2 µm from a bottom plate, and 0.4 µm from met3 wider than 3 µm. | The landing and both met4 risers moved 1.4 µm left, so the landing is 2 µm from the capm. |
+
+The extracted netlist was checked by hand for nets that the schematic lacks. Its 35 unnamed nets are exactly the
+joints inside the series chains (three in Rs, 32 in the divider and taps, tc1 and td1 included), and every dummy
+has all its terminals on its own supply.
+
+Drawing the cell moved the start-up figure from 5.15 µs to 5.77 µs at ss, which still leaves 2.2 µs to the 8 µs
+limit. The split schematic reads 5.31 µs, for two reasons. Each divider segment is now six pieces whose five
+extra contact heads raise it from 239.7 to 244.6 kOhm at tt, and the estimated wire loads are gone. The rest comes
+with the extraction. With only the bias cell extracted the bench reads 5.43 µs. VCM then carries 254 fF to VSSA
+beside its 5 pF and settles in 3.47 µs instead of 3.22 µs. The last 0.34 µs at ss comes with the other drawn
+cells, where the sensor current is the slowest signal. At tt and ff VCM is the slowest signal.
