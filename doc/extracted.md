@@ -94,6 +94,5 @@ Runs:
 
 VCM is the slowest signal at tt and ff and the sensor current at ss. The locked row in the channel configuration,
 where armos_comp is still its schematic, reads 5.77 µs at ss (`signoff sim signoff/armos.toml startup --corner
-ss_n20C_1v62`). The divider's segments are six pieces each
-as drawn, which adds about 2 % to each. On the extraction VCM carries 254 fF to VSSA beside its 5 pF (bias cell
-failure notes).
+ss_n20C_1v62`). The divider's segments are six pieces each as drawn, which adds about 2 % to each. On the
+extraction VCM carries 254 fF to VSSA beside its 5 pF (bias cell failure notes).
