@@ -120,3 +120,27 @@ The decision time grows by about 70 % on the extraction. Each decision node carr
 5.42 ns at ss (comparator failure notes). The systematic offset is about 1 mV higher because INN carries a little
 more wiring than INP, and calibration removes it. Since these runs the comparator's INN has its own VCM tap of
 450 kOhm and 1.25 pF, and the bench's fixture follows it: ss then gives 4.13 ns again.
+
+## Bias
+
+armos_bias is drawn by layout/bias.py and has its own row in the core configuration, the start-up after a slow
+supply ramp (limit 8 µs). Its bench runs the whole channel, so the other drawn cells are extracted in the
+"Extracted" column as well, and every cell is on its schematic in both schematic columns.
+
+Runs:
+- Extracted: `signoff run signoff/armos_core.toml` on commit 85db94e (verdict SIGNOFF PASS), and
+  `signoff sim signoff/armos_core.toml startup --corner tt_027C_1v80,ss_n20C_1v62,ff_085C_1v98` gave the same.
+- Schematic: `signoff sim signoff/armos_core.toml startup --corner ... --schematic` on the same commit.
+- Schematic, wire estimate: `signoff sim signoff/armos.toml startup --corner ... --schematic` on commit d499847,
+  whose start-up bench read the core current through a device probe. The bench of 60c819b gave the same figures.
+
+| Figure | Corner | Schematic, wire estimate | Schematic | Extracted |
+|---|---|---|---|---|
+| start-up, every bias within 1 % | tt | 2.08 µs | 2.13 µs | 2.24 µs |
+| | ss | 5.15 µs | 5.31 µs | 5.77 µs |
+| | ff | 1.42 µs | 1.45 µs | 1.61 µs |
+
+VCM is the slowest signal at tt and ff and the sensor current at ss. The locked row in the channel configuration,
+where armos_comp is still its schematic, reads 5.77 µs at ss (`signoff sim signoff/armos.toml startup --corner
+ss_n20C_1v62`). The divider's segments are six pieces each as drawn, which adds about 2 % to each. On the
+extraction VCM carries 254 fF to VSSA beside its 5 pF (bias cell failure notes).
