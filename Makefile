@@ -32,7 +32,7 @@ build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 logic: deps
 	python3 tb/logic_bench.py
 
-# Drawn core cells: build/layout/CELL.gds, and a PNG of one with make doc/layout_armos_fbsw.png
+# Drawn cells: build/layout/CELL.gds, and a PNG of one with make doc/layout_armos_fbsw.png
 PYTHON_EXE ?= python3
 
 layout: deps
@@ -64,7 +64,7 @@ linearity: deps rtl layout
 plots: deps rtl layout
 	@python3 -c "import matplotlib" 2>/dev/null || $(PIP) matplotlib
 	python3 doc/plots.py
-	$(MAKE) doc/layout_armos_vtoi.png doc/layout_armos_fbsw.png doc/layout_armos_integ.png doc/layout_armos_chsel.png
+	$(MAKE) $(foreach cell,vtoi fbsw integ drive_amp chsel comp bias,doc/layout_armos_$(cell).png)
 
 # Sequencer through the stock OpenROAD flow: worst slacks at the slow and fast corners, and violations
 flow:
