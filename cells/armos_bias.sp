@@ -47,23 +47,19 @@ XMO1 IB_DRV vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58
 XMO2 IB_VI vn VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the core unit
 
 * VCM divider
-* 2 x 225 kOhm of res_high_po, 4 uA, so that VCM with the taps' capacitors behind it settles within the
-* reset phase. VCM drives gates only, and the comparator and the dump regulator take it through taps of
-* their own. Every segment is six series pieces of l = 40 as drawn, whose five extra contact heads add
-* about 2 % to each segment alike.
-XMD1 dtop enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 225 kOhm, L=0.5 for low leakage when off
-XRD1_1 dtop rd1_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ upper leg, one segment of 225 kOhm
+* 2 x 150 kOhm of res_high_po, 6 uA, so that VCM with the taps' capacitors behind it settles in about 1 us
+* (1.8 us with 225 kOhm legs at ff, 85 C and high resistors, which left VCM moving during the count). VCM
+* drives gates only, and the comparator and the dump regulator take it through taps of their own. Every
+* segment is four series pieces of l = 40 as drawn.
+XMD1 dtop enb VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 150 kOhm, L=0.5 for low leakage when off
+XRD1_1 dtop rd1_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ upper leg, one segment of 150 kOhm
 XRD1_2 rd1_1 rd1_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRD1_3 rd1_2 rd1_3 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRD1_4 rd1_3 rd1_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRD1_5 rd1_4 rd1_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRD1_6 rd1_5 VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
+XRD1_4 rd1_3 VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRD2_1 VCM rd2_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ lower leg, same segment as the upper
 XRD2_2 rd2_1 rd2_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRD2_3 rd2_2 rd2_3 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRD2_4 rd2_3 rd2_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRD2_5 rd2_4 rd2_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRD2_6 rd2_5 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
+XRD2_4 rd2_3 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRV_DUM1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ dummy piece, divider row end
 XRV_DUM2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ dummy piece, divider row end
 XMD2 VCM enb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ discharges VCM in power-down
@@ -78,30 +74,22 @@ XCD4 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ VCM decoupling unit
 * The comparator's input pair and the dump regulator's gates each draw a charge at every clock or dump edge
 * and hold it for half a cycle, which stepped VCM by about 4 mV. Each now has a tap of its own behind two
 * divider segments, so their kicks stay off the integrator's VCM.
-XRT1_1 VCM rt1_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ comparator tap, same segment as the divider
+XRT1_1 VCM rt1_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ comparator tap, a divider segment
 XRT1_2 rt1_1 rt1_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT1_3 rt1_2 rt1_3 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT1_4 rt1_3 rt1_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT1_5 rt1_4 rt1_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT1_6 rt1_5 tc1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT2_1 tc1 rt2_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ 450 kOhm with 1.25 pF: tau 0.56 us, a tenth of a kick reaches VCM
+XRT1_4 rt1_3 tc1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
+XRT2_1 tc1 rt2_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ 300 kOhm with 1.25 pF: tau 0.38 us, a few per cent of a kick reaches VCM
 XRT2_2 rt2_1 rt2_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT2_3 rt2_2 rt2_3 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT2_4 rt2_3 rt2_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT2_5 rt2_4 rt2_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT2_6 rt2_5 VCM_COMP VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
+XRT2_4 rt2_3 VCM_COMP VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XCT1 VCM_COMP VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ takes the comparator's kick
 XRT3_1 VCM rt3_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ dump regulator tap
 XRT3_2 rt3_1 rt3_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT3_3 rt3_2 rt3_3 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT3_4 rt3_3 rt3_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT3_5 rt3_4 rt3_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT3_6 rt3_5 td1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
+XRT3_4 rt3_3 td1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT4_1 td1 rt4_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ as the comparator tap
 XRT4_2 rt4_1 rt4_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XRT4_3 rt4_2 rt4_3 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT4_4 rt4_3 rt4_4 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT4_5 rt4_4 rt4_5 VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
-XRT4_6 rt4_5 VCM_DUMP VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
+XRT4_4 rt4_3 VCM_DUMP VSSA sky130_fd_pr__res_high_po w=0.35 l=40 $ piece
 XCT2 VCM_DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ takes the regulator's tail and pair kicks
 .ends armos_bias

@@ -35,7 +35,7 @@ RS_LENGTH = 47
 RS_PITCH = 2.0
 RS_ROW = ["D", "XRS1", "XRS2", "XRS3", "XRS4", "D"]
 PIECE = 40
-PIECES = 6
+PIECES = 4
 DIVIDER_PITCH = 1.2
 # segment, net at its left end, net at its right end; the two legs share VCM in the middle
 DIVIDER_ROW = [("XRT2", "VCM_COMP", "tc1"), ("XRT1", "tc1", "VCM"), ("XRD1", "dtop", "VCM"),
@@ -316,7 +316,7 @@ def draw(layout):
     pmos_right = draw_pmos(cell, layout, channel, 1.0)
     # resistor rows placed so that their drops clear the PMOS row's
     rs_right = draw_rs(cell, layout, channel, 7.4)
-    divider_right = draw_divider(cell, layout, channel, rs_right + 3.5)
+    divider_right = draw_divider(cell, layout, channel, rs_right + 3.0)
     draw_mims(cell, layout, channel, max(nmos_right, pmos_right, divider_right) + 5.4)
 
     channel.finish()
