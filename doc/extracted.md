@@ -142,5 +142,12 @@ Runs:
 
 VCM is the slowest signal at tt and ff and the sensor current at ss. The locked row in the channel configuration,
 where armos_comp is still its schematic, reads 5.77 µs at ss (`signoff sim signoff/armos.toml startup --corner
-ss_n20C_1v62`). The divider's segments are six pieces each as drawn, which adds about 2 % to each. On the
+ss_n20C_1v62`). The divider's segments were six pieces each as drawn, which adds about 2 % to each. On the
 extraction VCM carries 254 fF to VSSA beside its 5 pF (bias cell failure notes).
+
+The crossings then showed VCM still settling during the count at ff, 85 °C and 1.8 V with high resistors (7.5 mV
+peak to peak on the open input). A bias-only step on the extraction gave a settling time constant of 1.33 µs at tt
+and 1.80 µs at that crossing. The divider legs and the tap segments are now four pieces (150 kOhm) each, which
+gives 0.89 µs and 1.21 µs, VCM within 0.34 mV of final 9 µs after ENA at that crossing, and 2.36 mV peak to peak
+there. The start-up row on this divider reads 5.77 µs at ss again (`signoff sim signoff/armos_core.toml startup`
+on commit a27257a with the divider changed, the run before its commit).

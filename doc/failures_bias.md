@@ -33,9 +33,9 @@ text says so. In that configuration the other drawn cells are extracted too.
 | Drops from the resistor rows ran into the PMOS row's drops (vp and VSSA, ENA and VSSA, pm and VCM, vn and VSSA) | The resistor rows sit over the PMOS row, and their drops to the channel pass it. The channel check in the script refused the first placement. | Rs now sits over the small enable and switch devices and the divider over the two long start-up PMOS, at offsets where every drop clears the others by a via landing and a met2 space. |
 | capm.11, capm.2b_a and met3.3d next to the MIM array | The VCM_COMP track ended in a met3 landing 0.8 µm from the array's plate. Unrelated met3 must keep 1.34 µm from a capm, 1.2 µm from a bottom plate, and 0.4 µm from met3 wider than 3 µm. | The landing and both met4 risers moved 1.4 µm left, so the landing is 2 µm from the capm. |
 
-The extracted netlist was checked by hand for nets that the schematic lacks. Its 35 unnamed nets are exactly the
-joints inside the series chains (three in Rs, 32 in the divider and taps, tc1 and td1 included), and every dummy
-has all its terminals on its own supply.
+The extracted netlist was searched for nets that the schematic lacks. With six pieces a segment its 35 unnamed
+nets were exactly the joints inside the series chains (three in Rs, 32 in the divider and taps, tc1 and td1
+included), and every dummy had all its terminals on its own supply.
 
 Drawing the cell moved the start-up figure from 5.15 µs to 5.77 µs at ss, which still leaves 2.2 µs to the 8 µs
 limit. The split schematic reads 5.31 µs, for two reasons. Each divider segment is now six pieces whose five
@@ -43,3 +43,10 @@ extra contact heads raise it from 239.7 to 244.6 kOhm at tt, and the estimated w
 with the extraction. With only the bias cell extracted the bench reads 5.43 µs. VCM then carries 254 fF to VSSA
 beside its 5 pF and settles in 3.47 µs instead of 3.22 µs. The last 0.34 µs at ss comes with the other drawn
 cells, where the sensor current is the slowest signal. At tt and ff VCM is the slowest signal.
+
+**VCM still settling during the count at a crossing.** With 225 kOhm legs and the taps' 2.5 pF behind VCM's 5 pF,
+VCM settled with a time constant of 1.33 µs at tt and 1.80 µs at ff, 85 °C and 1.8 V with high resistors (a
+step of ENA on the extracted cell alone). At that crossing the open-input bench read 7.5 mV of VCM peak to peak,
+nearly all of it the tail of the wake-up. The legs and the tap segments are now four pieces (150 kOhm) each, and
+the time constants are 0.89 µs and 1.21 µs. The divider draws 6 µA at 1.8 V, and the PMOS switch's drop puts VCM
+about 27 mV under VDDA/2 at tt.
