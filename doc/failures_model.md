@@ -34,7 +34,9 @@ which signoff counts as no catch.
 The bench now reads no net inside a drawn cell. Iref is read at the feedback switch's port as before, and the
 V-to-I offset and the mirror's error are taken together as Iref·Rref − VREF, with Rref from the resistor bank.
 Over the mismatch copies their spread is one term, the spread of Iref·Rref/VREF, beside the drive amplifier's
-offset. The channel bench reads Iref at the IREF port of a second reference of the same corner.
+offset. The channel bench, which no planted fault reruns with a broken match, still reads Iref as VFB over
+the bank's Rref. A second reference of the corner read at its IREF port gave the same 13.96 uA at tt, but made
+every channel run half as long again.
 
 The patched copy then ran, but still gave N0 = 1 at ss and ff (`signoff sim ... model` on a patched copy). Without
 the pedestal the open input carries only the leakage of the open cascode, well under a nanoampere. The count
