@@ -13,7 +13,7 @@ out. Each block's shortest bench was run once at each crossing, outside CI, from
 | ff_085C_1v80_rchigh | ff | 1.80 V | 85 °C | high |
 | ss_n20C_1v80_rclow | ss | 1.80 V | -20 °C | low |
 
-The runs used the tree of commit 0b81cad, with all seven cells simulated from their extraction (signoff's notes
+The runs used the tree of commit a9811fd (the commit after it changes only documents), with all seven cells simulated from their extraction (signoff's notes
 name only the kit's buffer cells as schematics). No mismatch samples were run. The open-input channel bench limits
 its steps to 1 ns. The 20 kOhm channel bench keeps steps of up to 10 ns, so its deviation figures are lower bounds.
 
@@ -44,7 +44,7 @@ resistors (7.15 µs), still well inside the 12.8 µs of SETTLE.
 
 ## What missed and was mended
 
-The first run of these benches on the drawn channel, on commit a27257a, gave a VCM peak to peak of 7.50 mV at ff
+The first run of these benches on the drawn channel, on commit e57f0ab, gave a VCM peak to peak of 7.50 mV at ff
 with high resistors at 1.8 V and 5.22 mV at ss with 1.98 V and high resistors on the open input. VCM was still
 settling from the wake-up during the count: with high resistors and capacitors its time constant was 1.80 µs
 against 1.33 µs at tt. The divider's legs and taps are now 150 kOhm segments (bias notes), and the same two cases

@@ -150,4 +150,4 @@ peak to peak on the open input). A bias-only step on the extraction gave a settl
 and 1.80 µs at that crossing. The divider legs and the tap segments are now four pieces (150 kOhm) each, which
 gives 0.89 µs and 1.21 µs, VCM within 0.34 mV of final 9 µs after ENA at that crossing, and 2.36 mV peak to peak
 there. The start-up row on this divider reads 5.77 µs at ss again (`signoff sim signoff/armos_core.toml startup`
-on commit a27257a with the divider changed, the run before its commit).
+on the tree of commit a9811fd).
