@@ -13,9 +13,10 @@ out. Each block's shortest bench was run once at each crossing, outside CI, from
 | ff_085C_1v80_rchigh | ff | 1.80 V | 85 °C | high |
 | ss_n20C_1v80_rclow | ss | 1.80 V | -20 °C | low |
 
-The runs used the tree of commit a9811fd (the commit after it changes only documents), with all seven cells simulated from their extraction (signoff's notes
-name only the kit's buffer cells as schematics). No mismatch samples were run. The open-input channel bench limits
-its steps to 1 ns. The 20 kOhm channel bench keeps steps of up to 10 ns, so its deviation figures are lower bounds.
+The runs used the tree of commit a9811fd (the commit after it changes only documents), with all seven cells
+simulated from their extraction (signoff's notes name only the kit's buffer cells as schematics). No mismatch
+samples were run. The open-input channel bench limits its steps to 1 ns. The 20 kOhm channel bench keeps steps of
+up to 10 ns, so its deviation figures are lower bounds.
 
 ## Results
 
