@@ -33,16 +33,18 @@ RQB qb_src qb 100
 .control
 set num_threads=1
 save i(VSUMSENSE) i(VIREFSENSE) v(vcm) v(xfbsw.dump)
-tran 0.02n 9.7u 0 0.05n
+* The window starts at 3.1 us. One from 7.3 us gave the same charge within 0.001 fC at every corner, with the
+* run taking half as long again.
+tran 0.02n 5.5u 0 0.05n
 
 * Twelve whole periods after the bias has settled, each with one rising and one falling transition. The charge
 * into SUM is compared with half the charge that the reference delivered over the same time.
-meas tran q_sum integ i(VSUMSENSE) from=7.3u to=9.7u
-meas tran q_ref integ i(VIREFSENSE) from=7.3u to=9.7u
-meas tran dump_hi max v(xfbsw.dump) from=7.3u to=9.7u
-meas tran dump_lo min v(xfbsw.dump) from=7.3u to=9.7u
-meas tran vcm_avg avg v(vcm) from=7.3u to=9.7u
-meas tran iref_avg avg i(VIREFSENSE) from=7.3u to=9.7u
+meas tran q_sum integ i(VSUMSENSE) from=3.1u to=5.5u
+meas tran q_ref integ i(VIREFSENSE) from=3.1u to=5.5u
+meas tran dump_hi max v(xfbsw.dump) from=3.1u to=5.5u
+meas tran dump_lo min v(xfbsw.dump) from=3.1u to=5.5u
+meas tran vcm_avg avg v(vcm) from=3.1u to=5.5u
+meas tran iref_avg avg i(VIREFSENSE) from=3.1u to=5.5u
 let qerr_fc = (q_sum - q_ref/2)/24*1e15
 let dump_dev_mv = 1e3*max(abs(dump_hi - vcm_avg), abs(dump_lo - vcm_avg))
 let iref_ua = iref_avg*1e6
