@@ -26,23 +26,127 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over �
    |   3 cascodes    |                              |  Cint 9 pF   |  VCM   |  StrongARM   |
    +-----------------+                              +--------------+------->+--------------+
      ^      ^      ^
-    SNS    REXT   open        armos_bias: bias currents, VCM
+    SNS    REXT   open        armos_bias: bias currents, VCM, and VCM taps for the comparator and the dump
                               armos_seq (SystemVerilog): EN, ENA, SEL_*, INT_RST, counts, READY
 ```
+
+## Results
+
+Every figure below comes from the CI run of commit 43e8b0b on a fresh clone (`bash .ci/run`), which ended SIGNOFF
+OPEN for signoff/armos.toml, with its one failure on the open list, and SIGNOFF PASS for signoff/armos_core.toml.
+All seven cells are simulated from their extraction in every bench, and the kit's buffer cells that stand for the
+logic's outputs from their schematics, which is why signoff's own report says "on the schematic" for the channel
+benches. The model rows come from the behavioural model with parameters from block simulations at each corner.
+Each row gives the worst value over the corners it is held at, and the margin is the distance to the limit.
+
+| Row | Limit | Worst | Where (other corners) | Source | Margin |
+|---|---|---|---|---|---|
+| function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | −0.20 % | tt | extracted, co-simulated logic | 0.80 % |
+| function: R error, 256-cycle sequence | ±5 % | +0.89 % | tt (ss +0.54, ff +0.11) | extracted, co-simulated logic | 4.11 % |
+| wakeup_us: analog wake-up, 100 kOhm | ≤ 8 µs | 6.18 µs | ss (tt 4.51, ff 5.59) | extracted | 1.82 µs |
+| gain_error_pct: 256 cycles at 20 kOhm | ±5 % | +0.58 % | tt (ss +0.53, ff +0.26) | extracted | 4.42 % |
+| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +4.69 % | ss (−4.22 to +4.69; tt −3.53 to +4.17, ff −3.57 to +3.49) | extracted | 0.31 % |
+| iref_ua: reference current | ≥ 10 µA | 12.70 µA | ss (tt 13.95, ff 15.61) | extracted | 2.70 µA |
+| open_count: open-input count from the input's own charge, 2048 cycles | ≥ 1 | 7 | tt and ss (ff 8) | model | 6 counts |
+| cal_error_pct: calibrated error, 20 to 100 kOhm | ±1 % | −0.23 % | ff (tt +0.16, ss +0.21) | model | 0.77 % |
+| drive_pm_deg: drive loop, 20 k and 100 k | ≥ 55° | 63.6° | ff, 100 kOhm (lowest elsewhere 70.2° tt, 72.0° ss) | extracted | 8.6° |
+| active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 µA | 76.8 µA | tt | extracted | 33.2 µA |
+| powerdown_na | ≤ 200 nA | 15.0 nA | ff, 85 °C | extracted | 185 nA |
+| model_agreement_counts: 256 cycles at 20 kOhm | ±2 | 0 (184 against 184) | tt | model and extracted | 2 counts |
+| code_sigma_counts (stretch): .noise estimate at 100 kOhm | ≤ 0.5 | 0.021 | ss (tt 0.019, ff 0.017) | model | 0.48 |
+| vtoi_pm_deg: V-to-I loop | ≥ 55° | 61.8° | ff (tt 63.5, ss 65.5) | extracted | 6.8° |
+| integ_pm_deg: integrator loop | ≥ 55° | 62.6° | ff (tt 72.1, ss 83.0) | extracted | 7.6° |
+| startup_us: bias within 1 % after a slow supply ramp | ≤ 8 µs | 5.77 µs | ss (tt 1.17, ff 0.77) | extracted | 2.23 µs |
+| logic_failures, logic_reset_unknowns | 0 | 0 | | RTL (Verilator, Icarus) | |
+| flow_setup_slack_ns, flow_hold_slack_ns | ≥ 0 ns | 17.708 ns, 0.102 ns | slow and fast Liberty | routed sky130hd | |
+| flow_violations | 0 | 0 | | routed sky130hd | |
+| sequence and sequence256 periods and count matches (own rows) | 0 | 0 | every corner | extracted, co-simulated logic | |
+| sum_excursion_mv (own row): SUM at the end of a cycle, open input | ≤ 10 mV | 9.42 mV | ff (tt 8.50, ss 8.52) | extracted | 0.58 mV |
+| sum_excursion_ff_1v62_mv (own row) | ≤ 10 mV | 9.14 mV | ff, 1.62 V | extracted | 0.86 mV |
+| vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 2.94 mV | ff (tt 2.35, ss 1.94) | extracted | 2.06 mV |
+| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 24.6 mV | ff (tt 15.7, ss 10.4) | extracted | missed, open |
+| core configuration: DRC, LVS and extraction of the seven cells | 0 errors, match | 0, match | | layout | |
+| core: fbsw_charge_fc, charge per steering transition | ±3 fC | +0.73 fC | tt (ss +0.59, ff −0.50) | extracted | 2.27 fC |
+| core: channel_change_us, settling after a channel change | ≤ 12.8 µs | 5.71 µs | ss | extracted | 7.1 µs |
+| core: comp_decide_ns, decision time at 1 mV | ≤ 5 ns | 4.13 ns | ss (tt 2.47, ff 1.76) | extracted | 0.87 ns |
+
+The datasheet (doc/datasheet.md) has every figure at each corner, the wake-up timing and the main curves. The
+crossings of process, supply, temperature and passives are in doc/crossings.md, and the drawn cells' figures
+beside their schematics in doc/extracted.md.
+
+The 2048-cycle sequence at tt gave N0 = 8, NEXT = 594 and NSNS = 1473, so R = 19.960 kOhm for the 20 kOhm sensor
+against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the
+ones of Q at the falling clock edges. The 256-cycle sequences gave N0, NEXT and NSNS of 1, 75 and 184 at tt, 1, 82
+and 202 at ss, and 2, 67 and 164 at ff.
+
+The planted faults were all caught in that run: drive_cc_unit_open (a Miller capacitor unit left open in the
+drive amplifier's layout, caught by drive_pm_deg), chsel_open_source_on_rext (the open-input cascode's source on
+the REXT pad, drawn and in the schematic, caught by the model's cal_error_pct), vtoi_pedestal_gate_on_enb (the
+pedestal sink's gate on ENB in armos_vtoi's layout, caught by open_count), seq_q_rising_edge (the logic's Q
+counter on the wrong edge, caught by logic_failures), comp_enable_tied_high (the comparator's enable tied to
+VDDA in the channel's wiring, caught by powerdown_na) and, in the core configuration, vtoi_nref_strap_missing
+(caught by LVS).
+
+### Open items and margins
+
+The dump node of the feedback switch still strays from VCM by up to 24.6 mV at ff on the open input, against the
+project's own 5 mV. It stands in signoff/pending after three recorded attempts (channel failure notes): the
+clocked regulator starts each dump phase after a cycle with Q high from a held gate that drifted while it was
+open. The count sees the node only through the charge per transition, which stays within ±0.8 fC of the 3 fC
+budget.
+
+Every locked row keeps at least a tenth of its limit as margin except the mismatch gain error, whose mean plus
+3 sigma over ten samples at ss is 4.69 % against the 4.5 % that a tenth of margin would leave. Its spread comes
+mostly from the reference (Rref's own four units and the mirror), which the model puts at about 1.2 % sigma at ss.
+
+### Run times
+
+The CI run of 43e8b0b took 35.5 minutes of wall time on eight cores and 156.9 minutes of CPU time (155.0 user, 1.9
+system), which `.ci/run` prints at its end. Both are over the 30 minutes and 150 minutes that CI aims at. The
+2048-cycle sequence (405,533 accepted and 41,117 rejected time points) is the longest single run: 29 minutes in
+that run and 31 minutes beside the crossing runs (`signoff sim signoff/armos.toml sequence --corner tt_027C_1v80`),
+against its limit of 80 minutes. With all seven cells extracted each of its time points costs about 40 % more than
+with three, and the run alone is longer than the 30 minutes that CI aims at. The plan's remedy is to cut it into
+three concurrent segments at the integrator resets, which is exact for an incremental converter, and that is not
+built yet.
+
+## Layout
+
+Every cell of the channel is drawn by layout/core.py, which calls one script a cell on the device primitives in
+layout/devices.py. No router or generator library is used: every device and wire is placed where the script
+says. The analog top (cells/armos_channel.sp) is still a netlist with estimated wire loads between the cells.
+
+| Cell | Matching | Area |
+|---|---|---|
+| armos_vtoi | mirror input and outputs in a common-centroid array of 6/4 units with dummy columns, Rref interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 7,693 µm² |
+| armos_fbsw | steering pair and regulator pair as common-centroid quads, a VSSA wall between the regulator's hold node and the switching gates | 5,655 µm² |
+| armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, Cint as five 30 µm MIM units with the bottom plate on OUT and the reset switch beside them | 16,272 µm² |
+| armos_drive_amp | input pair as four units a side in an ABBABAAB row with end dummies, each in an n-well of its own, the degeneration resistors as interleaved segments, the stacked load mirror interdigitated, Cc as three MIM units over the pair | 10,509 µm² |
+| armos_chsel | the three cascodes identical and side by side in one orientation, each split in two fingers with SUM on the shared middle drain, SNS and REXT on 2 µm straps whose far ends also feed the Kelvin sense switches | 982 µm² |
+| armos_comp | input pair common-centroid in one row around the regeneration pair, the regeneration pairs, precharge devices and isolation inverters mirror-symmetric about the axis, the clock on the top track | 818 µm² |
+| armos_bias | the 1:8 pair with the unit in the middle of the eight and the output units in the same row, the Rs segments side by side, the divider legs in the middle of one row of identical pieces with the taps, six MIM units on one VSSA plate | 10,638 µm² |
+
+![armos_vtoi](doc/layout_armos_vtoi.png)
+![armos_fbsw](doc/layout_armos_fbsw.png)
+![armos_integ](doc/layout_armos_integ.png)
+![armos_drive_amp](doc/layout_armos_drive_amp.png)
+![armos_chsel](doc/layout_armos_chsel.png)
+![armos_comp](doc/layout_armos_comp.png)
+![armos_bias](doc/layout_armos_bias.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
-| layout/ | klayout.db scripts that draw the matched core (armos_vtoi, armos_fbsw, armos_integ) and their device primitives; `make layout` writes build/layout/CELL.gds |
+| layout/ | klayout.db scripts that draw the seven cells, and their device primitives; `make layout` writes build/layout/CELL.gds |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
 | model/ | armos_model.py, the behavioural model of full conversions and calibration, and model_bench.py with its decks, which take the model's parameters from block simulations at each corner |
 | tb/ | the sequencer's self-checking testbench (Verilator), its reset test (Icarus) and logic_bench.py, which builds and runs both |
 | flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow, with the timing script that judges the routed design at the slow and fast corners (work folder build/flow) |
 | benches/ | plain ngspice testbenches, one for each row and for each design-review finding, and measure.py, which computes their figures from the waveforms |
 | signoff/ | the sign-off configurations, the locked limits, and the list of open items |
-| tests/ | measure.py's tests, the planted faults (tests/faults/) and a device test cell of the layout primitives (tests/cases/, checked by hand with `signoff run tests/cases/devtest.toml --only drc,lvs`) |
+| tests/ | the measurement and model tests, the planted faults (tests/faults/) and a device test cell of the layout primitives (tests/cases/, checked by hand with `signoff run tests/cases/devtest.toml --only drc,lvs`) |
 | doc/ | the datasheet and its plots (doc/plots.py, `make plots`), the linearity runs (`make linearity`), the design-review tables, the crossing runs, the comparison of drawn and schematic cells, the sequencer's notes, the failure notes and the layout pictures |
 
 ## Running it
@@ -51,14 +155,18 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages it imports, builds the sequencer for co-simulation and the drawn core, and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 25 minutes) |
-| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
+| `make` | makes a Python virtual environment under build/venv with the packages the project imports, builds the sequencer for co-simulation and the seven drawn cells, and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 35 minutes) |
+| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement and model tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
+
+The virtual environment takes the system's packages where they are there and installs the rest with pip, so both
+commands work with a Debian python3, which refuses pip installs into its own site. Its bin/ leads PATH for every
+make target, and so for the bench scripts that signoff starts.
 
 `make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing. `make flow` takes the
 sequencer through the stock OpenROAD flow on sky130hd (flow/run.sh, about two minutes on one thread) and prints
 the worst setup and hold slacks over the slow and fast corners and the routing and antenna violations. The flow
-bench of signoff/armos.toml runs the same script. `make logic` runs the
-sequencer's testbench and reset test alone, in about 15 seconds.
+bench of signoff/armos.toml runs the same script. `make logic` runs the sequencer's testbench and reset test
+alone, in about 15 seconds.
 
 ## Sign-off
 
@@ -67,8 +175,8 @@ configurations whole:
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/armos.toml | models | every bench of the channel at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, against the specification's limits (copied unchanged into signoff/armos.limits.toml) and the project's own rows; the three drawn cells are simulated from their extraction |
-| signoff/armos_core.toml | analog | the three drawn cells: DRC (KLayout's deck and Magic's full rules), LVS with Magic and netgen, extraction, and one row on each cell alone at the three corners |
+| signoff/armos.toml | models | every bench of the channel at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, against the specification's limits (copied unchanged into signoff/armos.limits.toml) and the project's own rows; all seven cells are simulated from their extraction |
+| signoff/armos_core.toml | analog | the seven drawn cells: DRC (KLayout's deck and Magic's full rules), LVS with Magic and netgen, extraction, and one row on each cell alone at the three corners |
 
 The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 is on the list of open items in signoff/pending, which also names every part of the specification that is not
@@ -76,117 +184,9 @@ built yet.
 
 signoff/crossings.toml holds the four crossings of process, supply, temperature and passives that the locked
 corners leave out, and the block benches run by hand. It is not run by CI: its benches were run once at each
-crossing when the corners were closed (doc/crossings.md), and the case that missed there is kept as a row of
+crossing on the fully drawn channel (doc/crossings.md), and the case that missed there is kept as a row of
 signoff/armos.toml.
 
-## Layout
-
-The matched core and the channel select are drawn by layout/core.py, which calls one script a cell on the device
-primitives in layout/devices.py. No router or generator library is used: every device and wire is placed where
-the script says.
-
-| Cell | Matching | Area |
-|---|---|---|
-| armos_vtoi | mirror input and outputs in a common-centroid array of 6/4 units with dummy columns, Rref interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 7,693 um² |
-| armos_fbsw | steering pair and regulator pair as common-centroid quads, a VSSA wall between the regulator's hold node and the switching gates | 5,655 um² |
-| armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, Cint as five 30 um MIM units with the bottom plate on OUT and the reset switch beside them | 16,218 um² |
-| armos_chsel | the three cascodes identical and side by side in one orientation, each split in two fingers with SUM on the shared middle drain, SNS and REXT on 2 um straps whose far ends also feed the Kelvin sense switches | 982 um² |
-
-![armos_vtoi](doc/layout_armos_vtoi.png)
-![armos_fbsw](doc/layout_armos_fbsw.png)
-![armos_integ](doc/layout_armos_integ.png)
-![armos_chsel](doc/layout_armos_chsel.png)
-
-## Results
-
-The datasheet (doc/datasheet.md) gathers every figure with its limit, its value at each corner, its source (model,
-schematic or extracted layout) and the run that made it, with the wake-up timing and the main curves.
-
-Every figure below comes from the CI run of commit 6dfd731 on a fresh clone (`bash .ci/run`, verdicts SIGNOFF OPEN
-for armos, with every failure on the open list, and SIGNOFF PASS for armos_core). In every bench the three drawn
-cells (armos_vtoi, armos_fbsw, armos_integ) are simulated from their extraction and the other four cells
-(armos_bias, armos_drive_amp, armos_chsel, armos_comp) from their schematics with estimated wire loads, which
-signoff's own report calls "on the schematic". Each row gives the worst value over the corners it is held at.
-
-| Row | Limit | Worst | At (other corners) | Margin |
-|---|---|---|---|---|
-| function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | −0.03 % | tt | 0.97 % |
-| function: R error, 256-cycle sequence | ±5 % | +0.54 % | ss (tt +0.07, ff +0.11) | 4.46 % |
-| wakeup_us: analog wake-up, 100 kOhm | ≤ 8 us | 5.45 us | ss (tt 4.08, ff 5.21) | 2.55 us |
-| gain_error_pct: 256 cycles at 20 kOhm | ±5 % | +0.58 % | tt (ss +0.53, ff +0.26) | 4.42 % |
-| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +4.32 % | ss (tt −3.12 to +3.72, ff −3.33 to +4.08) | 0.68 % |
-| iref_ua: reference current | ≥ 10 uA | 12.70 uA | ss (tt 13.95, ff 15.61) | 2.70 uA |
-| drive_pm_deg: drive loop, 20 k and 100 k | ≥ 55° | 62.8° | ff, 100 kOhm (lowest elsewhere 69.8° tt) | 7.8° |
-| vtoi_pm_deg: V-to-I loop | ≥ 55° | 61.8° | ff (tt 63.5, ss 65.5) | 6.8° |
-| integ_pm_deg: integrator loop | ≥ 55° | 56.6° | ff (tt 65.3, ss 75.5) | 1.6° |
-| active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 uA | 71.9 uA | tt | 38.1 uA |
-| powerdown_na | ≤ 200 nA | 15.2 nA | ff, 85 °C | 184.8 nA |
-| startup_us: bias within 1 % after a slow supply ramp | ≤ 8 us | 5.11 us | ss (tt 2.62, ff 2.06) | 2.89 us |
-| sequence_periods, sequence256_periods (own rows): periods of a conversion against CYCLES | 0 | 0 | every corner | |
-| sequence_count_match, sequence256_count_match (own rows): logic against waveform counts | 0 | 0 | every corner | |
-| sum_excursion_mv (own row): SUM at the end of a cycle, open input, 1 ns steps | ≤ 10 mV | 8.68 mV | tt (ss 7.55, ff 7.67) | 1.32 mV |
-| sum_excursion_ff_1v62_mv (own row): the same at ff and 1.62 V | ≤ 10 mV | 8.42 mV | ff, 1.62 V | 1.58 mV |
-| channel_change_us (own row): settling to 0.05 % after a channel change | ≤ 12.8 us | 5.44 us | ss (tt 3.94, ff 3.92) | 7.36 us |
-| vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 14.7 mV | ff (tt 8.6, ss 10.3) | missed, open |
-| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 20.1 mV | tt (ss 12.1, ff 19.8) | missed, open |
-| fbsw_charge_fc (core configuration): charge per steering transition | ±3 fC | +0.77 fC | ss (tt +0.68, ff −0.69) | 2.23 fC |
-| DRC and LVS of the three drawn cells (core configuration) | 0 errors, match | 0, match | | |
-
-The model, logic and flow rows were run in CI on commits 979ac58 and 4756cc9 (each about 26 minutes of wall time
-and 106 minutes of CPU time), which gave every figure above again and met them all: open_count 8 counts at tt and ss (9 at ff) against at
-least 1, cal_error_pct −0.29 % at ff against ±1 %, model_agreement_counts 0 (184 against 184) against ±2,
-code_sigma_counts 0.021 count at ss (stretch, ≤ 0.5), logic_failures and logic_reset_unknowns 0, and a worst setup
-slack of 17.708 ns, a worst hold slack of 0.102 ns and 0 routing and antenna violations for the routed sequencer.
-The datasheet (doc/datasheet.md) has them at each corner.
-
-The 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor
-against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the
-ones of Q at the falling clock edges. The 256-cycle sequences gave N0, NEXT and NSNS of 2, 75 and 184 at tt, 1, 82
-and 202 at ss, and 2, 67 and 164 at ff. The crossings are in doc/crossings.md, and the drawn cells' figures beside
-their schematics are in doc/extracted.md.
-
-### Wake-up logic
-
-The sequencer's figures come from `signoff sim signoff/armos.toml logic`, run outside CI after ENA, INT_RST and
-the selects became registered outputs and its state a 16-bit token (see The wake-up sequencer, in doc/). No CI
-run has included the `logic` bench yet.
-
-| Row | Limit | Value |
-|---|---|---|
-| logic_failures: failed checks of the self-checking testbench, 20 runs | 0 | 0 |
-| logic_reset_unknowns: output bits unknown after EN low, in Icarus | 0 | 0 |
-
-With the registered outputs the 256-cycle sequence at tt (`signoff sim signoff/armos.toml sequence256 --corner
-tt_027C_1v80`) gave the same N0, NEXT and NSNS of 2, 75 and 184 as before the change, with period_miss = 0 and
-count_miss = 0, and the 2048-cycle sequence at tt gave N0 = 8, NEXT = 595 and NSNS = 1473 (R −0.03 %), the
-figures of the CI run above, with period_miss = 0 and count_miss = 0. The planted fault seq_q_rising_edge gives
-failures = 48.
-
-The CI runs of 979ac58 and 4756cc9 caught three of the four planted faults of signoff/armos.toml: drive_cc_unit_to_ground
-(drive_pm_deg), chsel_open_source_on_rext (cal_error_pct, the open-input cascode's source on the REXT pad, which
-saturates N0 in the model) and seq_q_rising_edge (logic_failures). The layout fault vtoi_pedestal_gate_on_enb is
-not caught and stands on the open list, because the model bench reads a net inside armos_vtoi that loses its name
-when the extraction no longer matches (doc/failures_model.md). The layout fault of signoff/armos_core.toml is
-caught by LVS.
-
-### Run times
-
-The same CI run took 24 minutes of wall time on eight cores and 94 minutes of CPU time (93.5 user, 0.7 system),
-which `.ci/run` prints at its end. The 2048-cycle sequence (6,348 clock cycles, 417,331 accepted and 61,377
-rejected time points) is the longest single run: 20.8 minutes there, and 22.4 minutes alone on the same machine
-(`signoff sim signoff/armos.toml sequence --corner tt_027C_1v80`), against its limit of 60 minutes. The 256-cycle
-sequence at tt took 214 s in the CI run and 220 s beside one other simulation. The 33 runs of the 20 kOhm channel
-bench take about 95 s each with the cores shared, and the four open-input runs at 1 ns steps about 200 s each.
-
-Two changes made the sequence fast enough. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE
-devices, which roughly doubled its time points. The benches now set `xtrtol=7`, the value every other bench runs
-with: the 256-cycle sequence at tt went from 113,311 accepted and 35,775 rejected time points in 325 s to 65,447 and
-9,718 in 201 s (doc/failures_sequence.md). The transient benches also use the KLU solver, which took a sixth off the
-channel bench with the same counts.
-
-### Design benches run by hand
-
-benches/integ_step.sp, comp_speed.sp, fbsw_step.sp and ref_current.sp are the block designers' own benches. They
-are benches of signoff/crossings.toml, run with `signoff sim signoff/crossings.toml BENCH --corner CORNER`, and CI
-does not run them. integ_step, fbsw_step and ref_current put bench sources in place of the neighbouring cells.
-Their figures are in the failure notes in doc/.
+benches/integ_step.sp, fbsw_step.sp and ref_current.sp are the block designers' own benches, run with
+`signoff sim signoff/crossings.toml BENCH --corner CORNER`. They put bench sources in place of the neighbouring
+cells, and their figures are in the failure notes in doc/.

@@ -134,29 +134,32 @@ calibrated error that remains is the quantization of the three counts, which is 
 
 VDDA = VDDD = 1.8 V, 27 °C (tt) unless a corner is named. The corners are tt at 1.8 V and 27 °C, ss with high
 resistors and capacitors at 1.62 V and −20 °C, and ff with low resistors and capacitors at 1.98 V and 85 °C.
-Transistor figures come from benches in which the three drawn cells (armos_vtoi, armos_fbsw, armos_integ) are
-simulated from their extraction and the other cells from their schematics.
+Transistor figures come from benches in which all seven cells are simulated from their extraction, and the
+kit's buffer cells that stand for the logic's outputs from their schematics.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.03 % | | | extracted core, co-simulated logic | CI run A |
-| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | +0.07 % | +0.54 % | +0.11 % | extracted core, co-simulated logic | CI run A |
-| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | −0.21 % | +0.20 % | −0.29 % | model | model runs M |
-| Open-input count N0 | 2048 cycles | ≥ 1 | 8 | 8 | 9 | model | model runs M |
-| Model count less transistor count | 256 cycles, 20 kOhm | ±2 | 0 (184, 184) | | | model and extracted core | model runs M |
-| Code noise sigma (estimate from .noise) | 100 kOhm, 2048 cycles | ≤ 0.5 count (goal) | 0.019 | 0.021 | 0.017 | model | model runs M |
-| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.58 % | +0.53 % | +0.26 % | extracted core | CI run A |
-| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −3.12 to +3.72 % | up to +4.32 % | −3.33 to +4.08 % | extracted core | CI run A |
-| Reference current Iref | | ≥ 10 µA | 13.95 µA | 12.70 µA | 15.61 µA | extracted core | CI run A |
-| Analog wake-up to 0.5 % | 100 kOhm, 10 pF | ≤ 8 µs | 4.08 µs | 5.45 µs | 5.21 µs | extracted core | CI run A |
-| Start-up of the bias | slow supply ramp | ≤ 8 µs | 2.62 µs | 5.11 µs | 2.06 µs | extracted core | CI run A |
-| Channel change settled to 0.05 % | open to Rext, Rext to 100 kOhm | ≤ 12.8 µs | 3.94 µs | 5.44 µs | 3.92 µs | extracted core | CI run A |
-| Drive loop phase margin | 20 and 100 kOhm | ≥ 55° | 69.8° | | 62.8° | schematic | CI run A |
+| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.20 % | | | extracted, co-simulated logic | CI run A |
+| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | +0.89 % | +0.54 % | +0.11 % | extracted, co-simulated logic | CI run A |
+| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | +0.16 % | +0.21 % | −0.23 % | model | CI run A |
+| Open-input count N0 from the input's own charge | 2048 cycles | ≥ 1 | 7 | 7 | 8 | model | CI run A |
+| Model count less transistor count | 256 cycles, 20 kOhm | ±2 | 0 (184, 184) | | | model and extracted | CI run A |
+| Code noise sigma (estimate from .noise) | 100 kOhm, 2048 cycles | ≤ 0.5 count (goal) | 0.019 | 0.021 | 0.017 | model | CI run A |
+| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.58 % | +0.53 % | +0.26 % | extracted | CI run A |
+| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −3.53 to +4.17 % | −4.22 to +4.69 % | −3.57 to +3.49 % | extracted | CI run A |
+| Reference current Iref | | ≥ 10 µA | 13.95 µA | 12.70 µA | 15.61 µA | extracted | CI run A |
+| Analog wake-up to 0.5 % | 100 kOhm, 10 pF | ≤ 8 µs | 4.51 µs | 6.18 µs | 5.59 µs | extracted | CI run A |
+| Start-up of the bias | slow supply ramp | ≤ 8 µs | 1.17 µs | 5.77 µs | 0.77 µs | extracted | CI run A |
+| Channel change settled to 0.05 % | open to Rext, Rext to 100 kOhm | ≤ 12.8 µs | | 5.71 µs (worst) | | extracted | CI run A, core |
+| Comparator decision time | 1 mV past the trip point | ≤ 5 ns | 2.47 ns | 4.13 ns | 1.76 ns | extracted | comparator runs C |
+| Drive loop phase margin | 20 and 100 kOhm | ≥ 55° | 70.2° | 72.0° | 63.6° | extracted | CI run A |
 | V-to-I loop phase margin | | ≥ 55° | 63.5° | 65.5° | 61.8° | extracted | CI run A |
-| Integrator loop phase margin | | ≥ 55° | 65.3° | 75.5° | 56.6° | extracted | CI run A |
-| Active analog current | 256 cycles, 20 kOhm | ≤ 110 µA | 71.9 µA | | | extracted core | CI run A |
-| Power-down current | ENA low, clock running | ≤ 200 nA | | | 15.2 nA | extracted core | CI run A |
-| Charge per feedback transition | | ±3 fC | +0.68 fC | +0.77 fC | −0.69 fC | extracted | CI run A |
+| Integrator loop phase margin | | ≥ 55° | 72.1° | 83.0° | 62.6° | extracted | CI run A |
+| Active analog current | 256 cycles, 20 kOhm | ≤ 110 µA | 76.8 µA | | | extracted | CI run A |
+| Power-down current | ENA low, clock running | ≤ 200 nA | | | 15.0 nA | extracted | CI run A |
+| Charge per feedback transition | | ±3 fC | +0.73 fC | +0.59 fC | −0.50 fC | extracted | CI run A, core |
+| VCM peak to peak | open input, 256 cycles | ≤ 5 mV (goal) | 2.35 mV | 1.94 mV | 2.94 mV | extracted | CI run A |
+| Dump node from VCM | open input, 256 cycles | ≤ 5 mV (goal) | 15.7 mV | 10.4 mV | 24.6 mV | extracted | CI run A |
 | Logic testbench failures | | 0 | 0 | | | RTL, Verilator | logic run L |
 | Logic outputs unknown after EN low | | 0 | 0 | | | RTL, Icarus | logic run L |
 | Logic setup slack, 5 % derate | slow and fast Liberty | ≥ 0 ns | 17.71 ns (worst) | | | routed sky130hd | flow run F |
@@ -164,38 +167,43 @@ simulated from their extraction and the other cells from their schematics.
 | Routing and antenna violations | | 0 | 0 | | | routed sky130hd | flow run F |
 | Logic supply power | 5 MHz, the flow's default switching activity | | | 25.3 µW (slow Liberty, 1.60 V) | 37.9 µW (fast Liberty, 1.95 V) | routed sky130hd, report_power | flow run F |
 
-The drive loop's phase margin is the lowest of the two sensor values at each corner. Runs:
+The drive loop's phase margin is the lower of the two sensor values at each corner. Runs:
 
 | Run | What was run |
 |---|---|
-| CI run A | `bash .ci/run` on a fresh clone of commit 4756cc9 (an earlier run of 979ac58 gave the same figures), which also gave every model, logic and flow figure of the table as quoted (verdicts SIGNOFF OPEN for armos, with every failure on the open list, and SIGNOFF PASS for the drawn core) |
+| CI run A | `bash .ci/run` on a fresh clone of commit 43e8b0b (verdicts SIGNOFF OPEN for armos, with its one failure on the open list, and SIGNOFF PASS for the drawn cells, "core"); the logic and flow figures came out as quoted from runs L and F |
+| comparator runs C | `signoff sim signoff/armos_core.toml comp_speed --corner C` on commit 6c88c4e, and at ss again with the comparator's VCM tap on commit 174b9d7 (4.13 ns) |
 | model runs M | `signoff sim signoff/armos.toml model --corner C` at each corner on commit 8bdd3b7, by `make linearity`, for the offset and gain figures and the model's counts |
 | logic run L | `signoff sim signoff/armos.toml logic` on commit 01369bb |
 | flow run F | `signoff sim signoff/armos.toml flow` on commit 01369bb, whose report_power gives the logic's power |
 
-Two of the project's own figures are not met. VCM moves by 8.6 to 14.7 mV peak to peak over a conversion of the
-open input, against a 5 mV goal, and the dump node of the feedback switch moves 12 to 20 mV from VCM against 5 mV.
-Neither current enters SUM, so their cost is under 0.3 count at 20 kOhm, and the calibrated error above already
-contains it.
+One of the project's own figures is not met. The dump node of the feedback switch moves up to 24.6 mV from VCM on
+the open input, against a 5 mV goal, after a cycle with Q high. Its current never enters SUM, so the count sees
+it only through the charge per transition above. VCM itself now moves by less than 3 mV, because the comparator
+and the dump regulator take it through filtered taps of their own.
 
 ## Layout
 
-The matched core, the channel select and the bias cell are drawn by klayout.db scripts (layout/). Each cell is checked by the
-kit's KLayout deck and Magic's full rules with no error, matched to its schematic by Magic and netgen, and
-simulated from its extraction in every bench.
+Every cell of the channel is drawn by a klayout.db script (layout/). Each cell is checked by the kit's KLayout deck
+and Magic's full rules with no error, matched to its schematic by Magic and netgen, and simulated from its
+extraction in every bench. The analog top that wires them is still a netlist with estimated wire loads.
 
 | Cell | Contents | Area |
 |---|---|---|
 | armos_vtoi | Rref, the PMOS reference mirror and the pedestal sink, in common-centroid arrays | 7,693 µm² |
 | armos_fbsw | the steering pair and the dump node's regulator | 5,655 µm² |
-| armos_integ | the integrator's amplifier and its 9 pF MIM capacitor | 16,218 µm² |
+| armos_integ | the integrator's amplifier and its 9 pF MIM capacitor | 16,272 µm² |
+| armos_drive_amp | the two-stage Miller amplifier of the sensor drive, its input pair common-centroid and Cc as MIM units | 10,509 µm² |
 | armos_chsel | the three channel cascodes with their gate, pull-down and Kelvin sense switches | 982 µm² |
+| armos_comp | the StrongARM comparator, mirror-symmetric, with its latch and buffers | 818 µm² |
 | armos_bias | the beta-multiplier core with its 1:8 pair, Rs, the VCM divider with its taps, and six 1.25 pF MIM units | 10,638 µm² |
 
 ![armos_vtoi](layout_armos_vtoi.png)
 ![armos_fbsw](layout_armos_fbsw.png)
 ![armos_integ](layout_armos_integ.png)
+![armos_drive_amp](layout_armos_drive_amp.png)
 ![armos_chsel](layout_armos_chsel.png)
+![armos_comp](layout_armos_comp.png)
 ![armos_bias](layout_armos_bias.png)
 
 The plots in this datasheet are made by `make plots` (doc/plots.py). The sequence and wake-up plots come from
