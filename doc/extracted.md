@@ -46,7 +46,7 @@ moved by more than the margin that its schematic had.
 The integrator's Miller capacitors are now 8.4 um (0.15 pF) with 86 um nulling resistors, in place of 8 um and
 93 um, which gives 72.1°, 83.0° and 62.6° at tt, ss and ff in the CI run of 43e8b0b, with every cell extracted.
 9 um gave 68.8° at ff but raised the SUM error at the end of a cycle with Q high past its 10 mV, because the first
-stage must feed the Miller capacitors while OUT ramps 
+stage must feed the Miller capacitors while OUT ramps.
 
 The charge per transition stays within ±0.8 fC, against the 3 fC budget, at every corner. The drawn feedback
 switch keeps its regulator's hold node ROUT behind a VSSA wall, and the extraction leaves 0.36 fF from GSHUNT and
