@@ -5,8 +5,9 @@ CORE_CONFIG := signoff/armos_core.toml
 TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
+SEGMENT_VVP := $(foreach channel,0 1 2,build/rtl/armos_seq_segment_$(channel).vvp)
 
-.PHONY: all deps rtl layout sequence logic test sim linearity plots flow clean
+.PHONY: all deps rtl layout sequence sequence-whole logic test sim linearity plots flow clean
 
 all: deps sequence
 
@@ -22,11 +23,16 @@ deps: $(VENV)/bin/python3
 $(VENV)/bin/python3:
 	python3 -m venv --system-site-packages $(VENV)
 
-rtl: $(SEQ_VVP)
+rtl: $(SEQ_VVP) $(SEGMENT_VVP)
 
 build/rtl/armos_seq_%.vvp: rtl/armos_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Parmos_seq.CYCLES=$* -o $@ $<
+
+# The sequencer of one segment of the 2048-cycle sequence bench, with its first channel held
+build/rtl/armos_seq_segment_%.vvp: rtl/armos_seq.sv tb/armos_seq_segment.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s armos_seq_segment -Parmos_seq_segment.CHANNEL=$* -o $@ $^
 
 # Sequencer's self-checking testbench in Verilator and reset test in Icarus: prints failures and reset_unknowns.
 logic: deps
@@ -44,9 +50,13 @@ doc/layout_%.png: build/layout/%.gds layout/snapshot.py
 build/layout/%.gds: layout/*.py
 	$(PYTHON_EXE) layout/core.py
 
-# Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R.
+# Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R. The sign-off runs the three
+# conversions as concurrent segments cut at the integrator resets; sequence-whole runs them as one transient.
 sequence: deps rtl layout
 	signoff sim $(CONFIG) sequence --corner $(TT)
+
+sequence-whole: deps rtl layout
+	signoff sim signoff/crossings.toml sequence --corner $(TT)
 
 # One bench at one corner while designing, e.g. make sim BENCH=channel CORNER=ss_n20C_1v62
 BENCH ?= channel

@@ -167,45 +167,55 @@ def crossings(time, values, level, rising):
 SELECTS = (("n0", "sel_open_level"), ("next", "sel_ext_level"), ("nsns", "sel_sns_level"))
 
 
-def conversion_windows(waves, threshold):
-    """For each channel: the clock periods of its conversion and the ones of Q in them, read from the waveforms.
-    A conversion runs from the release of INT_RST while its select is high to the fall of that select. The logic
-    counts Q at every falling clock edge inside it."""
+def conversion_window(waves, select, threshold, must_fall=True):
+    """The clock periods of one channel's conversion and the ones of Q in them, read from the waveforms. A
+    conversion runs from the release of INT_RST while its select is high to the fall of that select or the next
+    rise of INT_RST, whichever comes first. The logic counts Q at every falling clock edge inside it. A run that
+    ends with the select still high (one segment of a sequence) passes only with must_fall off."""
     time = waves["time"]
-    falling_clock = crossings(time, waves["clk_level"], threshold, rising=False)
+    starts = crossings(time, waves[select], threshold, rising=True)
+    ends = crossings(time, waves[select], threshold, rising=False)
+    if len(starts) != 1 or len(ends) > 1 or (must_fall and len(ends) != 1) or (len(ends) and ends[0] <= starts[0]):
+        raise MeasureError(f"{select} is not one clean pulse ({len(starts)} rises, {len(ends)} falls)")
+    select_end = ends[0] if len(ends) else time[-1]
     releases = crossings(time, waves["int_rst_level"], threshold, rising=False)
-    windows = {}
-    for name, select in SELECTS:
-        starts = crossings(time, waves[select], threshold, rising=True)
-        ends = crossings(time, waves[select], threshold, rising=False)
-        if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
-            raise MeasureError(f"{select} is not one clean pulse ({len(starts)} rises, {len(ends)} falls)")
-        release = releases[(releases > starts[0]) & (releases < ends[0])]
-        if len(release) != 1:
-            raise MeasureError(f"INT_RST is released {len(release)} times while {select} is high")
-        edges = falling_clock[(falling_clock > release[0]) & (falling_clock < ends[0])]
-        ones = int(np.sum(sample(time, waves["q_level"], edges) > threshold))
-        windows[name] = (len(edges), ones)
-    return windows
+    release = releases[(releases > starts[0]) & (releases < select_end)]
+    if not len(release):
+        raise MeasureError(f"INT_RST is never released while {select} is high")
+    resets = crossings(time, waves["int_rst_level"], threshold, rising=True)
+    resets = resets[(resets > release[0]) & (resets < select_end)]
+    end = resets[0] if len(resets) else select_end
+    if not len(resets) and not len(ends):
+        raise MeasureError(f"the conversion under {select} does not end inside the run")
+    falling_clock = crossings(time, waves["clk_level"], threshold, rising=False)
+    edges = falling_clock[(falling_clock > release[0]) & (falling_clock < end)]
+    ones = int(np.sum(sample(time, waves["q_level"], edges) > threshold))
+    return len(edges), ones
 
 
-def sequence(folder):
+def conversion_windows(waves, threshold):
+    """conversion_window for each channel of a whole sequence."""
+    return {name: conversion_window(waves, select, threshold) for name, select in SELECTS}
+
+
+def read_sequence(folder, needs_ready=True):
+    """The logic's counts and the bench's values of one sequence run, and its waveforms."""
     waves = read_values(folder / "sequence.txt")
     missing = {"cycles", "ready", "n0", "next", "nsns", "rsens_value", "rext_value"} - set(waves)
     if missing:
-        raise MeasureError(f"sequence.txt lacks {', '.join(sorted(missing))}")
-    if waves["ready"] < 0.5:
-        raise MeasureError("READY never rose")
-    counts = {name: int(round(waves[name])) for name, _ in SELECTS}
+        raise MeasureError(f"{folder.name}/sequence.txt lacks {', '.join(sorted(missing))}")
+    if needs_ready and waves["ready"] < 0.5:
+        raise MeasureError(f"READY never rose in {folder.name}")
     traces = read_waves(folder / "sequence_waves.txt")
     missing = {"clk_level", "q_level", "int_rst_level"} | {select for _, select in SELECTS}
     missing -= set(traces)
     if missing:
-        raise MeasureError(f"sequence_waves.txt lacks {', '.join(sorted(missing))}")
-    windows = conversion_windows(traces, float(np.max(traces["clk_level"])) / 2)
-    cycles = int(round(waves["cycles"]))
-    rsens = waves["rsens_value"]
-    resistance = host_resistance(counts["n0"], counts["next"], counts["nsns"], waves["rext_value"])
+        raise MeasureError(f"{folder.name}/sequence_waves.txt lacks {', '.join(sorted(missing))}")
+    return waves, traces
+
+
+def sequence_figures(counts, windows, cycles, rsens, rext):
+    resistance = host_resistance(counts["n0"], counts["next"], counts["nsns"], rext)
     figures = {f"{name}_counts": counts[name] for name, _ in SELECTS}
     figures.update({"r_ohm": resistance, "r_error_pct": 100 * (resistance / rsens - 1)})
     figures.update({f"{name}_periods": windows[name][0] for name, _ in SELECTS})
@@ -213,6 +223,34 @@ def sequence(folder):
     figures["period_miss"] = max(abs(windows[name][0] - cycles) for name, _ in SELECTS)
     figures["count_miss"] = max(abs(windows[name][1] - counts[name]) for name, _ in SELECTS)
     return figures
+
+
+def sequence(folder):
+    waves, traces = read_sequence(folder)
+    windows = conversion_windows(traces, float(np.max(traces["clk_level"])) / 2)
+    counts = {name: int(round(waves[name])) for name, _ in SELECTS}
+    return sequence_figures(counts, windows, int(round(waves["cycles"])), waves["rsens_value"], waves["rext_value"])
+
+
+def sequence_segments(folders):
+    """One sequence run as three segments, {channel: folder}, each converting its own channel first. Each count
+    comes from its own segment, the other selects must stay low there, and READY must rise after the sensor's."""
+    counts, windows, settings = {}, {}, []
+    for name, select in SELECTS:
+        if name not in folders:
+            raise MeasureError(f"no segment for {name}")
+        waves, traces = read_sequence(folders[name], needs_ready=name == "nsns")
+        threshold = float(np.max(traces["clk_level"])) / 2
+        for other_name, other in SELECTS:
+            if other != select and np.max(traces[other]) > threshold:
+                raise MeasureError(f"{other} rose in the segment of {name}")
+        windows[name] = conversion_window(traces, select, threshold, must_fall=name == "nsns")
+        counts[name] = int(round(waves[name]))
+        settings.append((waves["cycles"], waves["rsens_value"], waves["rext_value"]))
+    if len(set(settings)) != 1:
+        raise MeasureError(f"the segments ran with different cycles or resistors: {settings}")
+    cycles, rsens, rext = settings[0]
+    return sequence_figures(counts, windows, int(round(cycles)), rsens, rext)
 
 
 def first_rise(time, values, level):

@@ -1,5 +1,4 @@
-* Whole channel with its wake-up logic: shared body of the sequence benches
-.include channel_cells.sp
+* Whole channel with its wake-up logic: shared body of the sequence benches, which include the cells first
 
 .param vdd=1.8 vddd=1.8
 .param rsens=20000 rext=49.9k

@@ -3,11 +3,8 @@
 model's figures."""
 
 import math
-import os
 import re
-import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import armos_model as model  # noqa: E402
+from batch import BenchError, run_ngspice, setting, supply  # noqa: E402
 import measure  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
@@ -41,26 +39,6 @@ BLOCK_TIMEOUT = 300
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BenchError(Exception):
-    pass
-
-
-# environment and ngspice
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def supply():
-    try:
-        return float(setting("SIGNOFF_VDD"))
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']!r})") from None
-
-
 def write_deck(folder, name, template, **fills):
     text = (DECKS / template).read_text()
     fills.setdefault("HEADER", setting("SIGNOFF_HEADER"))
@@ -75,40 +53,6 @@ def write_deck(folder, name, template, **fills):
     path = folder / name
     path.write_text(text)
     return path
-
-
-FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no convergence|simulation\(s\) aborted"
-                      r"|could not find a valid modelname", re.IGNORECASE | re.MULTILINE)
-
-
-def run_ngspice(deck, timeout):
-    """Runs one batch ngspice and returns its output and CPU seconds; any error in the log voids the run."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout, stop)
-        timer.start()
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    output = log.read_text()
-    if expired.is_set():
-        raise BenchError(f"{deck.name} ran past {timeout} s")
-    if process.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {process.returncode}, see {log}")
-    failure = FAILURES.search(output)
-    if failure:
-        line = output[failure.start():].split("\n")[0].strip()
-        raise BenchError(f"{deck.name}: '{line}', see {log}")
-    return output, cpu
 
 
 def read_printed(output, names, source):

@@ -359,6 +359,126 @@ def test_sequence_garbled_values_fail(tmp_path, text):
         measure.sequence(tmp_path)
 
 
+# the 2048-cycle sequence as three segments
+
+CHANNELS = ("n0", "next", "nsns")
+SELECT_OF = dict(measure.SELECTS)
+
+
+def segment_traces(bits, channel, length, settle=4, first_edge=5, tail=3, vdd=1.8, points=50):
+    """One segment: the channel settles and converts first, then INT_RST rises again with the select still high,
+    except for the sensor, whose select falls at the end as in a whole sequence."""
+    total = first_edge + settle + length + tail
+    time = np.linspace(0, total * PERIOD, total * points + 1)
+    clock_edges = np.sort(np.concatenate([np.arange(total) * PERIOD, np.arange(total) * PERIOD + PERIOD / 2]))
+    index = np.clip(((time - 2e-9) // PERIOD).astype(int), 0, len(bits) - 1)
+    columns = {"time": time, "clk_level": ramp(time, clock_edges, True, vdd), "q_level": vdd * np.asarray(bits)[index]}
+    start, release, end = first_edge, first_edge + settle, first_edge + settle + length
+    select_edges = [start * PERIOD + 1e-9] + ([end * PERIOD + 1e-9] if channel == "nsns" else [])
+    reset_edges = [start * PERIOD + 1e-9, release * PERIOD + 1e-9] + ([] if channel == "nsns" else [end * PERIOD + 1e-9])
+    for name in CHANNELS:
+        columns[SELECT_OF[name]] = ramp(time, select_edges, True, vdd) if name == channel else np.zeros_like(time)
+    columns["int_rst_level"] = ramp(time, reset_edges, True, vdd)
+    return columns
+
+
+def write_segments(root, counts=None, lengths=(16, 16, 16), seed=5, rext=(49.9e3,) * 3):
+    """Three segment folders with random Q; counts default to the ones in each conversion."""
+    folders, ones = {}, []
+    for position, (channel, length) in enumerate(zip(CHANNELS, lengths)):
+        bits = list(np.random.default_rng(seed + position).integers(0, 2, 40))
+        folder = root / f"segment_{channel}"
+        folder.mkdir()
+        write_waves(folder / "sequence_waves.txt", segment_traces(bits, channel, length))
+        ones.append(sum(bits[9:9 + length]))
+        registers = {name: 0 for name in CHANNELS}
+        registers[channel] = ones[-1] if counts is None else counts[position]
+        write_values(folder / "sequence.txt", {"cycles": 16, "ready": int(channel == "nsns"), **registers,
+                                               "rsens_value": 20e3, "rext_value": rext[position]})
+        folders[channel] = folder
+    return folders, ones
+
+
+def test_segments_known_answer(tmp_path):
+    folders, ones = write_segments(tmp_path)
+    figures = measure.sequence_segments(folders)
+    assert [figures[f"{name}_counts"] for name in CHANNELS] == ones
+    assert [figures[f"{name}_wave_counts"] for name in CHANNELS] == ones
+    assert [figures[f"{name}_periods"] for name in CHANNELS] == [16, 16, 16]
+    assert figures["r_ohm"] == pytest.approx(49.9e3 * (ones[1] - ones[0]) / (ones[2] - ones[0]))
+    assert figures["period_miss"] == 0 and figures["count_miss"] == 0
+
+
+def test_segment_ends_at_the_next_reset(tmp_path):
+    # Q high after each conversion too: the open and Rext segments must stop counting where INT_RST rises again
+    patterns = {"n0": [1] * 40, "next": [0] * 9 + [1] * 8 + [0] * 8 + [1] * 15, "nsns": [0] * 10 + [1] + [0] * 29}
+    folders, _ = write_segments(tmp_path, counts=(16, 8, 1))
+    for channel in CHANNELS:
+        write_waves(folders[channel] / "sequence_waves.txt", segment_traces(patterns[channel], channel, 16))
+    figures = measure.sequence_segments(folders)
+    assert [figures[f"{name}_wave_counts"] for name in CHANNELS] == [16, 8, 1]
+    assert figures["count_miss"] == 0
+
+
+@pytest.mark.parametrize("lengths,miss", [((16, 13, 16), 3), ((16, 16, 18), 2), ((17, 16, 16), 1)])
+def test_segments_period_miss_takes_the_worst_segment(tmp_path, lengths, miss):
+    folders, _ = write_segments(tmp_path, lengths=lengths)
+    assert measure.sequence_segments(folders)["period_miss"] == miss
+
+
+@pytest.mark.parametrize("shift,miss", [((2, 0, -1), 2), ((-1, 0, 2), 2), ((0, -4, 0), 4)])
+def test_segments_count_miss_takes_the_worst_segment(tmp_path, shift, miss):
+    folders, ones = write_segments(tmp_path)
+    for channel, count, delta in zip(CHANNELS, ones, shift):
+        values = measure.read_values(folders[channel] / "sequence.txt")
+        values[channel] = count + delta
+        write_values(folders[channel] / "sequence.txt", values)
+    assert measure.sequence_segments(folders)["count_miss"] == miss
+
+
+def test_segment_with_a_second_select_fails(tmp_path):
+    folders, _ = write_segments(tmp_path)
+    waves = measure.read_waves(folders["next"] / "sequence_waves.txt")
+    waves["sel_open_level"] = waves["sel_ext_level"]
+    write_waves(folders["next"] / "sequence_waves.txt", waves)
+    with pytest.raises(measure.MeasureError, match="sel_open_level rose"):
+        measure.sequence_segments(folders)
+
+
+def test_segment_cut_before_its_conversion_ends_fails(tmp_path):
+    folders, _ = write_segments(tmp_path)
+    waves = measure.read_waves(folders["next"] / "sequence_waves.txt")
+    keep = waves["time"] < 20 * PERIOD
+    write_waves(folders["next"] / "sequence_waves.txt", {name: values[keep] for name, values in waves.items()})
+    with pytest.raises(measure.MeasureError, match="does not end"):
+        measure.sequence_segments(folders)
+
+
+def test_segments_without_ready_fail(tmp_path):
+    folders, _ = write_segments(tmp_path)
+    values = measure.read_values(folders["nsns"] / "sequence.txt")
+    values["ready"] = 0
+    write_values(folders["nsns"] / "sequence.txt", values)
+    with pytest.raises(measure.MeasureError, match="READY"):
+        measure.sequence_segments(folders)
+
+
+def test_segments_with_another_rext_fail(tmp_path):
+    folders, _ = write_segments(tmp_path, rext=(49.9e3, 47e3, 49.9e3))
+    with pytest.raises(measure.MeasureError, match="different"):
+        measure.sequence_segments(folders)
+
+
+def test_segment_missing_fails(tmp_path):
+    folders, _ = write_segments(tmp_path)
+    (folders["next"] / "sequence_waves.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.sequence_segments(folders)
+    del folders["next"]
+    with pytest.raises(measure.MeasureError, match="no segment"):
+        measure.sequence_segments(folders)
+
+
 def test_channel_bench_figures(tmp_path):
     bits = ([1] * 5 + [0] * 2) * 36 + [1] * 4
     start = 14.1e-6
