@@ -49,10 +49,10 @@ XCH vdda 0 ena clk vref sns rext sel_open sel_ext sel_sns int_rst q armos_channe
 * device inside the drawn armos_vtoi has no name in its extraction, and the bank's 64 units carry a quarter of
 * the mismatch of Rref's own four.
 .subckt rref_string top
-XU1 top n1 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
-XU2 n1 n2 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
-XU3 n2 n3 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
-XU4 n3 0 0 sky130_fd_pr__res_high_po w=0.69 l=6.47
+XU1 top n1 0 sky130_fd_pr__res_high_po w=1.41 l=14.3
+XU2 n1 n2 0 sky130_fd_pr__res_high_po w=1.41 l=14.3
+XU3 n2 n3 0 sky130_fd_pr__res_high_po w=1.41 l=14.3
+XU4 n3 0 0 sky130_fd_pr__res_high_po w=1.41 l=14.3
 .ends rref_string
 VRREF_BANK rref_bank 0 0.2
 XRB1 rref_bank rref_string

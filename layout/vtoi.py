@@ -24,8 +24,8 @@ TRACK = 0.5
 # Mirror array: two row pairs, each a row of main devices over a row of cascodes. A is the input, B the IREF copy,
 # C the IB_INT unit, P the pedestal copy and D a dummy. Each row reads the same from either end.
 MIRROR_X = 2.0
-COLUMN = 5.25
-MAIN_LENGTH = 4.58
+COLUMN = 9.25
+MAIN_LENGTH = 8.58
 CASCODE_OFFSET = 1.75
 ROWS = ["DBABAPABABD", "DABABCBABAD"]   # lower pair first
 GROUPS = {"A": ("NIN", "MGATE"), "B": ("NREF", "IREF"), "C": ("NINT", "IB_INT"), "P": ("NPED", "PGATE")}
@@ -36,12 +36,14 @@ TIES = {"NIN": 7.25, "NREF": 8.05}      # tracks that join a group's internal no
 LONG, JUMP, SHORT, GATE = 1.0, 2.0, 2.6, 3.6
 
 # Input pair quad: the lower row drops straight to the channel, the upper row's drops pass through the lower row.
-QUAD_X = 62.88
+QUAD_X = 110.88
 SEGMENT = 10.2
 QUAD = ["PNNP", "NPPN"]     # lower row first
 QUAD_RISE = 8.2
 
-RES_PITCH = 2.2
+RES_PITCH = 2.92
+RES_WIDTH = 1.41
+RES_LENGTH = 14.3
 RES_ROW = ["D", "R1", "C1", "C2", "R2", "R3", "C3", "C4", "R4", "D"]
 
 
@@ -88,9 +90,9 @@ def tap_row(cell, x1, x2, y, kind):
 
 
 def draw_mirror(cell, layout, channel):
-    main = dev.mosfet(layout, PLVT, 6, 4, body=None, well=False)
+    main = dev.mosfet(layout, PLVT, 6, 8, body=None, well=False)
     cascode = dev.mosfet(layout, PLVT, 6, 0.5, body=None, well=False)
-    main_small = dev.mosfet(layout, PLVT, 0.6, 4, body=None, well=False)
+    main_small = dev.mosfet(layout, PLVT, 0.6, 8, body=None, well=False)
     cascode_small = dev.mosfet(layout, PLVT, 0.6, 0.5, body=None, well=False)
     columns = len(ROWS[0])
     left = MIRROR_X - 0.8
@@ -281,8 +283,9 @@ def draw_nmos(cell, layout, channel, x0):
 
 
 def draw_resistors(cell, layout, channel, x0):
-    unit = dev.res_high_po(layout, 6.47)
-    y = SLOT_0 - 1.0 - 8.75
+    unit = dev.resistor(layout, RES_WIDTH, RES_LENGTH)
+    # the row's upper ends stay a contact's length under the channel
+    y = SLOT_0 - 1.0 - 2.28 - RES_LENGTH
     placed = {}
     for index, name in enumerate(RES_ROW):
         x = x0 + index * RES_PITCH
@@ -317,7 +320,7 @@ def draw_resistors(cell, layout, channel, x0):
         top, bottom = pin(name, "b"), pin(name, "a")
         dev.rect(cell, "met1", dev.box(top.left, bottom.bottom, top.right, top.top))
     for x in (x0 - 1.6, x0 + (len(RES_ROW) - 1) * RES_PITCH + 1.6):
-        tap = dev.tap(cell, dev.box(x - 0.145, y - 2.0, x + 0.145, y + 8.4), "p")
+        tap = dev.tap(cell, dev.box(x - 0.145, y - 2.0, x + 0.145, y + RES_LENGTH + 1.93), "p")
         dev.rect(cell, "met1", dev.box(tap.left, VSSA_Y - 0.3, tap.right, tap.top))
         side = pin("D0", "b") if x < x0 else pin("D9", "b")
         dev.rect(cell, "met1", dev.box(min(tap.left, side.left), side.bottom, max(tap.right, side.right), side.bottom + 0.6))
@@ -344,7 +347,6 @@ def draw(layout):
 
     nmos_right = draw_nmos(cell, layout, channel, mirror_left)
     res_right = draw_resistors(cell, layout, channel, nmos_right + 1.5)
-    dev.wire(cell, "met1", [(mirror_left - 1.0, VSSA_Y), (res_right, VSSA_Y)], 0.6)
 
     # compensation capacitor above the quad: top plate FGATE, bottom plate VSSA
     cap = dev.place(cell, dev.cap_mim(layout, 19, 19), quad_x + 1.0, lower_rail.top + 1.5)
@@ -356,6 +358,8 @@ def draw(layout):
     ground_x = plate.center().x
     dev.wire(cell, "met4", [(ground_x, plate.top - 0.5), (ground_x, VSSA_Y)], 0.48)
     dev.stack_at(cell, ground_x, VSSA_Y, "met1", "met4")
+    # the VSSA rail runs on to the capacitor's strap, which lies past the resistors since the mirror grew
+    dev.wire(cell, "met1", [(mirror_left - 1.0, VSSA_Y), (max(res_right, ground_x + 0.5), VSSA_Y)], 0.6)
 
     channel.finish()
 

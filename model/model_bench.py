@@ -97,7 +97,7 @@ def network_open(folder):
     """Open input with Q low and high: the feedback step, its leak, the pedestal, the reset state and Rref."""
     bank = ["* Rref of this corner from a bank of sixteen strings of the four Rref units at 0.2 V, as in the channel bench",
             ".subckt rref_string top"] + [
-        f"XU{unit} {top} {bottom} 0 sky130_fd_pr__res_high_po w=0.69 l=6.47"
+        f"XU{unit} {top} {bottom} 0 sky130_fd_pr__res_high_po w=1.41 l=14.3"
         for unit, top, bottom in ((1, "top", "n1"), (2, "n1", "n2"), (3, "n2", "n3"), (4, "n3", "0"))] + [
         ".ends rref_string", "VRREF_BANK rref_bank 0 0.2"] + [f"XRB{index} rref_bank rref_string" for index in range(1, 17)]
     # Cint of this corner: the integrator's five MIM units, read at 1 MHz

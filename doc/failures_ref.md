@@ -38,6 +38,25 @@ All figures in these notes are from the schematic, from before the core was draw
 
 **VCM kicked by the gated tail.** With the tail switched off the pair's common source floats up by about 0.3 V, and the VCM-side input device (W/L 8/4) couples its return into VCM through its gate-source capacitance. At ff on the open input this costs about 10 to 20 mV on VCM at each dump phase after a hold, on top of the comparator's clock kicks, which alone give 11 to 16 mV peak to peak on VCM during the reset with Q constant.
 
+## armos_vtoi, gain spread over mismatch
+
+**Mirror and Rref units too small.** The uncalibrated gain error over ten mismatch samples reached +4.69 % at ss
+(mean plus 3 sigma) in the CI run of 43e8b0b, against ±5 %, which left less than a tenth of the limit as margin.
+We split the spread of the reference with a scratch deck of 60 mismatch copies of the cell's schematic at ss (an
+operating point, with IREF held at 0.8 V and a zero-volt source under Rref). The copies gave a mirror ratio sigma
+of 0.86 %, Rref 0.56 % and the amplifier's offset 0.34 % of VREF, so 1.10 % for Iref against the nominal Rref.
+The mirror was the largest part. Its units were low-Vt W/L 6/4 at 1.75 uA each, near weak inversion at −20 °C,
+where the current follows the threshold's spread most steeply. Rref's units were the kit's
+0.69 um wide poly, whose head resistance has a mismatch of 6.3 %/sqrt(w) of about 400 ohm, as much as the body's.
+
+Fix: the mirror units are 6/8 (L doubled), which a 40-copy run of the same deck put at 0.51 %, and
+the Rref and Rcas units are 1.41 um wide and 14.3 um long (3.57 kOhm as before), which halves Rref's own sigma to
+about 0.26 %. The pedestal copy moved to L = 8 with its units. The mirror array grew by 44 um in x and the
+resistor row by 8 um in y, and the channel bench's and the model's Rref banks use the new unit. With both changes
+the ss channel bench over the same ten samples (`signoff sim signoff/armos.toml channel --corner ss_n20C_1v62
+--samples 10`, every cell extracted) gave counts of 201 to 206 and a gain error of −2.02 to +3.40 % (sigma
+0.90 %), where the old cell gave −4.22 to +4.69 %. With the mirror change alone it was −2.40 to +4.27 %.
+
 ## Open items
 
 These figures were taken before the regulator's balanced loads and kick cancelling went in. The README has the figures of the latest sign-off run.
