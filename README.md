@@ -118,7 +118,7 @@ says. The analog top (cells/armos_channel.sp) is still a netlist with estimated 
 
 | Cell | Matching | Area |
 |---|---|---|
-| armos_vtoi | mirror input and outputs in a common-centroid array of 6/4 units with dummy columns, Rref interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 7,693 µm² |
+| armos_vtoi | mirror input and outputs in a common-centroid array of 6/8 units with dummy columns, Rref's 1.41 µm units interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 11,672 µm² |
 | armos_fbsw | steering pair and regulator pair as common-centroid quads, a VSSA wall between the regulator's hold node and the switching gates | 5,655 µm² |
 | armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, Cint as five 30 µm MIM units with the bottom plate on OUT and the reset switch beside them | 16,272 µm² |
 | armos_drive_amp | input pair as four units a side in an ABBABAAB row with end dummies, each in an n-well of its own, the degeneration resistors as interleaved segments, the stacked load mirror interdigitated, Cc as three MIM units over the pair | 10,509 µm² |
@@ -155,18 +155,19 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | makes a Python virtual environment under build/venv with the packages the project imports, builds the sequencer for co-simulation and the seven drawn cells, and runs the whole channel through a wake-up sequence at typical, printing N0, NEXT, NSNS and R (about 35 minutes) |
+| `make` | makes a Python virtual environment under build/venv with the packages the project imports, builds the sequencer for co-simulation and the seven drawn cells, and runs the whole channel through a 2048-cycle wake-up sequence at typical as three concurrent segments, printing N0, NEXT, NSNS and R (35 minutes on a machine that routes the sequencer in about 6 minutes) |
 | `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement and model tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
 
 The virtual environment takes the system's packages where they are there and installs the rest with pip, so both
 commands work with a Debian python3, which refuses pip installs into its own site. Its bin/ leads PATH for every
 make target, and so for the bench scripts that signoff starts.
 
-`make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing. `make flow` takes the
-sequencer through the stock OpenROAD flow on sky130hd (flow/run.sh, about two minutes on one thread) and prints
+`make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing, and `make sequence-whole`
+runs the 2048-cycle sequence as one uninterrupted transient. `make flow` takes the
+sequencer through the stock OpenROAD flow on sky130hd (flow/run.sh, two to six minutes on one thread) and prints
 the worst setup and hold slacks over the slow and fast corners and the routing and antenna violations. The flow
 bench of signoff/armos.toml runs the same script. `make logic` runs the sequencer's testbench and reset test
-alone, in about 15 seconds.
+alone, in under a minute.
 
 ## Sign-off
 

@@ -43,6 +43,22 @@ expected (11.9 µA), and stays above the 10 µA full scale. The integrator's mar
 (61.0°), where its output stage has the least gate drive, and the channel change is slowest at ff with high
 resistors (7.15 µs), still well inside the 12.8 µs of SETTLE.
 
+## The redrawn reference
+
+After the V-to-I reference was redrawn with 6/8 mirror units and 1.41 µm Rref units (reference failure notes),
+its two benches ran again at the four crossings on the tree of commit ce51874:
+
+    signoff sim signoff/crossings.toml vtoi_loop channel --corner CROSSINGS -j 4
+
+| Figure | Limit | ss 1.98 V rc high | ff 1.62 V rc low | ff 1.80 V rc high | ss 1.80 V rc low |
+|---|---|---|---|---|---|
+| vtoi_loop: pm_deg | ≥ 55 | 64.6 | 62.8 | 66.0 | 61.1 |
+| channel: gain_error_pct | ±5 | +0.34 | +0.45 | +0.35 | +0.77 |
+| channel: iref_ua | ≥ 10 | 12.62 | 15.73 | 11.80 | 16.81 |
+
+The reference current is still lowest with high resistors at 85 °C, now 11.80 µA. The other benches do not
+depend on the reference's mismatch, and were not run again.
+
 ## What missed and was mended
 
 The first run of these benches on the drawn channel, on commit e57f0ab, gave a VCM peak to peak of 7.50 mV at ff

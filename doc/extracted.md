@@ -156,3 +156,29 @@ and 1.80 µs at that crossing. The divider legs and the tap segments are now fou
 gives 0.89 µs and 1.21 µs, VCM within 0.34 mV of final 9 µs after ENA at that crossing, and 2.36 mV peak to peak
 there. The start-up row on this divider reads 5.77 µs at ss again (`signoff sim signoff/armos_core.toml startup`
 on the tree of commit a9811fd).
+
+## V-to-I reference, redrawn
+
+armos_vtoi was drawn again with mirror units of 6/8 in place of 6/4 and Rref and Rcas units 1.41 µm wide and
+14.3 µm long in place of 0.69 by 6.47, for the gain error's spread over mismatch (reference failure notes). Its
+bounding box grew from 7,693 to 11,672 µm². The figures below are on the extraction. The old cell's come from the
+CI run of 43e8b0b, except the model's reference sigma, from `signoff sim signoff/armos.toml model --corner
+ss_n20C_1v62` on commit 7753648, and the new cell's from `signoff sim signoff/armos_core.toml vtoi_loop fbsw_charge --corner
+tt_027C_1v80,ss_n20C_1v62,ff_085C_1v98` and `signoff sim signoff/armos.toml model channel` on the tree of commit
+ce51874, every cell extracted.
+
+| Figure | Corner | 6/4 mirror, 0.69 µm Rref | 6/8 mirror, 1.41 µm Rref |
+|---|---|---|---|
+| loop phase margin | tt | 63.5° | 63.7° |
+| | ss | 65.5° | 65.7° |
+| | ff | 61.8° | 62.1° |
+| Iref | tt | 13.95 µA | 13.96 µA |
+| | ss | 12.70 µA | 12.60 µA |
+| | ff | 15.61 µA | 15.75 µA |
+| charge per transition | tt | +0.73 fC | +0.70 fC |
+| reference sigma over 12 model copies | ss | 1.21 % | 0.54 % |
+| gain error, ten samples, min to max of mean ± 3 sigma | ss | −4.22 to +4.69 % | −2.02 to +3.40 % |
+
+The mirror's gate now carries twice the gate area, which the loop does not see, since the follower's drain is
+outside the V-to-I loop. Iref moved by under 1 % at ss and ff, which fits the head being a smaller share of each
+Rref unit, since head and body have their own corners and temperature coefficients.
