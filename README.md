@@ -32,7 +32,7 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over �
 
 ## Results
 
-Every figure below comes from the CI run of commit 43e8b0b on a fresh clone (`bash .ci/run`), which ended SIGNOFF
+Every figure below comes from the CI run of commit 3298138 on a fresh clone (`bash .ci/run`), which ended SIGNOFF
 OPEN for signoff/armos.toml, with its one failure on the open list, and SIGNOFF PASS for signoff/armos_core.toml.
 All seven cells are simulated from their extraction in every bench, and the kit's buffer cells that stand for the
 logic's outputs from their schematics, which is why signoff's own report says "on the schematic" for the channel
@@ -41,43 +41,44 @@ Each row gives the worst value over the corners it is held at, and the margin is
 
 | Row | Limit | Worst | Where (other corners) | Source | Margin |
 |---|---|---|---|---|---|
-| function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | −0.20 % | tt | extracted, co-simulated logic | 0.80 % |
-| function: R error, 256-cycle sequence | ±5 % | +0.89 % | tt (ss +0.54, ff +0.11) | extracted, co-simulated logic | 4.11 % |
+| function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | −0.03 % | tt | extracted, co-simulated logic | 0.97 % |
+| function: R error, 256-cycle sequence | ±5 % | −0.47 % | tt (ss −0.45, ff +0.11) | extracted, co-simulated logic | 4.53 % |
 | wakeup_us: analog wake-up, 100 kOhm | ≤ 8 µs | 6.18 µs | ss (tt 4.51, ff 5.59) | extracted | 1.82 µs |
-| gain_error_pct: 256 cycles at 20 kOhm | ±5 % | +0.58 % | tt (ss +0.53, ff +0.26) | extracted | 4.42 % |
-| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +4.69 % | ss (−4.22 to +4.69; tt −3.53 to +4.17, ff −3.57 to +3.49) | extracted | 0.31 % |
-| iref_ua: reference current | ≥ 10 µA | 12.70 µA | ss (tt 13.95, ff 15.61) | extracted | 2.70 µA |
-| open_count: open-input count from the input's own charge, 2048 cycles | ≥ 1 | 7 | tt and ss (ff 8) | model | 6 counts |
-| cal_error_pct: calibrated error, 20 to 100 kOhm | ±1 % | −0.23 % | ff (tt +0.16, ss +0.21) | model | 0.77 % |
+| gain_error_pct: 256 cycles at 20 kOhm | ±5 % | +0.83 % | ss (tt +0.63, ff +0.45) | extracted | 4.17 % |
+| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +3.40 % | ss (−2.02 to +3.40; tt −1.70 to +2.96, ff −1.69 to +2.85) | extracted | 1.60 % |
+| iref_ua: reference current | ≥ 10 µA | 12.61 µA | ss (tt 13.96, ff 15.74) | extracted | 2.61 µA |
+| open_count: open-input count from the input's own charge, 2048 cycles | ≥ 1 | 6 | ss (tt 7, ff 8) | model | 5 counts |
+| cal_error_pct: calibrated error, 20 to 100 kOhm | ±1 % | −0.20 % | ff (tt −0.19, ss +0.16) | model | 0.80 % |
 | drive_pm_deg: drive loop, 20 k and 100 k | ≥ 55° | 63.6° | ff, 100 kOhm (lowest elsewhere 70.2° tt, 72.0° ss) | extracted | 8.6° |
 | active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 µA | 76.8 µA | tt | extracted | 33.2 µA |
-| powerdown_na | ≤ 200 nA | 15.0 nA | ff, 85 °C | extracted | 185 nA |
+| powerdown_na | ≤ 200 nA | 10.3 nA | ff, 85 °C | extracted | 190 nA |
 | model_agreement_counts: 256 cycles at 20 kOhm | ±2 | 0 (184 against 184) | tt | model and extracted | 2 counts |
 | code_sigma_counts (stretch): .noise estimate at 100 kOhm | ≤ 0.5 | 0.021 | ss (tt 0.019, ff 0.017) | model | 0.48 |
-| vtoi_pm_deg: V-to-I loop | ≥ 55° | 61.8° | ff (tt 63.5, ss 65.5) | extracted | 6.8° |
-| integ_pm_deg: integrator loop | ≥ 55° | 62.6° | ff (tt 72.1, ss 83.0) | extracted | 7.6° |
+| vtoi_pm_deg: V-to-I loop | ≥ 55° | 62.1° | ff (tt 63.7, ss 65.7) | extracted | 7.1° |
+| integ_pm_deg: integrator loop | ≥ 55° | 62.6° | ff (tt 72.1, ss 83.1) | extracted | 7.6° |
 | startup_us: bias within 1 % after a slow supply ramp | ≤ 8 µs | 5.77 µs | ss (tt 1.17, ff 0.77) | extracted | 2.23 µs |
 | logic_failures, logic_reset_unknowns | 0 | 0 | | RTL (Verilator, Icarus) | |
 | flow_setup_slack_ns, flow_hold_slack_ns | ≥ 0 ns | 17.708 ns, 0.102 ns | slow and fast Liberty | routed sky130hd | |
 | flow_violations | 0 | 0 | | routed sky130hd | |
 | sequence and sequence256 periods and count matches (own rows) | 0 | 0 | every corner | extracted, co-simulated logic | |
-| sum_excursion_mv (own row): SUM at the end of a cycle, open input | ≤ 10 mV | 9.42 mV | ff (tt 8.50, ss 8.52) | extracted | 0.58 mV |
-| sum_excursion_ff_1v62_mv (own row) | ≤ 10 mV | 9.14 mV | ff, 1.62 V | extracted | 0.86 mV |
+| sum_excursion_mv (own row): SUM at the end of a cycle, open input | ≤ 10 mV | 9.41 mV | ff (tt 8.58, ss 8.50) | extracted | 0.59 mV |
+| sum_excursion_ff_1v62_mv (own row) | ≤ 10 mV | 9.16 mV | ff, 1.62 V | extracted | 0.84 mV |
 | vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 2.94 mV | ff (tt 2.35, ss 1.94) | extracted | 2.06 mV |
-| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 24.6 mV | ff (tt 15.7, ss 10.4) | extracted | missed, open |
+| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 24.5 mV | ff (tt 15.7, ss 10.6) | extracted | missed, open |
 | core configuration: DRC, LVS and extraction of the seven cells | 0 errors, match | 0, match | | layout | |
-| core: fbsw_charge_fc, charge per steering transition | ±3 fC | +0.73 fC | tt (ss +0.59, ff −0.50) | extracted | 2.27 fC |
-| core: channel_change_us, settling after a channel change | ≤ 12.8 µs | 5.71 µs | ss | extracted | 7.1 µs |
+| core: fbsw_charge_fc, charge per steering transition | ±3 fC | +0.70 fC | tt (ss +0.56, ff −0.53) | extracted | 2.30 fC |
+| core: channel_change_us, settling after a channel change | ≤ 12.8 µs | 5.71 µs | ss (tt 4.15, ff 4.29) | extracted | 7.1 µs |
 | core: comp_decide_ns, decision time at 1 mV | ≤ 5 ns | 4.13 ns | ss (tt 2.47, ff 1.76) | extracted | 0.87 ns |
 
 The datasheet (doc/datasheet.md) has every figure at each corner, the wake-up timing and the main curves. The
 crossings of process, supply, temperature and passives are in doc/crossings.md, and the drawn cells' figures
 beside their schematics in doc/extracted.md.
 
-The 2048-cycle sequence at tt gave N0 = 8, NEXT = 594 and NSNS = 1473, so R = 19.960 kOhm for the 20 kOhm sensor
-against the 49.9 kOhm external resistor, with 2048 clock periods in each conversion and every count equal to the
-ones of Q at the falling clock edges. The 256-cycle sequences gave N0, NEXT and NSNS of 1, 75 and 184 at tt, 1, 82
-and 202 at ss, and 2, 67 and 164 at ff.
+The 2048-cycle sequence at tt, run as three concurrent segments cut at the integrator resets, gave N0 = 8,
+NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm for the 20 kOhm sensor against the 49.9 kOhm external resistor,
+with 2048 clock periods in each conversion and every count equal to the ones of Q at the falling clock edges. The
+256-cycle sequences, which run the logic through all three conversions in one transient, gave N0, NEXT and NSNS of
+1, 74 and 184 at tt, 1, 82 and 204 at ss, and 1, 66 and 163 at ff.
 
 The planted faults were all caught in that run: drive_cc_unit_open (a Miller capacitor unit left open in the
 drive amplifier's layout, caught by drive_pm_deg), chsel_open_source_on_rext (the open-input cascode's source on
@@ -89,26 +90,32 @@ VDDA in the channel's wiring, caught by powerdown_na) and, in the core configura
 
 ### Open items and margins
 
-The dump node of the feedback switch still strays from VCM by up to 24.6 mV at ff on the open input, against the
+The dump node of the feedback switch still strays from VCM by up to 24.5 mV at ff on the open input, against the
 project's own 5 mV. It stands in signoff/pending after three recorded attempts (channel failure notes): the
 clocked regulator starts each dump phase after a cycle with Q high from a held gate that drifted while it was
 open. The count sees the node only through the charge per transition, which stays within ±0.8 fC of the 3 fC
 budget.
 
-Every locked row keeps at least a tenth of its limit as margin except the mismatch gain error, whose mean plus
-3 sigma over ten samples at ss is 4.69 % against the 4.5 % that a tenth of margin would leave. Its spread comes
-mostly from the reference (Rref's own four units and the mirror), which the model puts at about 1.2 % sigma at ss.
+Every locked row keeps at least a tenth of its limit as margin at every corner. The mismatch gain error was the
+last to get there: the V-to-I reference's mirror units went from 6/4 to 6/8 and its Rref units from 0.69 to
+1.41 µm wide, which took the ss figure from +4.69 % to +3.40 % (reference failure notes). Of the project's own
+rows, the SUM excursion keeps less than a tenth of its 10 mV (9.41 mV at ff).
 
 ### Run times
 
-The CI run of 43e8b0b took 35.5 minutes of wall time on eight cores and 156.9 minutes of CPU time (155.0 user, 1.9
-system), which `.ci/run` prints at its end. Both are over the 30 minutes and 150 minutes that CI aims at. The
-2048-cycle sequence (405,533 accepted and 41,117 rejected time points) is the longest single run: 29 minutes in
-that run and 31 minutes beside the crossing runs (`signoff sim signoff/armos.toml sequence --corner tt_027C_1v80`),
-against its limit of 80 minutes. With all seven cells extracted each of its time points costs about 40 % more than
-with three, and the run alone is longer than the 30 minutes that CI aims at. The plan's remedy is to cut it into
-three concurrent segments at the integrator resets, which is exact for an incremental converter, and that is not
-built yet.
+The CI run of 3298138 took 63.1 minutes of wall time on eight cores and 428.3 minutes of CPU time (424.8 user,
+3.5 system), which `.ci/run` prints at its end. Both are far over the 30 minutes and 150 minutes that CI aims at,
+and most of that is the machine: the stock flow's routing of armos_seq, a fixed single-threaded job, took 374 s
+on it against about 105 s on the machine of the 43e8b0b run (35.5 and 156.9 minutes), and each accepted time point
+of the 2048-cycle sequence took about 13 ms of CPU time against about 4.3 ms there. The channel configuration took 56 minutes, of which 47 were its
+benches and 9 its planted faults, and the core configuration 7 minutes.
+
+The 2048-cycle sequence now runs as three concurrent segments, each one conversion from EN to its count, so its
+wall time is that of one conversion. In the CI run its segments took 1589, 1850 and 1859 s of CPU time and 42
+minutes of wall time beside the other runs, against the bench's limit of 90 minutes. The uninterrupted run
+stays available as `make sequence-whole`. The 33 runs of the 20 kOhm channel bench (three corners and ten
+mismatch samples at each, about 5 minutes each here) are the largest share of the CPU time, followed by the
+sequence's 88 minutes and the four open-input runs at 1 ns steps (about 14 minutes each).
 
 ## Layout
 
@@ -184,7 +191,7 @@ is on the list of open items in signoff/pending, which also names every part of 
 built yet.
 
 signoff/crossings.toml holds the four crossings of process, supply, temperature and passives that the locked
-corners leave out, and the block benches run by hand. It is not run by CI: its benches were run once at each
+corners leave out, the block benches run by hand and the uninterrupted 2048-cycle sequence (`make sequence-whole`). It is not run by CI: its benches were run once at each
 crossing on the fully drawn channel (doc/crossings.md), and the case that missed there is kept as a row of
 signoff/armos.toml.
 

@@ -113,17 +113,17 @@ doc/linearity.md), where the sensor channel at 49.9 kOhm stands in for Rext. The
 its parameters from that corner's block simulations, gives the same counts within 2 (doc/linearity.md). As an
 example at tt, R = 49.9 kOhm × (595 − 9)/(1474 − 9) = 19.96 kOhm for the 20 kOhm sensor.
 
-Offset and gain before and after calibration come from the model, as a straight-line fit of the count against
+Offset and gain before and after calibration come from the model in CI run A, as a straight-line fit of the count against
 K·Rref/R over the sweep of 20 to 100 kOhm (offset in counts of a 2048-cycle conversion) and of the calibrated R
 against the true R (gain).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before calibration | 8.34 counts | 7.39 counts | 9.26 counts |
-| offset after calibration | 0.34 counts | −0.61 counts | 0.26 counts |
-| gain error before calibration | +0.17 % | +0.37 % | −0.06 % |
-| gain error after calibration | −0.08 % | +0.11 % | +0.04 % |
-| gain error sigma from mismatch, before calibration | 1.19 % | 1.38 % | 1.05 % |
+| offset before calibration | 7.75 counts | 6.95 counts | 8.63 counts |
+| offset after calibration | −0.25 counts | −0.05 counts | −0.37 counts |
+| gain error before calibration | +0.21 % | +0.34 % | +0.11 % |
+| gain error after calibration | +0.09 % | −0.02 % | +0.16 % |
+| gain error sigma from mismatch, before calibration | 0.61 % | 0.65 % | 0.58 % |
 
 The offset before calibration is mostly the pedestal of Iref/256, which puts about 8 counts on the open input on
 purpose, so that the channel's offset is measured and never clipped. Calibration removes offset and gain, and the
@@ -139,27 +139,27 @@ kit's buffer cells that stand for the logic's outputs from their schematics.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.20 % | | | extracted, co-simulated logic | CI run A |
-| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | +0.89 % | +0.54 % | +0.11 % | extracted, co-simulated logic | CI run A |
-| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | +0.16 % | +0.21 % | −0.23 % | model | CI run A |
-| Open-input count N0 from the input's own charge | 2048 cycles | ≥ 1 | 7 | 7 | 8 | model | CI run A |
+| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.03 % | | | extracted, co-simulated logic | CI run A |
+| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | −0.47 % | −0.45 % | +0.11 % | extracted, co-simulated logic | CI run A |
+| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | −0.19 % | +0.16 % | −0.20 % | model | CI run A |
+| Open-input count N0 from the input's own charge | 2048 cycles | ≥ 1 | 7 | 6 | 8 | model | CI run A |
 | Model count less transistor count | 256 cycles, 20 kOhm | ±2 | 0 (184, 184) | | | model and extracted | CI run A |
 | Code noise sigma (estimate from .noise) | 100 kOhm, 2048 cycles | ≤ 0.5 count (goal) | 0.019 | 0.021 | 0.017 | model | CI run A |
-| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.58 % | +0.53 % | +0.26 % | extracted | CI run A |
-| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −3.53 to +4.17 % | −4.22 to +4.69 % | −3.57 to +3.49 % | extracted | CI run A |
-| Reference current Iref | | ≥ 10 µA | 13.95 µA | 12.70 µA | 15.61 µA | extracted | CI run A |
+| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.63 % | +0.83 % | +0.45 % | extracted | CI run A |
+| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −1.70 to +2.96 % | −2.02 to +3.40 % | −1.69 to +2.85 % | extracted | CI run A |
+| Reference current Iref | | ≥ 10 µA | 13.96 µA | 12.61 µA | 15.74 µA | extracted | CI run A |
 | Analog wake-up to 0.5 % | 100 kOhm, 10 pF | ≤ 8 µs | 4.51 µs | 6.18 µs | 5.59 µs | extracted | CI run A |
 | Start-up of the bias | slow supply ramp | ≤ 8 µs | 1.17 µs | 5.77 µs | 0.77 µs | extracted | CI run A |
 | Channel change settled to 0.05 % | open to Rext, Rext to 100 kOhm | ≤ 12.8 µs | | 5.71 µs (worst) | | extracted | CI run A, core |
-| Comparator decision time | 1 mV past the trip point | ≤ 5 ns | 2.47 ns | 4.13 ns | 1.76 ns | extracted | comparator runs C |
+| Comparator decision time | 1 mV past the trip point | ≤ 5 ns | 2.47 ns | 4.13 ns | 1.76 ns | extracted | CI run A, core |
 | Drive loop phase margin | 20 and 100 kOhm | ≥ 55° | 70.2° | 72.0° | 63.6° | extracted | CI run A |
-| V-to-I loop phase margin | | ≥ 55° | 63.5° | 65.5° | 61.8° | extracted | CI run A |
-| Integrator loop phase margin | | ≥ 55° | 72.1° | 83.0° | 62.6° | extracted | CI run A |
+| V-to-I loop phase margin | | ≥ 55° | 63.7° | 65.7° | 62.1° | extracted | CI run A |
+| Integrator loop phase margin | | ≥ 55° | 72.1° | 83.1° | 62.6° | extracted | CI run A |
 | Active analog current | 256 cycles, 20 kOhm | ≤ 110 µA | 76.8 µA | | | extracted | CI run A |
-| Power-down current | ENA low, clock running | ≤ 200 nA | | | 15.0 nA | extracted | CI run A |
-| Charge per feedback transition | | ±3 fC | +0.73 fC | +0.59 fC | −0.50 fC | extracted | CI run A, core |
+| Power-down current | ENA low, clock running | ≤ 200 nA | | | 10.3 nA | extracted | CI run A |
+| Charge per feedback transition | | ±3 fC | +0.70 fC | +0.56 fC | −0.53 fC | extracted | CI run A, core |
 | VCM peak to peak | open input, 256 cycles | ≤ 5 mV (goal) | 2.35 mV | 1.94 mV | 2.94 mV | extracted | CI run A |
-| Dump node from VCM | open input, 256 cycles | ≤ 5 mV (goal) | 15.7 mV | 10.4 mV | 24.6 mV | extracted | CI run A |
+| Dump node from VCM | open input, 256 cycles | ≤ 5 mV (goal) | 15.7 mV | 10.6 mV | 24.5 mV | extracted | CI run A |
 | Logic testbench failures | | 0 | 0 | | | RTL, Verilator | logic run L |
 | Logic outputs unknown after EN low | | 0 | 0 | | | RTL, Icarus | logic run L |
 | Logic setup slack, 5 % derate | slow and fast Liberty | ≥ 0 ns | 17.71 ns (worst) | | | routed sky130hd | flow run F |
@@ -171,13 +171,12 @@ The drive loop's phase margin is the lower of the two sensor values at each corn
 
 | Run | What was run |
 |---|---|
-| CI run A | `bash .ci/run` on a fresh clone of commit 43e8b0b (verdicts SIGNOFF OPEN for armos, with its one failure on the open list, and SIGNOFF PASS for the drawn cells, "core"); the logic and flow figures came out as quoted from runs L and F |
-| comparator runs C | `signoff sim signoff/armos_core.toml comp_speed --corner C` on commit 6c88c4e, and at ss again with the comparator's VCM tap on commit 174b9d7 (4.13 ns) |
-| model runs M | `signoff sim signoff/armos.toml model --corner C` at each corner on commit 8bdd3b7, by `make linearity`, for the offset and gain figures and the model's counts |
+| CI run A | `bash .ci/run` on a fresh clone of commit 3298138 (verdicts SIGNOFF OPEN for armos, with its one failure on the open list, and SIGNOFF PASS for the drawn cells, "core"); the logic and flow figures came out as quoted from runs L and F |
+| model runs M | `signoff sim signoff/armos.toml model --corner C` at each corner on commit 8bdd3b7, by `make linearity`, for the model's counts beside the linearity runs |
 | logic run L | `signoff sim signoff/armos.toml logic` on commit 01369bb |
 | flow run F | `signoff sim signoff/armos.toml flow` on commit 01369bb, whose report_power gives the logic's power |
 
-One of the project's own figures is not met. The dump node of the feedback switch moves up to 24.6 mV from VCM on
+One of the project's own figures is not met. The dump node of the feedback switch moves up to 24.5 mV from VCM on
 the open input, against a 5 mV goal, after a cycle with Q high. Its current never enters SUM, so the count sees
 it only through the charge per transition above. VCM itself now moves by less than 3 mV, because the comparator
 and the dump regulator take it through filtered taps of their own.
@@ -190,7 +189,7 @@ extraction in every bench. The analog top that wires them is still a netlist wit
 
 | Cell | Contents | Area |
 |---|---|---|
-| armos_vtoi | Rref, the PMOS reference mirror and the pedestal sink, in common-centroid arrays | 7,693 µm² |
+| armos_vtoi | Rref, the PMOS reference mirror and the pedestal sink, in common-centroid arrays | 11,672 µm² |
 | armos_fbsw | the steering pair and the dump node's regulator | 5,655 µm² |
 | armos_integ | the integrator's amplifier and its 9 pF MIM capacitor | 16,272 µm² |
 | armos_drive_amp | the two-stage Miller amplifier of the sensor drive, its input pair common-centroid and Cc as MIM units | 10,509 µm² |

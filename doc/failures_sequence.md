@@ -40,23 +40,27 @@ lost Q edge shows as a count difference.
 
 ## The 2048-cycle sequence outgrew CI
 
-With all seven cells drawn, the uninterrupted 2048-cycle sequence took 29 minutes in the CI run of 43e8b0b
-(405,533 accepted time points), so CI ended at 35.5 minutes of wall time however the other runs were packed. The
-time goes into device evaluation at about 64 points a clock cycle, so neither a coarser extraction nor fewer saved
-vectors would have helped, and looser tolerances would have made it a weaker check.
+With all seven cells drawn, the uninterrupted 2048-cycle sequence took 29 minutes in the CI run of 43e8b0b (405,533
+accepted time points), so CI ended at 35.5 minutes of wall time however the other runs were packed. The time goes
+into device evaluation at about 64 points a clock cycle, so neither a coarser extraction nor fewer saved vectors
+would have helped, and looser tolerances would have made it a weaker check.
 
-Fix: the sign-off bench now runs the three conversions as three concurrent transients, cut at the integrator
-resets (benches/sequence_segments.py). Each segment is the whole channel with armos_seq co-simulated, started by
-EN as usual. A small wrapper (tb/armos_seq_segment.sv) holds the logic's next channel at the segment's own
-channel, so the sequence wakes the analog and then settles and converts that channel first, with the same SETTLE
-and INT_RST timing as every conversion of a whole sequence. The Rext and sensor conversions therefore settle from
-the wake-up rather than from a channel change, which the core configuration's channel_change_us row judges on its
-own. Because the integrator is reset before every conversion, a count does not depend on what came before it. The counts come from each segment's own register, and the period and count
-checks run on each segment. READY must rise at the end of the sensor's segment. The uninterrupted run stays as
-`make sequence-whole`, and the 256-cycle sequences in CI still run the logic through all three conversions at
-every corner.
+Fix: the sign-off bench now runs the three conversions as three concurrent transients, cut at the integrator resets
+(benches/sequence_segments.py). Each segment is the whole channel with armos_seq co-simulated, started by EN as
+usual. A small wrapper (tb/armos_seq_segment.sv) holds the logic's next channel at the segment's own channel, so
+the sequence wakes the analog and then settles and converts that channel first, with the same SETTLE and INT_RST
+timing as every conversion of a whole sequence. The Rext and sensor conversions therefore settle from the wake-up
+rather than from a channel change, which the core configuration's channel_change_us row judges on its own. Because
+the integrator is reset before every conversion, a count does not depend on what came before it. The counts come
+from each segment's own register, and the period and count checks run on each segment. READY must rise at the end
+of the sensor's segment. The uninterrupted run stays as `make sequence-whole`, and the 256-cycle sequences in CI
+still run the logic through all three conversions at every corner.
 
-At tt the segments gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm (−0.03 %), with 127,806, 139,186
-and 138,833 accepted time points (405,825 together). The uninterrupted run of 43e8b0b gave 8, 594 and 1473. The
+The first run of the segments (`signoff sim signoff/armos.toml sequence --corner tt_027C_1v80`, on the cells of
+commit 7753648) gave N0 = 8, NEXT = 595 and NSNS = 1473, so R = 19.994 kOhm (−0.03 %), with 127,806, 139,186 and
+138,833 accepted time points (405,825 together). The uninterrupted run of 43e8b0b gave 8, 594 and 1473. The
 segments took 1720, 2025 and 2049 s of CPU time and 34.7 minutes of wall time side by side, on a machine that ran
 the stock flow's routing of armos_seq in 374 s where the machine of the 43e8b0b run took about 105 s.
+
+In the CI run of 3298138, with the redrawn reference, they gave the same counts with 127,841, 139,099 and 138,768
+accepted points, 1589, 1850 and 1859 s of CPU time and 42 minutes of wall time beside the other runs.
