@@ -27,7 +27,7 @@ XMA_LO FGATE NLOAD VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.
 
 * follower and Rref
 XMF XCAS FGATE VFB VSSA sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 14 uA near moderate inversion, gm Rref about 5
-XRREF1 VFB RR1 VSSA sky130_fd_pr__res_high_po w=1.41 l=14.3 $ Rref unit, 3.57 kOhm; 1.41 wide for half the mismatch of 0.69, whose head alone gave 0.8 % a unit
+XRREF1 VFB RR1 VSSA sky130_fd_pr__res_high_po w=1.41 l=14.3 $ Rref unit, 3.57 kOhm; 1.41 wide for half the mismatch of 0.69, whose head alone is 0.8 % a unit in the kit's mismatch model
 XRREF2 RR1 RR2 VSSA sky130_fd_pr__res_high_po w=1.41 l=14.3 $ Rref unit, 3.57 kOhm
 XRREF3 RR2 RR3 VSSA sky130_fd_pr__res_high_po w=1.41 l=14.3 $ Rref unit, 3.57 kOhm
 XRREF4 RR3 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=14.3 $ Rref unit, 3.57 kOhm

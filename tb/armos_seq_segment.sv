@@ -1,7 +1,7 @@
 // Sequencer for one segment of the 2048-cycle sequence bench: armos_seq itself, with its next channel held at
-// CHANNEL. The sequence then settles and converts that channel first, exactly as it does after the previous
-// conversion, and the bench runs the three conversions as three concurrent transients. The integrator is reset
-// before every conversion, so each count depends only on its own segment.
+// CHANNEL. The sequence then wakes the analog and settles and converts that channel first, with the SETTLE and
+// INT_RST timing of every conversion, and the bench runs the three conversions as three concurrent transients. The
+// integrator is reset before every conversion, so each count depends only on its own segment.
 `timescale 1ns / 1ps
 
 module armos_seq_segment #(
