@@ -112,7 +112,7 @@ benches and 9 its planted faults, and the core configuration 7 minutes.
 
 The 2048-cycle sequence now runs as three concurrent segments, each one conversion from EN to its count, so its
 wall time is that of one conversion. In the CI run its segments took 1589, 1850 and 1859 s of CPU time and 42
-minutes of wall time beside the other runs, against the bench's limit of 90 minutes. The uninterrupted run
+minutes of wall time beside the other runs, against the bench's limit of 110 minutes. The uninterrupted run
 stays available as `make sequence-whole`. The 33 runs of the 20 kOhm channel bench (three corners and ten
 mismatch samples at each, about 5 minutes each here) are the largest share of the CPU time, followed by the
 sequence's 88 minutes and the four open-input runs at 1 ns steps (about 14 minutes each).
