@@ -36,6 +36,7 @@ TIES = {"NIN": 7.25, "NREF": 8.05}      # tracks that join a group's internal no
 LONG, JUMP, SHORT, GATE = 1.0, 2.0, 2.6, 3.6
 
 # Input pair quad: the lower row drops straight to the channel, the upper row's drops pass through the lower row.
+# It starts 7 um past the mirror array, where its drops clear the resistor row's MGATE and XCAS drops.
 QUAD_X = 110.88
 SEGMENT = 10.2
 QUAD = ["PNNP", "NPPN"]     # lower row first
