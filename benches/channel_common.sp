@@ -3,6 +3,9 @@
 
 .param vdd=1.8 vddd=1.8
 .param rsens=20000 rext=49.9k
+* A deck selects the sensor with select_sensor and may select Rext with select_ext; the open input otherwise.
+* rbridge joins the two pads, as a solder bridge does; its default leaves them apart.
+.param select_ext=0 rbridge=1e15
 .param tclk=200n tena=0.2u
 * Reset is released just after the rising edge that starts the first counted cycle, as the logic does. The
 * 45 cycles before it leave 8.9 us after ENA, where the wake-up and a channel change settle within 5.5 us at
@@ -22,14 +25,15 @@ RCLK clk_src clk 50
 VENA ena_src 0 pwl(0 0 {tena} 0 {tena + 1n} {vddd})
 VRST rst_src 0 pwl(0 {vddd} {trelease} {vddd} {trelease + 1n} 0)
 VSELS sel_sns_src 0 {vddd*select_sensor}
-VSELO sel_open_src 0 {vddd*(1 - select_sensor)}
+VSELE sel_ext_src 0 {vddd*select_ext}
+VSELO sel_open_src 0 {vddd*(1 - select_sensor - select_ext)}
 VVREF vref_src 0 0.2
 RVREF vref_src vref 1k
 
 * the logic's output cells
 XBUF1 ena_src 0 0 vddd vddd ena sky130_fd_sc_hd__buf_2
 XBUF2 sel_open_src 0 0 vddd vddd sel_open sky130_fd_sc_hd__buf_2
-XBUF3 0 0 0 vddd vddd sel_ext sky130_fd_sc_hd__buf_2
+XBUF3 sel_ext_src 0 0 vddd vddd sel_ext sky130_fd_sc_hd__buf_2
 XBUF4 sel_sns_src 0 0 vddd vddd sel_sns sky130_fd_sc_hd__buf_2
 XBUF5 rst_src 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
 
@@ -38,6 +42,7 @@ RSENS sns 0 {rsens}
 CSNS sns 0 10p
 RREXT rext 0 {rext}
 CREXT rext 0 10p
+RBRIDGE sns rext {rbridge}
 VPROBE_RSENS rsens_value 0 {rsens}
 VPROBE_SELECT select_value 0 {select_sensor}
 VPROBE_COUNT count_start 0 {tcount}

@@ -58,7 +58,17 @@ XMA1 gate_n class_p gate_p VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.58 as
 XMA2 gate_p class_n gate_n VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the 2 IB output branch with its partner
 
 * output stage
-XMO1 OUT gate_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ moderate inversion keeps Vsg above 0.3 V at ff and 85 C for cascode headroom, sources 14 uA with margin
+XMO1 OUT gate_p source_limit VDDA sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ moderate inversion keeps Vsg above 0.3 V at ff and 85 C for cascode headroom, sources 14 uA with margin
+
+* output source limit during reset
+* In reset the integrator is in unity gain through its reset switch and sources whatever the selected
+* cascode pulls from SUM, which with a shorted pad is hundreds of uA. The bypass opens while INT_RST is high,
+* so the output PMOS then takes its current through a copy of the PMOS bias unit. A 20 kOhm sensor draws
+* 10 uA, and the limit tracks Iref. The count has the bypass closed and the full drive.
+XML source_limit bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 10 units of XMB2, 1.25 Iref: above the 10 uA of 20 kOhm with the class-AB share at the lowest Iref
+XMLB source_limit limit_hold VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, about 1 kOhm against the output PMOS's 1/gm of several kOhm, so the count keeps its phase margin
+XMHN limit_hold reset_bar VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ logic inverter, minimum size
+XMHP limit_hold reset_bar VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter on VDDA, so the bypass opens fully with VDDD below VDDA
 XMO2 OUT gate_n VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide for 21 uA sink at low gate drive
 
 * Miller compensation with nulling resistors

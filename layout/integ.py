@@ -390,6 +390,7 @@ def draw(layout):
     prow.add("lower", PLVT, 2, 0.5, ("class_p", "class_p", "stack_p"))
     prow.add("lower", PFET, 0.84, 0.5, ("disable", "ENA", "VDDA"))
     prow.add("lower", PFET, 0.84, 0.5, ("reset_bar", "INT_RST", "VDDA"))
+    prow.add("lower", PFET, 0.84, 0.5, ("limit_hold", "reset_bar", "VDDA"))
     prow.add("lower", PFET, 0.42, 0.5, ("bias_p", "ENA", "VDDA"))
     for drain in ("casc_p", "class_p"):
         prow.add("lower", PFET, 0.42, 0.5, (drain, "ENA", "VDDA"), join=True)
@@ -405,6 +406,7 @@ def draw(layout):
     nrow.add("upper", NLVT, 1, 0.5, ("class_n", "class_n", "stack_n"))
     nrow.add("upper", NFET, 0.42, 0.15, ("disable", "ENA", "VSSA"))
     nrow.add("upper", NFET, 0.42, 0.15, ("reset_bar", "INT_RST", "VSSA"))
+    nrow.add("upper", NFET, 0.42, 0.15, ("limit_hold", "reset_bar", "VSSA"))
 
     # risers of SUM and OUT up to Cint, and of the bias that the signal path takes
     pair_x = max(prow.right, nrow.right) + 1.0
@@ -429,7 +431,9 @@ def draw(layout):
     prow.add("upper", PFET, 4, 0.5, ("branch_left", "casc_p", "fold_left"))
     prow.add("upper", PFET, 4, 0.5, ("gate_p", "casc_p", "fold_right"), join=True)
     prow.add("upper", PLVT, 2, 0.5, ("gate_n", "class_p", "gate_p"))
-    prow.add("upper", PLVT, 3, 0.5, ("OUT", "gate_p", "VDDA"))
+    prow.add("upper", PFET, 40, 2, ("source_limit", "bias_p", "VDDA"), nf=5)
+    prow.add("upper", PFET, 4, 0.15, ("source_limit", "limit_hold", "VDDA"))
+    prow.add("upper", PLVT, 3, 0.5, ("OUT", "gate_p", "source_limit"))
     cascodes = {"A": ("branch_left", "casc_n", "mirror_left"), "B": ("gate_n", "casc_n", "mirror_right")}
     for index, side in enumerate("ABBA"):
         nrow.add("lower", NLVT, 2, 0.5, cascodes[side], join=index > 0)
