@@ -35,8 +35,8 @@ set_load 0.035 [get_ports {SEL_OPEN SEL_EXT SEL_SNS}]
 set_output_delay -clock CLK -max 20.0 $analog_controls
 set_output_delay -clock CLK -min 0.0 $analog_controls
 
-# counts and READY to the host
-set host_outputs [get_ports {N0[*] NEXT[*] NSNS[*] READY}]
+# counts, flags and READY to the host
+set host_outputs [get_ports {N0[*] NEXT[*] NSNS[*] READY OVR0 OVREXT OVRSNS}]
 set_load 0.030 $host_outputs
 set_output_delay -clock CLK -max 40.0 $host_outputs
 set_output_delay -clock CLK -min 0.0 $host_outputs

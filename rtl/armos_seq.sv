@@ -3,6 +3,8 @@
 // external resistor, then the sensor are each settled with the integrator held in reset for SETTLE cycles and then
 // converted for CYCLES cycles. The comparator decides on the rising edge, so Q is counted on the falling edge half a
 // cycle later. At the end the analog is powered down and READY holds the three counts until EN falls, which resets all.
+// Each conversion also latches an over-range flag beside its count, set when its count of ones reaches 0.95*CYCLES,
+// which tells the host that the input was shorted or out of range.
 //
 // There is no power-on reset, so the sequence state is a 16-bit token. EN low loads it with ARM, a start needs ARM and
 // turns it into RUN, and the end of the third conversion needs RUN and turns it into DONE. READY is high only with
@@ -28,7 +30,10 @@ module armos_seq #(
     output logic [11:0] N0,
     output logic [11:0] NEXT,
     output logic [11:0] NSNS,
-    output logic        READY
+    output logic        READY,
+    output logic        OVR0,
+    output logic        OVREXT,
+    output logic        OVRSNS
 );
 
   // Every bit sets one code apart from the other two, and each code is the odd one out in at least four bits, so a
@@ -38,6 +43,10 @@ module armos_seq #(
   localparam logic [15:0] DONE = 16'h5C1E;
 
   localparam int CountWidth = $clog2(CYCLES + SETTLE + 1);
+
+  // 0.95*CYCLES rounded up. The largest valid first-order count is 0.89*CYCLES, and a shorted pad with the
+  // integrator's source limited in SETTLE reads a few counts under CYCLES, so a flag at CYCLES alone would miss it.
+  localparam int OverRangeOnes = (19 * CYCLES + 19) / 20;
 
   // Keep synthesis from re-encoding the token as a state machine of three states, which would drop the protection.
   (* fsm_encoding = "none" *)
@@ -51,7 +60,9 @@ module armos_seq #(
   logic [CountWidth-1:0] cycle_next;
   logic [            2:0] en_sync;
   logic                   counting;
-  logic [           11:0] count;
+  logic [           11:0] ones;
+  logic [           11:0] result;
+  logic                   over_range;
   logic                   done_flag;
 
   // EN synchroniser, cleared while EN is low
@@ -133,10 +144,15 @@ module armos_seq #(
 
   // Q counter on the falling edge
   always_ff @(negedge CLK or negedge EN) begin
-    if (!EN) count <= '0;
-    else if (!counting) count <= '0;
-    else if (Q) count <= count + 1'b1;
+    if (!EN) ones <= '0;
+    else if (!counting) ones <= '0;
+    else if (Q) ones <= ones + 1'b1;
   end
+
+  // reported count and over-range flag
+  // In first order the reported count is the count of ones itself. The flag always comes from the count of ones.
+  assign result = ones;
+  assign over_range = ones >= 12'(OverRangeOnes);
 
   // Results latch when a conversion ends; the counter still holds the last sample then.
   always_ff @(posedge CLK or negedge EN) begin
@@ -144,15 +160,17 @@ module armos_seq #(
       N0   <= '0;
       NEXT <= '0;
       NSNS <= '0;
+      {OVR0, OVREXT, OVRSNS} <= '0;
     end else if (armed && start) begin
       N0   <= '0;
       NEXT <= '0;
       NSNS <= '0;
+      {OVR0, OVREXT, OVRSNS} <= '0;
     end else if (conversion_end) begin
       case (channel)
-        2'd0: N0 <= count;
-        2'd1: NEXT <= count;
-        2'd2: NSNS <= count;
+        2'd0: {N0, OVR0} <= {result, over_range};
+        2'd1: {NEXT, OVREXT} <= {result, over_range};
+        2'd2: {NSNS, OVRSNS} <= {result, over_range};
         default: ;
       endcase
     end

@@ -5,18 +5,18 @@ module armos_seq_reset_tb;
 
   localparam real Period = 200.0;
   localparam int Sequence = 3 * (64 + 2048);
-  localparam int Outputs = 42;
+  localparam int Outputs = 45;
 
   // inputs start unknown, like every register of the sequencer
   logic CLK;
   logic EN;
   logic Q;
-  wire ENA, SEL_OPEN, SEL_EXT, SEL_SNS, INT_RST, READY;
+  wire ENA, SEL_OPEN, SEL_EXT, SEL_SNS, INT_RST, READY, OVR0, OVREXT, OVRSNS;
   wire [11:0] N0, NEXT, NSNS;
 
   armos_seq dut (.*);
 
-  wire [Outputs-1:0] outputs = {ENA, SEL_OPEN, SEL_EXT, SEL_SNS, INT_RST, N0, NEXT, NSNS, READY};
+  wire [Outputs-1:0] outputs = {ENA, SEL_OPEN, SEL_EXT, SEL_SNS, INT_RST, N0, NEXT, NSNS, READY, OVR0, OVREXT, OVRSNS};
   logic [Outputs-1:0] ever_unknown = '0;
   int samples = 0;
 

@@ -19,7 +19,10 @@ module armos_seq_segment #(
     output logic [11:0] N0,
     output logic [11:0] NEXT,
     output logic [11:0] NSNS,
-    output logic        READY
+    output logic        READY,
+    output logic        OVR0,
+    output logic        OVREXT,
+    output logic        OVRSNS
 );
 
   armos_seq #(.CYCLES(CYCLES)) sequencer (.*);

@@ -15,16 +15,23 @@ module armos_seq_tb #(
   localparam int EndEdge = StartEdge + Sequence;
 
   // ones density of each input, in units of 1/Full
-  localparam int Full = 1024;
-  localparam int DensityOpen = 5;
-  localparam int DensityExt = 296;
-  localparam int DensitySensor = 736;
+  // Full is fine enough that every count up to CYCLES - 1 has a density of its own at 2048 cycles.
+  localparam int Full = 65536;
+  localparam int DensityOpen = 5 * Full / 1024;
+  localparam int DensityExt = 296 * Full / 1024;
+  localparam int DensitySensor = 736 * Full / 1024;
+
+  // over-range threshold, 0.95*CYCLES rounded up
+  localparam int OverRangeOnes = (95 * CYCLES + 99) / 100;
 
   logic CLK = 1'b0;
   logic EN;
   logic Q;
-  logic ENA, SEL_OPEN, SEL_EXT, SEL_SNS, INT_RST, READY;
+  logic ENA, SEL_OPEN, SEL_EXT, SEL_SNS, INT_RST, READY, OVR0, OVREXT, OVRSNS;
   logic [11:0] N0, NEXT, NSNS;
+
+  // densities of the open input, Rext and the sensor in the running sequence
+  int density[3] = '{DensityOpen, DensityExt, DensitySensor};
 
   armos_seq #(
       .CYCLES(CYCLES),
@@ -56,32 +63,65 @@ module armos_seq_tb #(
   // channel model
   // A first-order loop: the integrator gains the selected density each cycle and loses Full for a one. The
   // comparator decides on the rising edge and its latch drives Q 5 ns later. INT_RST and ENA low hold it at zero.
+  // A density above Full stands for a pad that rails the integrator, which the reset then holds at Full, so
+  // every decision of the conversion is a one.
   int level;
 
   function automatic int selected_density();
-    return (SEL_OPEN ? DensityOpen : 0) + (SEL_EXT ? DensityExt : 0) + (SEL_SNS ? DensitySensor : 0);
+    return (SEL_OPEN ? density[0] : 0) + (SEL_EXT ? density[1] : 0) + (SEL_SNS ? density[2] : 0);
   endfunction
 
   always @(posedge CLK) Q <= #5 (level >= Full);
 
   always @(negedge CLK) begin
-    if (INT_RST || !ENA) level <= 0;
+    if (INT_RST || !ENA) level <= selected_density() > Full ? Full : 0;
     else level <= level + selected_density() - (Q ? Full : 0);
   end
 
   // The count of an ideal conversion: decisions 0 to CYCLES-1 after the release of the integrator.
-  function automatic int expected_count(input int density);
-    int integrator = 0;
+  function automatic int expected_count(input int ones_density);
+    int integrator = ones_density > Full ? Full : 0;
     int ones = 0;
     for (int k = 0; k < CYCLES; k++) begin
       if (integrator >= Full) begin
         ones++;
         integrator -= Full;
       end
-      integrator += density;
+      integrator += ones_density;
     end
     return ones;
   endfunction
+
+  // The smallest density whose ideal count reaches target, or a railed pad for a count of CYCLES
+  function automatic int density_for(input int target);
+    int low = 0;
+    int high = Full;
+    int middle;
+    if (target >= CYCLES) return 2 * Full;
+    while (low < high) begin
+      middle = (low + high) / 2;
+      if (expected_count(middle) >= target) high = middle;
+      else low = middle + 1;
+    end
+    return low;
+  endfunction
+
+  // counts and flags of the three conversions against the model
+  task automatic check_results(input string when);
+    logic [11:0] counts[3];
+    logic flags[3];
+    int expected;
+    counts = '{N0, NEXT, NSNS};
+    flags = '{OVR0, OVREXT, OVRSNS};
+    for (int channel = 0; channel < 3; channel++) begin
+      expected = expected_count(density[channel]);
+      check(counts[channel] == 12'(expected),
+            $sformatf("%s: count %0d = %0d, expected %0d", when, channel, counts[channel], expected));
+      check(flags[channel] == (expected >= OverRangeOnes),
+            $sformatf("%s: flag %0d = %b at an expected count of %0d (threshold %0d)", when, channel, flags[channel],
+                      expected, OverRangeOnes));
+    end
+  endtask
 
   // safety monitors
   // Each is sampled 1 ns after every clock edge and counts a failure once for each stretch of violation.
@@ -112,6 +152,7 @@ module armos_seq_tb #(
     #1;
     check(!ENA && !SEL_OPEN && !SEL_EXT && !SEL_SNS && !INT_RST && !READY, "an output stays high after EN falls");
     check(N0 == 0 && NEXT == 0 && NSNS == 0, "a count is not cleared by EN low");
+    check(!OVR0 && !OVREXT && !OVRSNS, "a flag is not cleared by EN low");
     repeat (low_cycles) @(posedge CLK);
   endtask
 
@@ -130,9 +171,11 @@ module armos_seq_tb #(
     int select_last[3] = '{-1, -1, -1};
     int reset_cycles[3] = '{0, 0, 0};
     int reset_rises = 0, reset_misplaced = 0;
-    int ready_first = -1, ready_drops = 0, count_changes = 0;
-    logic [35:0] ready_counts = '0;
+    int ready_first = -1, ready_drops = 0, count_changes = 0, early_results = 0;
+    logic [38:0] ready_counts = '0;
     logic [2:0] selects, previous_selects = '0;
+    logic [2:0] flags;
+    logic [11:0] counts[3];
     logic previous_ena = 1'b0, previous_reset = 1'b0, previous_ready = 1'b0;
     int last_edge = abort_edge > 0 ? abort_edge : EndEdge + hold_cycles;
 
@@ -141,6 +184,8 @@ module armos_seq_tb #(
       @(posedge CLK);
       #1;
       selects = {SEL_SNS, SEL_EXT, SEL_OPEN};
+      flags = {OVRSNS, OVREXT, OVR0};
+      counts = '{N0, NEXT, NSNS};
 
       if (ENA) begin
         ena_cycles++;
@@ -158,16 +203,17 @@ module armos_seq_tb #(
           if (INT_RST && edge_index - select_first[channel] >= SETTLE) reset_misplaced++;
         end
         if (selects[channel] && !previous_selects[channel]) select_rises[channel]++;
+        if (selects[channel] && (flags[channel] || counts[channel] != 0)) early_results++;
       end
       if (INT_RST && selects == 3'b000) reset_misplaced++;
       if (INT_RST && !previous_reset) reset_rises++;
 
       if (READY && ready_first < 0) begin
         ready_first = edge_index;
-        ready_counts = {N0, NEXT, NSNS};
+        ready_counts = {N0, NEXT, NSNS, flags};
       end
       if (previous_ready && !READY) ready_drops++;
-      if (READY && {N0, NEXT, NSNS} != ready_counts) count_changes++;
+      if (READY && {N0, NEXT, NSNS, flags} != ready_counts) count_changes++;
 
       previous_selects = selects;
       previous_ena = ENA;
@@ -176,6 +222,8 @@ module armos_seq_tb #(
       if (edge_index == EndEdge - 1 && abort_edge <= 0) ready_allowed = 1'b1;
     end
 
+    check(early_results == 0,
+          $sformatf("a count or flag was set before its conversion ended, in %0d cycles", early_results));
     if (abort_edge > 0) begin
       check(ready_first < 0, $sformatf("READY rose at edge %0d of a sequence cut at edge %0d", ready_first, abort_edge));
       return;
@@ -205,14 +253,10 @@ module armos_seq_tb #(
     check(ready_first == EndEdge && ena_last == EndEdge - 1,
           $sformatf("READY rose at edge %0d and ENA fell after edge %0d (expected %0d)", ready_first, ena_last, EndEdge));
     check(ready_drops == 0, "READY fell while EN was high");
-    check(count_changes == 0, $sformatf("the counts changed in %0d cycles with READY high", count_changes));
-    check(N0 == 12'(expected_count(DensityOpen)),
-          $sformatf("N0 = %0d, expected %0d", N0, expected_count(DensityOpen)));
-    check(NEXT == 12'(expected_count(DensityExt)),
-          $sformatf("NEXT = %0d, expected %0d", NEXT, expected_count(DensityExt)));
-    check(NSNS == 12'(expected_count(DensitySensor)),
-          $sformatf("NSNS = %0d, expected %0d", NSNS, expected_count(DensitySensor)));
-    $display("sequence: N0 = %0d, NEXT = %0d, NSNS = %0d, READY at edge %0d", N0, NEXT, NSNS, ready_first);
+    check(count_changes == 0, $sformatf("the counts or flags changed in %0d cycles with READY high", count_changes));
+    check_results("sequence");
+    $display("sequence: N0 = %0d, NEXT = %0d, NSNS = %0d, OVR0 = %b, OVREXT = %b, OVRSNS = %b, READY at edge %0d",
+             N0, NEXT, NSNS, OVR0, OVREXT, OVRSNS, ready_first);
   endtask
 
   // Power-up with EN already high: nothing may start and READY must stay low for longer than a whole sequence.
@@ -237,6 +281,9 @@ module armos_seq_tb #(
   int abort_edges[Aborts] = '{StartEdge - 1, StartEdge + 1, StartEdge + SETTLE + CYCLES / 2, StartEdge + 2 * Phase,
                               StartEdge + 2 * Phase + SETTLE + 3, EndEdge - 1};
   int low_cycles[Aborts] = '{2, 1, 2, 3, 1, 2};
+
+  int range_counts[4] = '{OverRangeOnes - 1, OverRangeOnes, CYCLES, 0};
+  int aimed[3];
 
   initial begin
     #1;
@@ -267,6 +314,22 @@ module armos_seq_tb #(
       ready_allowed = 1'b0;
       #50 EN = 1'b1;
       run_after_glitch();
+
+      // Over-range: each channel in turn just under the threshold, at it, at CYCLES and at 0. The model's aim is
+      // printed and checked, because a density that misses the threshold by one would show nothing.
+      for (int phase = 0; phase < 4; phase++) begin
+        for (int channel = 0; channel < 3; channel++) begin
+          aimed[channel] = range_counts[(phase + channel) % 4];
+          density[channel] = density_for(aimed[channel]);
+          check(expected_count(density[channel]) == aimed[channel],
+                $sformatf("no density gives a count of %0d on channel %0d", aimed[channel], channel));
+        end
+        $display("aim: counts %0d %0d %0d, flags %0d %0d %0d", expected_count(density[0]),
+                 expected_count(density[1]), expected_count(density[2]), expected_count(density[0]) >= OverRangeOnes,
+                 expected_count(density[1]) >= OverRangeOnes, expected_count(density[2]) >= OverRangeOnes);
+        drop_enable(2);
+        run_sequence(0, 5);
+      end
     end
     drop_enable(1);
     $display("failures = %0d", failures);
@@ -289,8 +352,7 @@ module armos_seq_tb #(
     check(ena_first == StartEdge && ena_cycles == Sequence && ready_first == EndEdge,
           $sformatf("after an EN glitch ENA rose at edge %0d for %0d cycles and READY at %0d", ena_first, ena_cycles,
                     ready_first));
-    check(N0 == 12'(expected_count(DensityOpen)) && NEXT == 12'(expected_count(DensityExt))
-          && NSNS == 12'(expected_count(DensitySensor)), "the counts after an EN glitch are wrong");
+    check_results("after an EN glitch");
   endtask
 
 endmodule

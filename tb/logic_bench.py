@@ -13,7 +13,7 @@ TESTBENCH = ROOT / "tb" / "armos_seq_tb.sv"
 RESET_TESTBENCH = ROOT / "tb" / "armos_seq_reset_tb.sv"
 
 # short conversions first, then the real ones (CYCLES, SETTLE)
-PARAMETERS = [(39, 5), (2048, 64)]
+PARAMETERS = [(39, 5), (256, 64), (2048, 64)]
 ENABLE_SEEDS = [1, 2]
 POWER_UP_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 
@@ -39,6 +39,21 @@ def figure(text, name, source):
     return int(values[0])
 
 
+def range_aims(text, cycles, source):
+    """The over-range counts and flags that the testbench aimed at in one run must reach every channel just under
+    0.95*CYCLES (rounded up), at it, at CYCLES and at 0, or the flags were never tried at their threshold."""
+    threshold = -(-95 * cycles // 100)
+    wanted = {(threshold - 1, 0), (threshold, 1), (cycles, 1), (0, 0)}
+    seen = [set(), set(), set()]
+    for match in re.finditer(r"^aim: counts (\d+) (\d+) (\d+), flags ([01]) ([01]) ([01])$", text, re.MULTILINE):
+        for channel in range(3):
+            seen[channel].add((int(match.group(1 + channel)), int(match.group(4 + channel))))
+    for channel, aims in enumerate(seen):
+        if not wanted <= aims:
+            raise BenchError(f"{source} aimed channel {channel} at {sorted(aims)}, not at every one of {sorted(wanted)}")
+    return threshold
+
+
 def testbench(work):
     """Failed checks over every parameter set, in runs from EN low and from power-up with EN high, a seed each."""
     failures = 0
@@ -55,6 +70,8 @@ def testbench(work):
             name = f"{mode}_{cycles}_{settle}_seed{seed}"
             text = run([str(binary), "+verilator+rand+reset+2", f"+verilator+seed+{seed}", *arguments], work, f"{name}.log")
             count = figure(text, "failures", name)
+            if mode == "enable":
+                threshold = range_aims(text, cycles, name)
             if mode == "powerup":
                 match = re.search(r"^powerup_token = ([0-9a-f]{4})$", text, re.MULTILINE)
                 if not match:
@@ -62,6 +79,7 @@ def testbench(work):
                 tokens.add(match.group(1))
             print(f"{name}: {count} failed checks" if count else f"{name}: passed")
             failures += count
+        print(f"over-range at {cycles} cycles: counts {threshold - 1}, {threshold}, {cycles} and 0 aimed on every channel")
         # Equal tokens would mean that the seeds did not randomise the registers, so the power-up runs showed nothing.
         if len(tokens) != len(POWER_UP_SEEDS):
             raise BenchError(f"{len(POWER_UP_SEEDS)} power-up seeds gave only {len(tokens)} different tokens")

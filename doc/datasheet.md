@@ -41,6 +41,7 @@ ratio all drop out. What remains is the quantization of the three counts and the
 | REXT | analog | 0 to 0.2 V | external reference resistor to ground (49.9 kOhm, 0.1 %), 10 pF pad |
 | N0, NEXT, NSNS [11:0] | output | CMOS | counts of the open input, Rext and the sensor |
 | READY | output | CMOS | the three counts are valid, held until EN falls |
+| OVR0, OVREXT, OVRSNS | output | CMOS | over-range flags of N0, NEXT and NSNS, each set when its conversion counts at least 0.95·K ones (1946 at K = 2048) and held with the counts |
 
 ## Operating conditions
 

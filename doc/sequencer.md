@@ -24,6 +24,19 @@ A count holds the ones among the decisions made at the CYCLES rising edges that 
 INT_RST, and is latched into N0, NEXT or NSNS at the edge that ends the conversion. EN low clears every register
 asynchronously, so ENA, the selects and READY fall at once and a new EN edge starts the whole sequence again.
 
+## Over-range flags
+
+Each conversion also latches a flag beside its count: OVR0 with N0, OVREXT with NEXT and OVRSNS with NSNS. A flag
+is set when the conversion's count of ones reaches 0.95·CYCLES, rounded up (244 at CYCLES = 256, 1946 at 2048).
+The largest valid count is 0.89·CYCLES (20 kOhm at the lowest reference current with 3 sigma of mismatch), and a
+shorted pad reads CYCLES − 1, so the threshold sits between the two with room on both sides. The flags clear with
+the counts, on EN low and at the start of a sequence, and hold with them under READY. The host's rules that use
+them are in the datasheet.
+
+The counter holds the count of ones, and the reported count is taken from it. In this mode the two are the same
+number. They are kept as separate signals because the second-order mode reports another count and still takes
+its flag from the count of ones.
+
 ENA, INT_RST and the selects come straight from flip-flops that are loaded from the next state. None of them is
 decoded from the state, so a change of channel (say from Rext to the sensor) cannot glitch a select.
 
@@ -60,16 +73,18 @@ condition stays. Under RUN, the unused channel 3 starts the sequence over from t
 The self-checking testbench runs in Verilator 5 with `--x-initial unique`, so every register starts at a random
 value drawn from the seed. It wraps the sequencer in a model of the channel, a first-order loop that gains a fixed
 ones density for each select (5, 296 and 736 in 1,024) and whose integrator is held at zero while INT_RST is high.
-It runs at CYCLES = 39 with SETTLE = 5 and at the real 2048 and 64.
+A density above full scale stands for a pad that rails the integrator, so every decision of its conversion is a
+one. It runs at CYCLES = 39 with SETTLE = 5, at 256 with 64 and at the real 2048 and 64.
 
 | Run | What it checks |
 |---|---|
 | EN low from time zero, seeds 1 and 2 | ENA and each select rise once at the edges of the timing table and last their cycles, INT_RST lasts SETTLE on each select, order open, Rext, sensor with no gap, the three counts exactly equal to the ideal loop's, READY at edge 3 + 3 × (SETTLE + CYCLES) and held with steady counts, every output cleared at once by EN low |
 | the same runs, EN dropped and raised | EN dropped just before the start, in the first settling, inside the open-input conversion, at the change from Rext to the sensor, inside the sensor conversion and after the last converting edge, and a 50 ns EN glitch. READY never rises over a cut sequence, and the next EN edge runs a whole sequence |
 | EN high from time zero, seeds 1 to 8 | no ENA for a whole sequence's time and READY never high, then after one EN low and high a whole sequence as above |
+| the same runs, four more sequences | each channel in turn aimed at a count one under the flag's threshold, at it, at CYCLES and at 0, with the densities found from the model and the aimed counts checked before the run. Counts and flags against the model, no count or flag before its conversion ends, flags held under READY and cleared by EN low |
 | every run, twice a cycle | at most one select high, no select or INT_RST with ENA low, never READY with ENA, READY only after a whole sequence since the last EN edge |
 
-The reset test runs in Icarus from its all-X start and samples all 42 output bits 1 ns after EN falls with the clock
+The reset test runs in Icarus from its all-X start and samples all 45 output bits 1 ns after EN falls with the clock
 still unknown, after two clocks, twice a cycle over a whole sequence and after EN falls again. The bench refuses a
 run in which the outputs were not all unknown at the start, and one in which the eight power-up seeds did not give
 eight different tokens.
