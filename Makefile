@@ -7,7 +7,7 @@ CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 SEGMENT_VVP := $(foreach channel,0 1 2,build/rtl/armos_seq_segment_$(channel).vvp)
 
-.PHONY: all deps rtl layout sequence sequence-whole logic test sim linearity plots flow clean
+.PHONY: all deps rtl layout sequence sequence-whole logic test sim linearity bad-inputs plots flow clean
 
 all: deps sequence
 
@@ -69,6 +69,12 @@ JOBS ?= $(shell nproc)
 linearity: deps rtl layout
 	python3 benches/linearity.py run --jobs $(JOBS)
 	python3 benches/linearity.py report
+
+# What each bad pad or out-of-range sensor returns, from 256-cycle channel runs at three corners, into
+# doc/bad_inputs.md with the host rules; 45 runs on two workers, not part of CI.
+BAD_INPUT_JOBS ?= 2
+bad-inputs: deps layout
+	python3 benches/bad_inputs.py --jobs $(BAD_INPUT_JOBS)
 
 # The datasheet's PNG plots, from fresh runs of the benches they show and the linearity runs; not part of CI.
 plots: deps rtl layout

@@ -56,10 +56,77 @@ def gain_error_pct(count, cycles, rref, rsens):
     return 100 * (count / (cycles * rref / rsens) - 1)
 
 
-def host_resistance(n0, next_count, nsns, rext):
-    """R = Rext*(NEXT-N0)/(NSNS-N0), as the host computes it."""
-    if nsns == n0:
-        raise MeasureError("the sensor count equals the open-input count, so R is undefined")
+# host rules
+# NEXT - N0 = K*(VREF/Rext)/Iref for a healthy part. Its window takes Iref from 11.76 to 16.89 uA, the extremes of
+# the crossing runs (high resistors at 85 C, low ones at -20 C), and widens that by 3 sigma of mismatch (4.7 % of
+# the count, the design review, finding 26) and two counts.
+HOST_VREF = 0.2
+HOST_REXT = 49.9e3
+IREF_LOWEST = 11.76e-6
+IREF_HIGHEST = 16.89e-6
+CALIBRATION_MISMATCH = 0.047
+CALIBRATION_MARGIN_COUNTS = 2
+# An open pad reads 0 +- 1 counts above N0, and 100 kOhm at least 261 of 2048.
+OPEN_COUNTS = 3
+COUNT_LIMIT = 4095
+
+VALID = "valid"
+INVALID_CALIBRATION = "invalid calibration"
+BELOW_RANGE = "below range"
+OPEN_OR_ABOVE_RANGE = "open or above range"
+
+
+class HostRejection(MeasureError):
+    """A sequence that the host must not turn into a resistance."""
+
+    def __init__(self, verdict, detail):
+        super().__init__(f"{verdict}: {detail}")
+        self.verdict = verdict
+
+
+def checked_cycles(cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasureError(f"the cycle count must be a positive integer, not {cycles!r}")
+    return int(cycles)
+
+
+def calibration_window(cycles):
+    """Lowest and highest NEXT - N0 of a healthy part at K cycles, rounded outward."""
+    cycles = checked_cycles(cycles)
+    low = cycles * HOST_VREF / HOST_REXT / IREF_HIGHEST * (1 - CALIBRATION_MISMATCH) - CALIBRATION_MARGIN_COUNTS
+    high = cycles * HOST_VREF / HOST_REXT / IREF_LOWEST * (1 + CALIBRATION_MISMATCH) + CALIBRATION_MARGIN_COUNTS
+    # At a few cycles the low end would reach zero and pass a zero or negative R.
+    return max(math.floor(low), 1), math.ceil(high)
+
+
+def host_verdict(n0, next_count, nsns, flags, cycles):
+    """The host's verdict on one sequence from its counts and its flags (OVR0, OVREXT, OVRSNS), tested in the
+    order invalid calibration, below range, open or above range."""
+    counts = (n0, next_count, nsns)
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or not 0 <= count <= COUNT_LIMIT:
+            raise MeasureError(f"a count must be an integer from 0 to {COUNT_LIMIT}, not {count!r}")
+    if len(flags) != 3 or any(flag not in (0, 1) for flag in flags):
+        raise MeasureError(f"the flags must be three values of 0 or 1, not {flags!r}")
+    low, high = calibration_window(cycles)
+    if flags[0] or flags[1] or not low <= next_count - n0 <= high:
+        return INVALID_CALIBRATION
+    if flags[2]:
+        return BELOW_RANGE
+    if nsns - n0 <= OPEN_COUNTS:
+        return OPEN_OR_ABOVE_RANGE
+    return VALID
+
+
+def host_resistance(n0, next_count, nsns, flags, cycles, rext):
+    """R = Rext*(NEXT-N0)/(NSNS-N0), as the host computes it from a sequence it accepts."""
+    if not 0 < rext < math.inf:
+        raise MeasureError(f"Rext must be a positive resistance, not {rext!r}")
+    verdict = host_verdict(n0, next_count, nsns, flags, cycles)
+    if verdict != VALID:
+        low, high = calibration_window(cycles)
+        raise HostRejection(verdict, f"N0 {n0}, NEXT {next_count}, NSNS {nsns}, flags {tuple(int(flag) for flag in flags)}"
+                                     f" at {cycles} cycles (NEXT - N0 from {low} to {high})")
     return rext * (next_count - n0) / (nsns - n0)
 
 
@@ -107,6 +174,30 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
+def integral_at(time, values, at):
+    """Integral of values from the first point to each of at, with values linear between points."""
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    step = time[index + 1] - time[index]
+    slope = (values[index + 1] - values[index]) / step
+    offset = at - time[index]
+    return charge[index] + offset * values[index] + offset**2 * slope / 2
+
+
+def window_average_max(time, values, window):
+    """Largest mean of values over a span of the given length, taken with the span starting at every point
+    and ending at every point of the run."""
+    if window <= 0:
+        raise MeasureError(f"the averaging window must be positive, not {window:g} s")
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"the run lasts {time[-1] - time[0]:g} s, less than the {window:g} s window")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise at every point")
+    starts = np.concatenate((time[time <= time[-1] - window], time[time >= time[0] + window] - window))
+    means = (integral_at(time, values, starts + window) - integral_at(time, values, starts)) / window
+    return float(np.max(means))
+
+
 def read_values(path):
     """Lines of 'name value', as a deck writes them with echo: {name: value}."""
     path = Path(path)
@@ -145,14 +236,28 @@ def channel(folder):
     cycle_ends = start + CLOCK_PERIOD * (np.arange(cycles) + 0.95)
     sum_error = sample(time, waves["sum_node"], cycle_ends) - sample(time, waves["vcm"], cycle_ends)
     rref = scalar(waves, "rref_ohm")
+    # SUM against VCM just before the integrator's reset is released, where the output source limit shows as a
+    # SUM pulled below VCM
+    reset_error = sample(time, waves["sum_node"], start - 2e-9) - sample(time, waves["vcm"], start - 2e-9)
     figures = {
         "n_counts": count,
+        "sum_reset_mv": 1e3 * float(reset_error[0]),
         "sum_dev_mv": 1e3 * float(np.max(np.abs(sum_error))),
         "vcm_dev_mv": 1e3 * float(np.ptp(waves["vcm"][(time >= start) & (time <= stop)])),
         "dump_dev_mv": 1e3 * largest_deviation(time, waves["dump"], waves["vcm"], start, stop),
     }
     if scalar(waves, "select_sensor") > 0.5:
         figures["gain_error_pct"] = gain_error_pct(count, cycles, rref, scalar(waves, "rsens_ohm"))
+    return figures
+
+
+def pad_short(folder):
+    """Supply current of a channel run with one pad shorted: its largest 1 us average and its peak over the
+    whole run, from the enable through the pad's settling and the count."""
+    waves = read_waves(folder / "supply.txt")
+    time, current = waves["time"], 1e6 * waves["idd"]
+    figures = {"idd_1us_max_ua": window_average_max(time, current, 1e-6), "idd_peak_ua": float(np.max(current))}
+    figures.update({name: value for name, value in channel(folder).items() if name in ("n_counts", "sum_reset_mv")})
     return figures
 
 
@@ -165,6 +270,7 @@ def crossings(time, values, level, rising):
 
 
 SELECTS = (("n0", "sel_open_level"), ("next", "sel_ext_level"), ("nsns", "sel_sns_level"))
+FLAGS = (("n0", "ovr0"), ("next", "ovrext"), ("nsns", "ovrsns"))
 
 
 def conversion_window(waves, select, threshold, must_fall=True):
@@ -201,9 +307,15 @@ def conversion_windows(waves, threshold):
 def read_sequence(folder, needs_ready=True):
     """The logic's counts and the bench's values of one sequence run, and its waveforms."""
     waves = read_values(folder / "sequence.txt")
-    missing = {"cycles", "ready", "n0", "next", "nsns", "rsens_value", "rext_value"} - set(waves)
+    missing = {"cycles", "ready", "n0", "next", "nsns", "rsens_value", "rext_value"} | {flag for _, flag in FLAGS}
+    missing -= set(waves)
     if missing:
         raise MeasureError(f"{folder.name}/sequence.txt lacks {', '.join(sorted(missing))}")
+    # The dac bridge shows an unknown output at half its swing.
+    for _, flag in FLAGS:
+        if min(abs(waves[flag]), abs(waves[flag] - 1)) > 0.05:
+            raise MeasureError(f"{folder.name}/sequence.txt: {flag} is {waves[flag]:g}, neither 0 nor 1")
+        waves[flag] = int(round(waves[flag]))
     if needs_ready and waves["ready"] < 0.5:
         raise MeasureError(f"READY never rose in {folder.name}")
     traces = read_waves(folder / "sequence_waves.txt")
@@ -214,10 +326,17 @@ def read_sequence(folder, needs_ready=True):
     return waves, traces
 
 
-def sequence_figures(counts, windows, cycles, rsens, rext):
-    resistance = host_resistance(counts["n0"], counts["next"], counts["nsns"], rext)
+def sequence_figures(counts, flags, windows, cycles, rsens, rext):
+    """Counts, flags and the host's verdict of one sequence, R only where the host accepts it, and the check of
+    the counts against the waveforms."""
+    values = (counts["n0"], counts["next"], counts["nsns"], tuple(flags[name] for name, _ in FLAGS), cycles)
     figures = {f"{name}_counts": counts[name] for name, _ in SELECTS}
-    figures.update({"r_ohm": resistance, "r_error_pct": 100 * (resistance / rsens - 1)})
+    figures.update({flag: flags[name] for name, flag in FLAGS})
+    valid = host_verdict(*values) == VALID
+    figures["host_valid"] = int(valid)
+    if valid:
+        resistance = host_resistance(*values, rext)
+        figures.update({"r_ohm": resistance, "r_error_pct": 100 * (resistance / rsens - 1)})
     figures.update({f"{name}_periods": windows[name][0] for name, _ in SELECTS})
     figures.update({f"{name}_wave_counts": windows[name][1] for name, _ in SELECTS})
     figures["period_miss"] = max(abs(windows[name][0] - cycles) for name, _ in SELECTS)
@@ -229,13 +348,16 @@ def sequence(folder):
     waves, traces = read_sequence(folder)
     windows = conversion_windows(traces, float(np.max(traces["clk_level"])) / 2)
     counts = {name: int(round(waves[name])) for name, _ in SELECTS}
-    return sequence_figures(counts, windows, int(round(waves["cycles"])), waves["rsens_value"], waves["rext_value"])
+    flags = {name: waves[flag] for name, flag in FLAGS}
+    return sequence_figures(counts, flags, windows, int(round(waves["cycles"])), waves["rsens_value"],
+                            waves["rext_value"])
 
 
 def sequence_segments(folders):
     """One sequence run as three segments, {channel: folder}, each converting its own channel first. Each count
-    comes from its own segment, the other selects must stay low there, and READY must rise after the sensor's."""
-    counts, windows, settings = {}, {}, []
+    and flag comes from its own segment, the other selects must stay low there, and READY must rise after the
+    sensor's."""
+    counts, flags, windows, settings = {}, {}, {}, []
     for name, select in SELECTS:
         if name not in folders:
             raise MeasureError(f"no segment for {name}")
@@ -246,11 +368,12 @@ def sequence_segments(folders):
                 raise MeasureError(f"{other} rose in the segment of {name}")
         windows[name] = conversion_window(traces, select, threshold, must_fall=name == "nsns")
         counts[name] = int(round(waves[name]))
+        flags[name] = waves[dict(FLAGS)[name]]
         settings.append((waves["cycles"], waves["rsens_value"], waves["rext_value"]))
     if len(set(settings)) != 1:
         raise MeasureError(f"the segments ran with different cycles or resistors: {settings}")
     cycles, rsens, rext = settings[0]
-    return sequence_figures(counts, windows, int(round(cycles)), rsens, rext)
+    return sequence_figures(counts, flags, windows, int(round(cycles)), rsens, rext)
 
 
 def first_rise(time, values, level):
@@ -317,7 +440,7 @@ def loop(folder):
     return {"pm_deg": margin, "ugf_khz": unity / 1e3, "loop_gain_db": 20 * math.log10(abs(gain[0]))}
 
 
-BENCHES = {"channel": channel, "sequence": sequence, "wakeup": wakeup, "startup": startup, "change": change, "loop": loop}
+BENCHES = {"channel": channel, "pad_short": pad_short, "sequence": sequence, "wakeup": wakeup, "startup": startup, "change": change, "loop": loop}
 
 
 def main(arguments):

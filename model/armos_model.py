@@ -2,6 +2,7 @@
 calibration, and the error and noise figures built on them."""
 
 import math
+import numbers
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
@@ -96,11 +97,86 @@ def open_count_floor(channel, cycles):
     return convert(low, low.input_current("open"), cycles)
 
 
-def calibrated_resistance(rext, n0, next_count, nsns):
-    """R = Rext (NEXT - N0) / (NSNS - N0), as the host computes it."""
-    n0, next_count, nsns = (np.asarray(value, dtype=float) for value in (n0, next_count, nsns))
-    if np.any(nsns == n0):
-        raise ModelError("the sensor count equals the open-input count, so R is undefined")
+# host rules
+
+VALID = "valid"
+INVALID_CALIBRATION = "invalid calibration"
+BELOW_RANGE = "below range"
+OPEN_OR_ABOVE_RANGE = "open or above range"
+# in the order the host tests them
+VERDICTS = (INVALID_CALIBRATION, BELOW_RANGE, OPEN_OR_ABOVE_RANGE, VALID)
+
+# A healthy part's NEXT - N0 is K (VREF/Rext)/Iref with Iref anywhere in its range at the crossings, widened by
+# 3 sigma of mismatch on the count and a margin of two counts
+HOST_VREF = 0.2
+HOST_REXT = 49.9e3
+IREF_RANGE = (11.76e-6, 16.89e-6)
+CALIBRATION_MISMATCH = 0.047
+CALIBRATION_MARGIN_COUNTS = 2
+OPEN_COUNTS = 3
+
+
+class HostRangeError(ModelError):
+    """A sequence that the host rejects, with its verdict."""
+
+    def __init__(self, verdict, message):
+        super().__init__(f"{verdict}: {message}")
+        self.verdict = verdict
+
+
+def checked_cycles(cycles):
+    if not isinstance(cycles, numbers.Integral) or isinstance(cycles, bool) or cycles < 1:
+        raise ModelError(f"the cycle count must be a positive integer ({cycles!r})")
+    return int(cycles)
+
+
+def checked_count(count, cycles, name):
+    if not isinstance(count, numbers.Integral) or isinstance(count, bool) or not 0 <= count <= checked_cycles(cycles):
+        raise ModelError(f"{name} must be an integer from 0 to {cycles} ({count!r})")
+    return int(count)
+
+
+def over_range_threshold(cycles):
+    """Smallest count of ones that raises the sequencer's over-range flag: 0.95 K, rounded up."""
+    return -(-95 * checked_cycles(cycles) // 100)
+
+
+def over_range(count, cycles):
+    return checked_count(count, cycles, "count") >= over_range_threshold(cycles)
+
+
+def calibration_window(cycles):
+    """Lowest and highest NEXT - N0 of a healthy part, with 3 sigma of mismatch and the margin, rounded outward."""
+    ideal = [checked_cycles(cycles) * HOST_VREF / HOST_REXT / iref for iref in IREF_RANGE]
+    low = math.floor(min(ideal) * (1 - CALIBRATION_MISMATCH)) - CALIBRATION_MARGIN_COUNTS
+    high = math.ceil(max(ideal) * (1 + CALIBRATION_MISMATCH)) + CALIBRATION_MARGIN_COUNTS
+    # A window reaching down to zero would pass a zero or negative R, which happens below about ten cycles.
+    return max(low, 1), high
+
+
+def host_verdict(n0, next_count, nsns, cycles):
+    """What the host makes of one sequence, tested in the order of VERDICTS."""
+    n0, next_count, nsns = (checked_count(count, cycles, name)
+                            for count, name in ((n0, "N0"), (next_count, "NEXT"), (nsns, "NSNS")))
+    low, high = calibration_window(cycles)
+    if over_range(n0, cycles) or over_range(next_count, cycles) or not low <= next_count - n0 <= high:
+        return INVALID_CALIBRATION
+    if over_range(nsns, cycles):
+        return BELOW_RANGE
+    if nsns - n0 <= OPEN_COUNTS:
+        return OPEN_OR_ABOVE_RANGE
+    return VALID
+
+
+def calibrated_resistance(rext, n0, next_count, nsns, cycles):
+    """R = Rext (NEXT - N0) / (NSNS - N0), as the host computes it from a sequence it accepts."""
+    if not isinstance(rext, numbers.Real) or not math.isfinite(rext) or rext <= 0:
+        raise ModelError(f"Rext must be a positive number ({rext!r})")
+    verdict = host_verdict(n0, next_count, nsns, cycles)
+    if verdict != VALID:
+        low, high = calibration_window(cycles)
+        raise HostRangeError(verdict, f"N0 {n0}, NEXT {next_count}, NSNS {nsns} of {cycles} cycles "
+                                      f"(NEXT - N0 from {low} to {high}, flags from {over_range_threshold(cycles)})")
     return rext * (next_count - n0) / (nsns - n0)
 
 
@@ -131,7 +207,8 @@ def calibration_sweep(channel, rext, resistances, cycles):
     next_count = convert(channel, channel.input_current("ext", rext), cycles)
     resistances = np.asarray(resistances, dtype=float)
     counts = convert(channel, channel.input_current("sensor", resistances), cycles)
-    return Calibration(n0, next_count, counts, resistances, calibrated_resistance(rext, n0, next_count, counts))
+    calibrated = np.array([calibrated_resistance(rext, n0, next_count, count, cycles) for count in counts])
+    return Calibration(n0, next_count, counts, resistances, calibrated)
 
 
 def straight_line(x, y):

@@ -65,24 +65,131 @@ def test_gain_error_rejects_zero_resistance():
         measure.gain_error_pct(184, 256, 0, 20000)
 
 
-def test_host_resistance_known_ratios():
-    # ideal counts for Rref 14.29 k and 2048 cycles, with the Iref/256 pedestal
-    def count(resistance):
-        return 2048 * (14290 / resistance + 1 / 256) if resistance else 8
+CLEAR = (0, 0, 0)
 
-    n0 = count(None)
-    for sensor in (20e3, 49.9e3, 100e3):
-        assert measure.host_resistance(n0, count(49.9e3), count(sensor), 49.9e3) == pytest.approx(sensor, rel=1e-12)
+
+def test_host_resistance_known_ratios():
+    # NEXT - N0 of 600 with the sensor at twice, equal to and half of it
+    for nsns, sensor in ((308, 99.8e3), (608, 49.9e3), (1208, 24.95e3)):
+        assert measure.host_resistance(8, 608, nsns, CLEAR, 2048, 49.9e3) == pytest.approx(sensor, rel=1e-12)
 
 
 def test_host_resistance_order_matters():
-    assert measure.host_resistance(8, 594, 1471, 49.9e3) == pytest.approx(49.9e3 * 586 / 1463)
-    assert measure.host_resistance(8, 1471, 594, 49.9e3) == pytest.approx(49.9e3 * 1463 / 586)
+    assert measure.host_resistance(8, 594, 1471, CLEAR, 2048, 49.9e3) == pytest.approx(49.9e3 * 586 / 1463)
+    # the sensor's and Rext's counts swapped put NEXT - N0 far outside its window
+    with pytest.raises(measure.HostRejection, match="invalid calibration"):
+        measure.host_resistance(8, 1471, 594, CLEAR, 2048, 49.9e3)
 
 
 def test_host_resistance_undefined():
+    with pytest.raises(measure.HostRejection, match="open or above range"):
+        measure.host_resistance(8, 594, 8, CLEAR, 2048, 49.9e3)
+
+
+# host verdicts
+
+@pytest.mark.parametrize("cycles,window", [(2048, (461, 733)), (256, (55, 94)), (16, (1, 8))])
+def test_calibration_window_known_answer(cycles, window):
+    # 2048*(0.2 V/49.9 kOhm) is 486.0 counts at 16.89 uA and 698.0 at 11.76 uA, then 4.7 % and 2 counts outward
+    assert measure.calibration_window(cycles) == window
+
+
+@pytest.mark.parametrize("cycles", [0, -256, 256.0, "256", True, None])
+def test_calibration_window_garbled_cycles_fail(cycles):
     with pytest.raises(measure.MeasureError):
-        measure.host_resistance(8, 594, 8, 49.9e3)
+        measure.calibration_window(cycles)
+
+
+@pytest.mark.parametrize("counts,flags,verdict", [
+    ((8, 594, 1471), CLEAR, measure.VALID),
+    ((8, 594, 301), CLEAR, measure.VALID),
+    # Rext shorted: NEXT saturates and raises its flag
+    ((8, 2047, 1471), (0, 1, 0), measure.INVALID_CALIBRATION),
+    # Rext open: NEXT - N0 of zero
+    ((8, 8, 1471), CLEAR, measure.INVALID_CALIBRATION),
+    # sensor shorted with the pad current limited: K - 3
+    ((8, 594, 2045), (0, 0, 1), measure.BELOW_RANGE),
+    # sensor open
+    ((8, 594, 9), CLEAR, measure.OPEN_OR_ABOVE_RANGE),
+    ((8, 594, 7), CLEAR, measure.OPEN_OR_ABOVE_RANGE),
+])
+def test_host_verdict_known_answers(counts, flags, verdict):
+    assert measure.host_verdict(*counts, flags, 2048) == verdict
+
+
+@pytest.mark.parametrize("counts,flags,verdict", [
+    # a bad calibration comes first, then the sensor's flag, then the open pad
+    ((8, 8, 2045), (0, 0, 1), measure.INVALID_CALIBRATION),
+    ((8, 2047, 9), (0, 1, 0), measure.INVALID_CALIBRATION),
+    ((8, 594, 8), (0, 0, 1), measure.BELOW_RANGE),
+])
+def test_host_verdict_order(counts, flags, verdict):
+    assert measure.host_verdict(*counts, flags, 2048) == verdict
+
+
+@pytest.mark.parametrize("flags", [(1, 0, 0), (0, 1, 0), (1, 1, 0), (1, 0, 1)])
+def test_host_verdict_flag_on_a_calibration_conversion(flags):
+    assert measure.host_verdict(8, 594, 1471, flags, 2048) == measure.INVALID_CALIBRATION
+
+
+@pytest.mark.parametrize("cycles,n0", [(2048, 8), (2048, 40), (256, 1), (256, 12)])
+def test_host_verdict_calibration_window_edges(cycles, n0):
+    low, high = measure.calibration_window(cycles)
+    nsns = n0 + 2 * low
+    expected = {low - 1: measure.INVALID_CALIBRATION, low: measure.VALID, high: measure.VALID,
+                high + 1: measure.INVALID_CALIBRATION}
+    assert {difference: measure.host_verdict(n0, n0 + difference, nsns, CLEAR, cycles)
+            for difference in expected} == expected
+
+
+@pytest.mark.parametrize("cycles,n0", [(2048, 8), (256, 1), (16, 1)])
+def test_host_verdict_open_edge(cycles, n0):
+    low, _ = measure.calibration_window(cycles)
+    verdicts = [measure.host_verdict(n0, n0 + low, n0 + difference, CLEAR, cycles) for difference in (-1, 0, 3, 4)]
+    assert verdicts == [measure.OPEN_OR_ABOVE_RANGE] * 3 + [measure.VALID]
+
+
+def test_host_resistance_is_never_negative_or_infinite():
+    accepted = 0
+    for nsns in range(0, 2049):
+        for flags in (CLEAR, (0, 0, 1)):
+            try:
+                resistance = measure.host_resistance(300, 900, nsns, flags, 2048, 49.9e3)
+            except measure.HostRejection as rejection:
+                assert rejection.verdict in (measure.BELOW_RANGE, measure.OPEN_OR_ABOVE_RANGE)
+                continue
+            assert 0 < resistance < math.inf
+            accepted += 1
+    assert accepted == 2048 - 303
+
+
+@pytest.mark.parametrize("rext", [0, -49.9e3, math.inf, math.nan])
+def test_host_resistance_rejects_a_bad_rext(rext):
+    with pytest.raises(measure.MeasureError):
+        measure.host_resistance(8, 594, 1471, CLEAR, 2048, rext)
+
+
+@pytest.mark.parametrize("verdict,counts,flags", [
+    (measure.INVALID_CALIBRATION, (8, 700, 1471), (1, 0, 0)),
+    (measure.BELOW_RANGE, (8, 594, 1946), (0, 0, 1)),
+    (measure.OPEN_OR_ABOVE_RANGE, (8, 594, 11), CLEAR),
+])
+def test_host_resistance_names_the_condition(verdict, counts, flags):
+    with pytest.raises(measure.HostRejection) as caught:
+        measure.host_resistance(*counts, flags, 2048, 49.9e3)
+    assert caught.value.verdict == verdict
+    assert str(caught.value).startswith(verdict)
+    assert isinstance(caught.value, measure.MeasureError)
+
+
+@pytest.mark.parametrize("counts,flags", [
+    ((-1, 594, 1471), CLEAR), ((8, 594, 4096), CLEAR), ((8, 594.5, 1471), CLEAR), ((8, None, 1471), CLEAR),
+    ((8, 594, 1471), (0, 2, 0)), ((8, 594, 1471), (0, 0.5, 0)), ((8, 594, 1471), (0, 0)),
+])
+def test_host_verdict_garbled_input_fails(counts, flags):
+    with pytest.raises(measure.MeasureError) as caught:
+        measure.host_verdict(*counts, flags, 2048)
+    assert not isinstance(caught.value, measure.HostRejection)
 
 
 # deviations and settling
@@ -240,26 +347,72 @@ def expected_ones(bits, lengths, settle=4, first_edge=5):
     return ones
 
 
-def write_sequence(path, counts, cycles=16, lengths=(16, 16, 16), bits=None, ready=1):
+def placed_bits(ones, lengths=(16, 16, 16), settle=4, first_edge=5, total=80):
+    """Bits with the given number of ones at the start of each conversion's window, and none elsewhere."""
+    bits, edge = [0] * total, first_edge
+    for count, length in zip(ones, lengths):
+        bits[edge + settle:edge + settle + count] = [1] * count
+        edge += settle + length
+    return bits
+
+
+def write_sequence(path, counts, cycles=16, lengths=(16, 16, 16), bits=None, ready=1, flags=(0, 0, 0), drop=()):
     bits = sequence_bits(80) if bits is None else bits
     columns, _ = sequence_traces(bits, lengths)
     write_waves(path / "sequence_waves.txt", columns)
     if counts is None:
         counts = expected_ones(bits, lengths)
-    write_values(path / "sequence.txt", {"cycles": cycles, "ready": ready, "n0": counts[0], "next": counts[1],
-                                         "nsns": counts[2], "rsens_value": 20e3, "rext_value": 49.9e3})
+    values = {"cycles": cycles, "ready": ready, "n0": counts[0], "next": counts[1], "nsns": counts[2],
+              "ovr0": flags[0], "ovrext": flags[1], "ovrsns": flags[2], "rsens_value": 20e3, "rext_value": 49.9e3}
+    write_values(path / "sequence.txt", {name: value for name, value in values.items() if name not in drop})
     return bits
 
 
 def test_sequence_bench_figures(tmp_path):
-    write_sequence(tmp_path, None)
+    # At 16 cycles NEXT - N0 may lie from 1 to 8.
+    write_sequence(tmp_path, None, bits=placed_bits((1, 6, 11)))
     figures = measure.sequence(tmp_path)
-    n0, next_count, nsns = (figures[f"{name}_counts"] for name in ("n0", "next", "nsns"))
-    assert figures["r_ohm"] == pytest.approx(49.9e3 * (next_count - n0) / (nsns - n0))
-    assert figures["r_error_pct"] == pytest.approx(100 * (49.9e3 * (next_count - n0) / (nsns - n0) / 20e3 - 1))
+    assert [figures[f"{name}_counts"] for name in ("n0", "next", "nsns")] == [1, 6, 11]
+    assert [figures[name] for name in ("ovr0", "ovrext", "ovrsns", "host_valid")] == [0, 0, 0, 1]
+    assert figures["r_ohm"] == pytest.approx(49.9e3 * 5 / 10)
+    assert figures["r_error_pct"] == pytest.approx(100 * (49.9e3 * 5 / 10 / 20e3 - 1))
     assert [figures[f"{name}_periods"] for name in ("n0", "next", "nsns")] == [16, 16, 16]
     assert figures["period_miss"] == 0
     assert figures["count_miss"] == 0
+
+
+def test_sequence_with_the_sensor_shorted_gives_figures(tmp_path):
+    write_sequence(tmp_path, None, bits=placed_bits((1, 6, 16)), flags=(0, 0, 1))
+    figures = measure.sequence(tmp_path)
+    assert [figures[name] for name in ("n0_counts", "next_counts", "nsns_counts")] == [1, 6, 16]
+    assert [figures[name] for name in ("ovr0", "ovrext", "ovrsns", "host_valid")] == [0, 0, 1, 0]
+    assert "r_ohm" not in figures and "r_error_pct" not in figures
+    assert figures["period_miss"] == 0 and figures["count_miss"] == 0
+
+
+@pytest.mark.parametrize("ones,flags", [((1, 6, 3), (0, 0, 0)), ((1, 6, 11), (0, 1, 0)), ((1, 10, 11), (0, 0, 0)),
+                                        ((1, 6, 11), (1, 0, 0))])
+def test_sequence_rejected_by_the_host_has_no_resistance(tmp_path, ones, flags):
+    write_sequence(tmp_path, None, bits=placed_bits(ones), flags=flags)
+    figures = measure.sequence(tmp_path)
+    assert figures["host_valid"] == 0
+    assert [figures[name] for name in ("ovr0", "ovrext", "ovrsns")] == list(flags)
+    assert "r_ohm" not in figures and "r_error_pct" not in figures
+
+
+@pytest.mark.parametrize("flag", ["ovr0", "ovrext", "ovrsns"])
+def test_sequence_without_a_flag_line_fails(tmp_path, flag):
+    write_sequence(tmp_path, None, bits=placed_bits((1, 6, 11)), drop=(flag,))
+    with pytest.raises(measure.MeasureError, match=flag):
+        measure.sequence(tmp_path)
+
+
+@pytest.mark.parametrize("level", [0.5, 2, -1])
+def test_sequence_with_an_unknown_flag_fails(tmp_path, level):
+    # the dac bridge shows an unknown output at half its swing
+    write_sequence(tmp_path, None, bits=placed_bits((1, 6, 11)), flags=(0, level, 0))
+    with pytest.raises(measure.MeasureError, match="ovrext"):
+        measure.sequence(tmp_path)
 
 
 def test_sequence_waveform_counts_known_answer(tmp_path):
@@ -382,17 +535,24 @@ def segment_traces(bits, channel, length, settle=4, first_edge=5, tail=3, vdd=1.
     return columns
 
 
-def write_segments(root, counts=None, lengths=(16, 16, 16), seed=5, rext=(49.9e3,) * 3):
-    """Three segment folders with random Q; counts default to the ones in each conversion."""
+def write_segments(root, counts=None, lengths=(16, 16, 16), seed=5, rext=(49.9e3,) * 3, placed=None,
+                   flags=(0, 0, 0)):
+    """Three segment folders with random Q, or with placed[c] ones at the start of each conversion; counts default
+    to the ones in each conversion. Each segment's own flag is flags[c], and the others are clear."""
     folders, ones = {}, []
     for position, (channel, length) in enumerate(zip(CHANNELS, lengths)):
-        bits = list(np.random.default_rng(seed + position).integers(0, 2, 40))
+        if placed is None:
+            bits = list(np.random.default_rng(seed + position).integers(0, 2, 40))
+        else:
+            bits = [0] * 9 + [1] * placed[position] + [0] * (31 - placed[position])
         folder = root / f"segment_{channel}"
         folder.mkdir()
         write_waves(folder / "sequence_waves.txt", segment_traces(bits, channel, length))
         ones.append(sum(bits[9:9 + length]))
         registers = {name: 0 for name in CHANNELS}
         registers[channel] = ones[-1] if counts is None else counts[position]
+        registers.update({flag: 0 for _, flag in measure.FLAGS})
+        registers[dict(measure.FLAGS)[channel]] = flags[position]
         write_values(folder / "sequence.txt", {"cycles": 16, "ready": int(channel == "nsns"), **registers,
                                                "rsens_value": 20e3, "rext_value": rext[position]})
         folders[channel] = folder
@@ -400,13 +560,41 @@ def write_segments(root, counts=None, lengths=(16, 16, 16), seed=5, rext=(49.9e3
 
 
 def test_segments_known_answer(tmp_path):
-    folders, ones = write_segments(tmp_path)
+    folders, ones = write_segments(tmp_path, placed=(2, 9, 14))
     figures = measure.sequence_segments(folders)
+    assert ones == [2, 9, 14]
     assert [figures[f"{name}_counts"] for name in CHANNELS] == ones
     assert [figures[f"{name}_wave_counts"] for name in CHANNELS] == ones
     assert [figures[f"{name}_periods"] for name in CHANNELS] == [16, 16, 16]
-    assert figures["r_ohm"] == pytest.approx(49.9e3 * (ones[1] - ones[0]) / (ones[2] - ones[0]))
+    assert figures["host_valid"] == 1
+    assert figures["r_ohm"] == pytest.approx(49.9e3 * 7 / 12)
     assert figures["period_miss"] == 0 and figures["count_miss"] == 0
+
+
+@pytest.mark.parametrize("flags", [(1, 0, 0), (0, 1, 0), (0, 0, 1)])
+def test_segments_take_each_flag_from_its_own_segment(tmp_path, flags):
+    folders, _ = write_segments(tmp_path, placed=(2, 9, 14), flags=flags)
+    figures = measure.sequence_segments(folders)
+    assert [figures[flag] for _, flag in measure.FLAGS] == list(flags)
+    assert figures["host_valid"] == 0 and "r_ohm" not in figures
+
+
+def test_segments_ignore_a_flag_outside_its_own_segment(tmp_path):
+    folders, _ = write_segments(tmp_path, placed=(2, 9, 14))
+    values = measure.read_values(folders["n0"] / "sequence.txt")
+    values["ovrsns"] = 1
+    write_values(folders["n0"] / "sequence.txt", values)
+    figures = measure.sequence_segments(folders)
+    assert figures["ovrsns"] == 0 and figures["host_valid"] == 1
+
+
+def test_segment_without_a_flag_line_fails(tmp_path):
+    folders, _ = write_segments(tmp_path, placed=(2, 9, 14))
+    values = measure.read_values(folders["next"] / "sequence.txt")
+    del values["ovr0"]
+    write_values(folders["next"] / "sequence.txt", values)
+    with pytest.raises(measure.MeasureError, match="ovr0"):
+        measure.sequence_segments(folders)
 
 
 def test_segment_ends_at_the_next_reset(tmp_path):
@@ -482,9 +670,11 @@ def test_segment_missing_fails(tmp_path):
 def test_channel_bench_figures(tmp_path):
     bits = ([1] * 5 + [0] * 2) * 36 + [1] * 4
     start = 14.1e-6
-    time, q = latch_wave(bits, start, points=20)
+    # one cycle of reset before the count, with SUM pulled 3 mV under VCM
+    time, q = latch_wave([0] + bits, start - PERIOD, points=20)
     vcm = np.full_like(time, 0.9)
     summing = vcm.copy()
+    summing[time <= start] -= 0.003
     summing[(time > start + 10.5 * PERIOD) & (time < start + 11.5 * PERIOD)] += 0.004
     dump = vcm - 0.002
     write_waves(tmp_path / "channel.txt", {
@@ -495,7 +685,21 @@ def test_channel_bench_figures(tmp_path):
     assert figures["n_counts"] == sum(bits)
     assert figures["sum_dev_mv"] == pytest.approx(4, abs=1e-6)
     assert figures["dump_dev_mv"] == pytest.approx(2, abs=1e-6)
+    assert figures["sum_reset_mv"] == pytest.approx(-3, abs=1e-6)
     assert figures["gain_error_pct"] == pytest.approx(measure.gain_error_pct(sum(bits), 256, 14290, 20e3))
+
+
+def test_channel_bench_needs_the_reset_before_the_count(tmp_path):
+    bits = [1, 0] * 128
+    start = 14.1e-6
+    time, q = latch_wave(bits, start, points=20)
+    vcm = np.full_like(time, 0.9)
+    write_waves(tmp_path / "channel.txt", {
+        "time": time, "q": q, "sum_node": vcm, "vcm": vcm, "dump": vcm, "vdda_level": np.full_like(time, 1.8),
+        "t_count": np.full_like(time, start), "cycles": np.full_like(time, 256), "rref_ohm": np.full_like(time, 14290),
+        "rsens_ohm": np.full_like(time, 20e3), "select_sensor": np.ones_like(time)})
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.channel(tmp_path)
 
 
 def test_command_line_reports_a_missing_file(tmp_path):
@@ -571,3 +775,84 @@ def test_channel_change_takes_the_slower_change(tmp_path, taus):
     assert figures["t_open_to_ext_us"] == pytest.approx(1e6 * taus[0] * math.log(2000), rel=2e-3)
     assert figures["t_ext_to_sns_us"] == pytest.approx(1e6 * taus[1] * math.log(2000), rel=2e-3)
     assert figures["t_change_us"] == pytest.approx(math.log(2000), rel=2e-3)
+
+
+# supply current of the shorted-pad benches
+
+def pulse_current(time, base, pulses):
+    current = np.full_like(time, base)
+    for start, width, height in pulses:
+        current[(time >= start) & (time < start + width)] = height
+    return current
+
+
+def test_window_average_of_a_pulse():
+    time = np.linspace(0, 20e-6, 20001)
+    current = pulse_current(time, 50e-6, [(8e-6, 0.5e-6, 150e-6)])
+    assert measure.window_average_max(time, current, 1e-6) == pytest.approx(100e-6, rel=2e-3)
+
+
+def test_window_average_on_uneven_steps():
+    coarse = np.linspace(0, 8e-6, 9)
+    fine = np.linspace(8e-6, 12e-6, 4001)[1:]
+    time = np.concatenate((coarse, fine, np.linspace(12e-6, 20e-6, 9)[1:]))
+    current = pulse_current(time, 50e-6, [(9e-6, 0.25e-6, 450e-6)])
+    assert measure.window_average_max(time, current, 1e-6) == pytest.approx(150e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [(120e-6, 300e-6), (300e-6, 120e-6)])
+def test_window_average_takes_the_larger_burst_in_either_order(order):
+    time = np.linspace(0, 20e-6, 20001)
+    current = pulse_current(time, 40e-6, [(4e-6, 1e-6, order[0]), (14e-6, 1e-6, order[1])])
+    assert measure.window_average_max(time, current, 1e-6) == pytest.approx(300e-6, rel=2e-3)
+
+
+def test_window_average_needs_a_run_longer_than_the_window():
+    time = np.linspace(0, 0.5e-6, 101)
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.window_average_max(time, np.ones_like(time), 1e-6)
+
+
+def test_window_average_needs_rising_time():
+    time = np.array([0, 1e-6, 1e-6, 2e-6, 3e-6])
+    with pytest.raises(measure.MeasureError, match="time"):
+        measure.window_average_max(time, np.ones_like(time), 1e-6)
+
+
+def write_pad_run(folder, current_time, current):
+    bits = [1] * 64
+    start = 13e-6
+    time, q = latch_wave([0] + bits, start - PERIOD, points=20)
+    vcm = np.full_like(time, 0.9)
+    write_waves(folder / "channel.txt", {
+        "time": time, "q": q, "sum_node": vcm - 0.7 * (time <= start), "vcm": vcm, "dump": vcm,
+        "vdda_level": np.full_like(time, 1.98), "t_count": np.full_like(time, start), "cycles": np.full_like(time, 64),
+        "rref_ohm": np.full_like(time, 14290), "rsens_ohm": np.ones_like(time), "select_sensor": np.ones_like(time)})
+    write_waves(folder / "supply.txt", {"time": current_time, "idd": current})
+
+
+def test_pad_short_figures(tmp_path):
+    time = np.linspace(0, 26e-6, 26001)
+    current = pulse_current(time, 70e-6, [(0, 13e-6, 92e-6), (13e-6, 50e-9, 400e-6)])
+    write_pad_run(tmp_path, time, current)
+    figures = measure.pad_short(tmp_path)
+    assert figures["idd_1us_max_ua"] == pytest.approx(92 * 0.95 + 400 * 0.05, rel=5e-3)
+    assert figures["idd_peak_ua"] == pytest.approx(400)
+    assert figures["n_counts"] == 64
+    assert figures["sum_reset_mv"] == pytest.approx(-700, abs=1e-6)
+
+
+def test_pad_short_needs_the_supply_file(tmp_path):
+    time = np.linspace(0, 26e-6, 2601)
+    write_pad_run(tmp_path, time, np.full_like(time, 70e-6))
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.pad_short(tmp_path)
+
+
+def test_pad_short_rejects_a_garbled_supply_file(tmp_path):
+    time = np.linspace(0, 26e-6, 2601)
+    write_pad_run(tmp_path, time, np.full_like(time, 70e-6))
+    (tmp_path / "supply.txt").write_text("time idd\n0 1e-5\n1e-6 x\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.pad_short(tmp_path)

@@ -21,16 +21,20 @@ IDEAL = model.Channel(period=200e-9, cint=9e-12, iref=IREF, feedback_low=0.0, pe
 
 # calibration arithmetic
 
+# puts NEXT - N0 = 100 inside the calibration window (65 to 110)
+ROUND_CYCLES = 300
+
+
 def test_exact_counts_give_the_exact_resistance():
-    assert model.calibrated_resistance(50e3, 10, 110, 210) == pytest.approx(25e3, rel=1e-12)
-    assert model.calibrated_resistance(49.9e3, 8, 594, 1471) == pytest.approx(49.9e3 * 586 / 1463, rel=1e-12)
+    assert model.calibrated_resistance(50e3, 10, 110, 210, ROUND_CYCLES) == pytest.approx(25e3, rel=1e-12)
+    assert model.calibrated_resistance(49.9e3, 8, 594, 1471, 2048) == pytest.approx(49.9e3 * 586 / 1463, rel=1e-12)
 
 
 def test_one_count_off_moves_r_by_the_right_amount_and_sign():
-    nominal = model.calibrated_resistance(50e3, 10, 110, 210)
-    open_high = model.calibrated_resistance(50e3, 11, 110, 210)
-    ext_high = model.calibrated_resistance(50e3, 10, 111, 210)
-    sensor_high = model.calibrated_resistance(50e3, 10, 110, 211)
+    nominal = model.calibrated_resistance(50e3, 10, 110, 210, ROUND_CYCLES)
+    open_high = model.calibrated_resistance(50e3, 11, 110, 210, ROUND_CYCLES)
+    ext_high = model.calibrated_resistance(50e3, 10, 111, 210, ROUND_CYCLES)
+    sensor_high = model.calibrated_resistance(50e3, 10, 110, 211, ROUND_CYCLES)
     assert open_high == pytest.approx(50e3 * 99 / 199, rel=1e-12) and open_high < nominal
     assert ext_high == pytest.approx(50e3 * 101 / 200, rel=1e-12) and ext_high > nominal
     assert sensor_high == pytest.approx(50e3 * 100 / 201, rel=1e-12) and sensor_high < nominal
@@ -38,7 +42,120 @@ def test_one_count_off_moves_r_by_the_right_amount_and_sign():
 
 def test_sensor_count_equal_to_open_count_fails():
     with pytest.raises(model.ModelError):
-        model.calibrated_resistance(50e3, 10, 110, 10)
+        model.calibrated_resistance(50e3, 10, 110, 10, ROUND_CYCLES)
+
+
+# host rules
+
+# healthy sequences at 20 kOhm: N0, NEXT and NSNS near the typical counts
+HEALTHY = {256: (2, 75, 186), 2048: (8, 594, 1471)}
+
+
+def test_windows_and_flag_thresholds_known_answers():
+    assert model.calibration_window(256) == (55, 94)
+    assert model.calibration_window(2048) == (461, 733)
+    assert model.calibration_window(ROUND_CYCLES) == (65, 110)
+    assert model.over_range_threshold(256) == 244
+    assert model.over_range_threshold(2048) == 1946
+    assert model.over_range_threshold(20) == 19
+
+
+def test_window_never_reaches_zero():
+    assert model.calibration_window(4)[0] == 1
+
+
+@pytest.mark.parametrize("cycles, resistance", [(256, 19797.28), (2048, 19987.29)])
+def test_healthy_sequence_reads_its_resistance(cycles, resistance):
+    n0, next_count, nsns = HEALTHY[cycles]
+    assert model.host_verdict(n0, next_count, nsns, cycles) == model.VALID
+    assert model.calibrated_resistance(49.9e3, n0, next_count, nsns, cycles) == pytest.approx(resistance, rel=1e-6)
+
+
+@pytest.mark.parametrize("cycles", [256, 2048])
+def test_calibration_window_edges(cycles):
+    n0, _, nsns = HEALTHY[cycles]
+    low, high = model.calibration_window(cycles)
+    assert model.host_verdict(n0, n0 + low - 1, nsns, cycles) == model.INVALID_CALIBRATION
+    assert model.host_verdict(n0, n0 + low, nsns, cycles) == model.VALID
+    assert model.host_verdict(n0, n0 + high, nsns, cycles) == model.VALID
+    assert model.host_verdict(n0, n0 + high + 1, nsns, cycles) == model.INVALID_CALIBRATION
+
+
+@pytest.mark.parametrize("cycles", [256, 2048])
+def test_sensor_flag_edge_is_below_range(cycles):
+    n0, next_count, _ = HEALTHY[cycles]
+    threshold = model.over_range_threshold(cycles)
+    assert not model.over_range(threshold - 1, cycles) and model.over_range(threshold, cycles)
+    assert model.host_verdict(n0, next_count, threshold - 1, cycles) == model.VALID
+    assert model.host_verdict(n0, next_count, threshold, cycles) == model.BELOW_RANGE
+    assert model.host_verdict(n0, next_count, cycles, cycles) == model.BELOW_RANGE
+
+
+@pytest.mark.parametrize("cycles", [256, 2048])
+def test_open_edge_is_three_counts_above_n0(cycles):
+    n0, next_count, _ = HEALTHY[cycles]
+    assert model.host_verdict(n0, next_count, n0 + 4, cycles) == model.VALID
+    assert model.host_verdict(n0, next_count, n0 + 3, cycles) == model.OPEN_OR_ABOVE_RANGE
+    assert model.host_verdict(n0, next_count, n0, cycles) == model.OPEN_OR_ABOVE_RANGE
+    assert model.host_verdict(n0, next_count, n0 - 1, cycles) == model.OPEN_OR_ABOVE_RANGE
+
+
+@pytest.mark.parametrize("cycles", [256, 2048])
+def test_flagged_calibration_counts_are_invalid(cycles):
+    n0, next_count, nsns = HEALTHY[cycles]
+    threshold = model.over_range_threshold(cycles)
+    assert model.host_verdict(threshold, cycles, nsns, cycles) == model.INVALID_CALIBRATION
+    assert model.host_verdict(n0, threshold, nsns, cycles) == model.INVALID_CALIBRATION
+
+
+@pytest.mark.parametrize("cycles", [256, 2048])
+def test_invalid_calibration_is_judged_before_the_sensor(cycles):
+    # REXT shorted or open, each with a sensor shorted or open
+    n0, _, _ = HEALTHY[cycles]
+    for next_count in (cycles - 1, n0):
+        for nsns in (cycles - 1, n0):
+            assert model.host_verdict(n0, next_count, nsns, cycles) == model.INVALID_CALIBRATION
+    # one rule alone
+    _, next_count, _ = HEALTHY[cycles]
+    assert model.host_verdict(n0, next_count, cycles - 1, cycles) == model.BELOW_RANGE
+    assert model.host_verdict(n0, next_count, n0, cycles) == model.OPEN_OR_ABOVE_RANGE
+
+
+def test_sensor_below_n0_no_longer_gives_a_negative_r():
+    with pytest.raises(model.HostRangeError) as raised:
+        model.calibrated_resistance(50e3, 10, 110, 8, ROUND_CYCLES)
+    assert raised.value.verdict == model.OPEN_OR_ABOVE_RANGE
+
+
+@pytest.mark.parametrize("cycles", [256, 2048])
+def test_every_sensor_count_gives_a_positive_finite_r_or_a_verdict(cycles):
+    n0, next_count, _ = HEALTHY[cycles]
+    verdicts = set()
+    for nsns in range(cycles + 1):
+        try:
+            resistance = model.calibrated_resistance(49.9e3, n0, next_count, nsns, cycles)
+        except model.HostRangeError as error:
+            verdicts.add(error.verdict)
+        else:
+            assert 0 < resistance < math.inf
+            verdicts.add(model.VALID)
+    assert verdicts == {model.VALID, model.BELOW_RANGE, model.OPEN_OR_ABOVE_RANGE}
+
+
+@pytest.mark.parametrize("arguments", [(49.9e3, 2, 75, 257, 256), (49.9e3, -1, 75, 186, 256),
+                                       (49.9e3, 2, 75.5, 186, 256), (49.9e3, 2, None, 186, 256),
+                                       (49.9e3, 2, 75, 186, 0), (49.9e3, 2, 75, 186, 256.0),
+                                       (-49.9e3, 2, 75, 186, 256), (math.nan, 2, 75, 186, 256)])
+def test_garbled_host_input_fails(arguments):
+    with pytest.raises(model.ModelError):
+        model.calibrated_resistance(*arguments)
+
+
+def test_sweep_past_the_range_fails():
+    channel = replace(IDEAL, pedestal=IREF / 256)
+    with pytest.raises(model.HostRangeError) as raised:
+        model.calibration_sweep(channel, 49.9e3, [20e3, 10e3], 256)
+    assert raised.value.verdict == model.BELOW_RANGE
 
 
 # conversions
