@@ -134,3 +134,74 @@ its clock, selects and Q saved. These findings were fixed or are still open as t
      - ``.options xtrtol=7`` restores the default of every other bench (doc/failures_sequence.md). The
        sequence's limit is 60 minutes, and CI's total CPU time is printed at the end of every run.
      - CI on a fresh clone, times in the README.
+
+Review of the drawn channel: bad pads and out-of-range sensors
+--------------------------------------------------------------
+
+The fully drawn channel was read for faults at limits, errors and mode changes, with short channel benches at tt
+and 256-cycle counts of out-of-range sensors at the three corners. The plan's fix, a section on bad pads, was then
+reviewed by reading and arithmetic before any design work. Findings 23 to 25 come from the first review and 26 to
+30 from the second. Figures are from extracted cells unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A shorted pad during its own SETTLE. The integrator, in unity gain through its reset switch, sources
+       whatever the cascode pulls, so VDDA averaged 406 uA over 1 us at tt, 283 uA at ss and 530 uA at ff, with
+       peaks up to 1.01 mA (benches ``pad_short_sns`` and ``pad_short_ext`` on the cells before the fix).
+     - serious
+     - While INT_RST is high the integrator's output PMOS takes its current through a copy of the PMOS bias unit
+       at 1.25 Iref, and a bypass switch gives back the full drive for the count. The same benches now give
+       92.2, 80.2 and 107.6 uA, peaks 430, 280 and 608 uA (integrator failure notes).
+     - Rows pad_short_sns_ua and pad_short_ext_ua (at most 110 uA over every 1 us, every corner), and the
+       planted fault integ_limit_bypass_on_reset_bar (413 uA at ff when the bypass follows reset_bar).
+   * - A shorted REXT pad gives NEXT = K − 1, and the host then reads sensors of 20 to about 29 kOhm as valid
+       values of 69 to 100 kOhm. A REXT bridged to SNS reads 49.9 kOhm for every sensor.
+     - serious
+     - A validity window on NEXT − N0 and an over-range flag for each conversion, both in the datasheet's host
+       rules.
+     - The bad-input table in the datasheet, from channel runs at three corners (doc/bad_inputs.md), and the
+       host rules' tests in tests/test_measure.py and tests/test_model.py.
+   * - Out-of-range codes are undefined. A short reads K − 1, not K, and an open sensor or a missing REXT gives a
+       difference of 0 ± 1, so the host's formula returned an undefined or negative R.
+     - minor
+     - Three conditions, each with its count window: below range, open or above range, and invalid calibration.
+       host_resistance in benches/measure.py and calibrated_resistance in the model name the condition and never
+       return a negative or infinite R.
+     - tests/test_measure.py, tests/test_model.py and tests/test_host_rules.py, which compares the two
+       implementations on every boundary at K = 256 and 2048.
+   * - A calibration window of 500 to 675 counts rejects healthy parts at the crossings.
+     - serious
+     - The window comes from the whole Iref range at the crossings (11.76 to 16.89 uA), 3 sigma of mismatch and
+       ±2 counts, rounded outward: 461 to 733 at K = 2048 and 55 to 94 at K = 256. The datasheet says which
+       REXT–SNS bridges it lets through.
+     - The host rules' tests, and the bad-input table.
+   * - With an always-on source limit a shorted sensor reads K − 3, which a flag at "within two of K" misses.
+     - serious
+     - The flag is set at a count of at least 0.95·K. The limit built here acts only while INT_RST is high, so
+       a short still reads K − 1 (255 of 256 at every corner), and the flag catches either.
+     - Bench ``logic`` at CYCLES of 39, 256 and 2048 (counts one under the threshold, at it, at CYCLES and at
+       0 in each channel), and bench ``sequence256_short`` with row short_sensor_flag: N0 1, NEXT 74, NSNS 255
+       with OVRSNS set and READY high at tt.
+   * - In the second-order mode a healthy part in SETTLE already draws close to 110 uA.
+     - serious
+     - The shorted-pad bound is stated per mode. The first-order rows hold 110 uA. The second-order mode is not
+       built yet, and its bound is set when it is.
+     - Rows pad_short_sns_ua and pad_short_ext_ua in first order. The second-order mode is later work, not built.
+   * - In the second-order mode a flag taken from the reported count fires on every conversion and misses the
+       overload band.
+     - serious
+     - The flag comes from the count of ones, which armos_seq keeps apart from the reported count. The
+       second-order threshold of 0.72·K comes with that mode.
+     - Bench ``logic`` in first order. The second-order mode is later work, not built.
+   * - A clamp on the drive amplifier's output cannot both pass 10 uA at 0.2 V and bound a short, because the
+       cascode is in weak inversion.
+     - serious
+     - The limit acts on the integrator's current, not on the cascode's gate.
+     - Rows pad_short_sns_ua and pad_short_ext_ua, and row sum_reset_mv, which shows SUM within 10 mV of VCM at
+       the end of SETTLE with 20 kOhm at every corner (the limit out of the way).

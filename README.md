@@ -70,6 +70,23 @@ Each row gives the worst value over the corners it is held at, and the margin is
 | core: channel_change_us, settling after a channel change | ≤ 12.8 µs | 5.71 µs | ss (tt 4.15, ff 4.29) | extracted | 7.1 µs |
 | core: comp_decide_ns, decision time at 1 mV | ≤ 5 ns | 4.13 ns | ss (tt 2.47, ff 1.76) | extracted | 0.87 ns |
 
+Since that run the integrator gained its output source limit and the sequencer its over-range flags. The rows
+that the change could move were run again on the extracted cells at every corner, on the tree committed as
+5dc7284: integ_pm_deg 62.1° at ff (tt 71.9, ss 83.0), powerdown_na 10.3 nA, sum_excursion_mv 9.40 mV and
+sum_excursion_ff_1v62_mv 9.03 mV at ff. The logic bench gave 0 failures and 0 unknown outputs at CYCLES of 39,
+256 and 2048, and the flow 18.537 ns of setup and 0.110 ns of hold slack with no violations, on the tree
+committed as c0052b8. The rows of bad pads are these, from runs on the same trees:
+
+| Row (own) | Limit | Worst | Where (other corners) | Source |
+|---|---|---|---|---|
+| pad_short_sns_ua: VDDA over any 1 µs, sensor pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted |
+| pad_short_ext_ua: the same, REXT pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted |
+| sum_reset_mv: SUM against VCM at the end of SETTLE, 20 kOhm | ±10 mV | +0.40 mV | ff (tt −0.25, ss −0.19) | extracted |
+| short_sensor_flag: OVRSNS of a 256-cycle sequence with the sensor shorted | 1 | 1 (N0 1, NEXT 74, NSNS 255, READY) | tt | extracted, co-simulated logic |
+
+Before the limit the same pad benches gave 405.7, 282.6 and 529.9 µA (tt, ss, ff). What the host reads from each
+bad input is in the datasheet's section on bad inputs.
+
 The datasheet (doc/datasheet.md) has every figure at each corner, the wake-up timing and the main curves. The
 crossings of process, supply, temperature and passives are in doc/crossings.md, and the drawn cells' figures
 beside their schematics in doc/extracted.md.
@@ -115,7 +132,9 @@ wall time is that of one conversion. In the CI run its segments took 1589, 1850 
 minutes of wall time beside the other runs, against the bench's limit of 110 minutes. The uninterrupted run
 stays available as `make sequence-whole`. The 33 runs of the 20 kOhm channel bench (three corners and ten
 mismatch samples at each, about 5 minutes each here) are the largest share of the CPU time, followed by the
-sequence's 88 minutes and the four open-input runs at 1 ns steps (about 14 minutes each).
+sequence's 88 minutes and the four open-input runs at 1 ns steps (about 14 minutes each). The benches of bad
+pads add about 35 CPU minutes: the six shorted-pad runs take about a minute and a half each, their planted fault
+as long again, and the shorted-sensor sequence took 982 s at tt when run alone, against its limit of 45 minutes.
 
 ## Layout
 
@@ -127,7 +146,7 @@ says. The analog top (cells/armos_channel.sp) is still a netlist with estimated 
 |---|---|---|
 | armos_vtoi | mirror input and outputs in a common-centroid array of 6/8 units with dummy columns, Rref's 1.41 µm units interleaved with the cascode-bias units and dummies at both ends, input pair as a common-centroid quad | 11,672 µm² |
 | armos_fbsw | steering pair and regulator pair as common-centroid quads, a VSSA wall between the regulator's hold node and the switching gates | 5,655 µm² |
-| armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, Cint as five 30 µm MIM units with the bottom plate on OUT and the reset switch beside them | 16,272 µm² |
+| armos_integ | input pair as a common-centroid quad, fold sources, cascodes and mirror interdigitated, the output source limit of ten bias units beside the output PMOS, Cint as five 30 µm MIM units with the bottom plate on OUT and the reset switch beside them | 16,651 µm² |
 | armos_drive_amp | input pair as four units a side in an ABBABAAB row with end dummies, each in an n-well of its own, the degeneration resistors as interleaved segments, the stacked load mirror interdigitated, Cc as three MIM units over the pair | 10,509 µm² |
 | armos_chsel | the three cascodes identical and side by side in one orientation, each split in two fingers with SUM on the shared middle drain, SNS and REXT on 2 µm straps whose far ends also feed the Kelvin sense switches | 982 µm² |
 | armos_comp | input pair common-centroid in one row around the regeneration pair, the regeneration pairs, precharge devices and isolation inverters mirror-symmetric about the axis, the clock on the top track | 818 µm² |
@@ -170,7 +189,9 @@ commands work with a Debian python3, which refuses pip installs into its own sit
 make target, and so for the bench scripts that signoff starts.
 
 `make sim BENCH=wakeup CORNER=ss_n20C_1v62` runs one bench at one corner while designing, and `make sequence-whole`
-runs the 2048-cycle sequence as one uninterrupted transient. `make flow` takes the
+runs the 2048-cycle sequence as one uninterrupted transient. `make bad-inputs` runs the 45 channel conversions of
+the datasheet's bad-input table (benches/bad_inputs.py, about an hour on five workers here) and writes
+doc/bad_inputs.md. `make flow` takes the
 sequencer through the stock OpenROAD flow on sky130hd (flow/run.sh, two to six minutes on one thread) and prints
 the worst setup and hold slacks over the slow and fast corners and the routing and antenna violations. The flow
 bench of signoff/armos.toml runs the same script. `make logic` runs the sequencer's testbench and reset test

@@ -182,3 +182,28 @@ ce51874, every cell extracted.
 The mirror's gate now carries twice the gate area, which the loop does not see, since the follower's drain is
 outside the V-to-I loop. Iref moved by under 1 % at ss and ff, which fits the head being a smaller share of each
 Rref unit, since head and body have their own corners and temperature coefficients.
+
+## Integrator with its output source limit
+
+armos_integ gained a limit on its output source while INT_RST is high: ten units of the PMOS bias device (40/2 in
+five fingers) in series with the output PMOS, a 4/0.15 bypass that closes for the count, and an inverter on VDDA
+that drives it. The devices sit in the PMOS signal row beside the output stage, and the cell grew from 16,272 to
+16,651 µm². The figures below come from `signoff sim signoff/armos.toml pad_short_sns pad_short_ext --corner
+tt_027C_1v80,ss_n20C_1v62,ff_085C_1v98` and `signoff sim signoff/armos.toml integ_loop powerdown` with every cell
+extracted, on the tree that was committed as 5dc7284. The cell without the limit is the one of e794994, run with the
+same benches. The schematic figure is from the same bench with `--schematic`.
+
+| Figure | Corner | Without the limit, extracted | Schematic | Extracted |
+|---|---|---|---|---|
+| VDDA, largest 1 µs average, sensor pad shorted | tt | 405.7 µA | | 92.2 µA |
+| | ss | 282.6 µA | | 80.2 µA |
+| | ff | 529.9 µA | 106.2 µA | 107.6 µA |
+| VDDA peak, sensor pad shorted | ff | 1011 µA | 579 µA | 608 µA |
+| loop phase margin | tt | 72.1° | | 71.9° |
+| | ss | 83.1° | | 83.0° |
+| | ff | 62.6° | | 62.1° |
+| power-down current | ff | 10.3 nA | | 10.3 nA |
+
+The REXT pad gives the same currents to within 0.01 µA, as the three cascodes of armos_chsel are drawn alike. The
+bypass adds about 1 kOhm under the output PMOS in the count, which cost 0.5° of margin at ff. The loop figures
+without the limit are those of the CI run of 3298138.
