@@ -195,20 +195,36 @@ class Calibration:
     sensor_counts: np.ndarray
     resistance: np.ndarray
     calibrated: np.ndarray
+    verdicts: tuple
+
+    @property
+    def rejected(self):
+        """Number of sweep points that the host's rules reject."""
+        return sum(verdict != VALID for verdict in self.verdicts)
 
     @property
     def error(self):
         return self.calibrated / self.resistance - 1
 
 
+def ratio_resistance(rext, n0, next_count, nsns):
+    """Rext (NEXT - N0) / (NSNS - N0) for counts of the model's own sweep, before the host's rules."""
+    n0, next_count, nsns = (np.asarray(value, dtype=float) for value in (n0, next_count, nsns))
+    if np.any(nsns == n0):
+        raise ModelError("a sensor count equals the open-input count, so the ratio is undefined")
+    return rext * (next_count - n0) / (nsns - n0)
+
+
 def calibration_sweep(channel, rext, resistances, cycles):
-    """Wake-up sequence over a sweep of sensors: N0, NEXT and each sensor's count, then the host's R."""
+    """Wake-up sequence over a sweep of sensors: N0, NEXT and each sensor's count, the ratio that gives R, and the
+    host's verdict on each point. A point that the host rejects keeps its ratio, so that a broken calibration
+    shows as a large error and not as a missing one."""
     n0 = convert(channel, channel.input_current("open"), cycles)
     next_count = convert(channel, channel.input_current("ext", rext), cycles)
     resistances = np.asarray(resistances, dtype=float)
     counts = convert(channel, channel.input_current("sensor", resistances), cycles)
-    calibrated = np.array([calibrated_resistance(rext, n0, next_count, count, cycles) for count in counts])
-    return Calibration(n0, next_count, counts, resistances, calibrated)
+    verdicts = tuple(host_verdict(n0, next_count, int(count), cycles) for count in counts)
+    return Calibration(n0, next_count, counts, resistances, ratio_resistance(rext, n0, next_count, counts), verdicts)
 
 
 def straight_line(x, y):

@@ -311,6 +311,7 @@ def main():
         "n100k_counts": counts["n100k"],
         "cal_error_pct": 100 * model.worst(sweep.error),
         "cal_error_rms_pct": 100 * float(np.sqrt(np.mean(sweep.error ** 2))),
+        "host_rejected_points": sweep.rejected,
         **errors,
         "gain_error_256_pct": 100 * (short / (AGREEMENT_CYCLES * block["rref"] / AGREEMENT_SENSOR) - 1),
         "gain_sigma_pct": 100 * model.gain_error_sigma(VREF, mismatch["drive_offset_sigma"],

@@ -151,11 +151,31 @@ def test_garbled_host_input_fails(arguments):
         model.calibrated_resistance(*arguments)
 
 
-def test_sweep_past_the_range_fails():
+def test_sweep_marks_points_past_the_range():
     channel = replace(IDEAL, pedestal=IREF / 256)
-    with pytest.raises(model.HostRangeError) as raised:
-        model.calibration_sweep(channel, 49.9e3, [20e3, 10e3], 256)
-    assert raised.value.verdict == model.BELOW_RANGE
+    sweep = model.calibration_sweep(channel, 49.9e3, [20e3, 10e3], 256)
+    assert sweep.verdicts == (model.VALID, model.BELOW_RANGE)
+    assert sweep.rejected == 1
+    assert sweep.calibrated[0] == pytest.approx(model.calibrated_resistance(49.9e3, sweep.n0, sweep.next_count,
+                                                                            int(sweep.sensor_counts[0]), 256))
+
+
+def test_sweep_with_a_broken_calibration_shows_a_large_error():
+    # the open input reading Rext, as with its cascode's source on the REXT pad
+    channel = replace(IDEAL, pedestal=IREF / 256)
+    healthy = model.calibration_sweep(channel, 49.9e3, np.geomspace(20e3, 100e3, 21), 2048)
+    broken = model.calibration_sweep(replace(channel, open_current=channel.vref / 49.9e3), 49.9e3,
+                                     np.geomspace(20e3, 100e3, 21), 2048)
+    assert healthy.rejected == 0
+    assert broken.rejected == 21
+    assert abs(model.worst(broken.error)) > 0.5
+
+
+def test_ratio_of_known_counts():
+    assert model.ratio_resistance(50e3, 10, 110, 210) == pytest.approx(25e3, rel=1e-12)
+    assert model.ratio_resistance(50e3, 10, 210, 110) == pytest.approx(100e3, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.ratio_resistance(50e3, 10, 110, [210, 10])
 
 
 # conversions

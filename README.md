@@ -32,8 +32,11 @@ which removes the channel's offset and gain. It runs from 1.62 to 1.98 V over �
 
 ## Results
 
-Every figure below comes from the CI run of commit 3298138 on a fresh clone (`bash .ci/run`), which ended SIGNOFF
-OPEN for signoff/armos.toml, with its one failure on the open list, and SIGNOFF PASS for signoff/armos_core.toml.
+Every figure below comes from the CI run of commit 9d5ab83 on a fresh clone (`bash .ci/run`). Its specification
+rows ended as SIGNOFF OPEN would, with the one failure on the open list, and signoff/armos_core.toml ended SIGNOFF
+PASS. One planted fault went uncaught in that run, because the model stopped with an error on a calibration that
+the host's rules reject, where the row needed a figure. The model now keeps the ratio for such a sweep and counts
+the points the host rejects (row model_host_rejections), which the CI run of the next commit checks.
 All seven cells are simulated from their extraction in every bench, and the kit's buffer cells that stand for the
 logic's outputs from their schematics, which is why signoff's own report says "on the schematic" for the channel
 benches. The model rows come from the behavioural model with parameters from block simulations at each corner.
@@ -43,49 +46,41 @@ Each row gives the worst value over the corners it is held at, and the margin is
 |---|---|---|---|---|---|
 | function_tt: R error, 2048-cycle sequence, 20 kOhm | ±1 % | −0.03 % | tt | extracted, co-simulated logic | 0.97 % |
 | function: R error, 256-cycle sequence | ±5 % | −0.47 % | tt (ss −0.45, ff +0.11) | extracted, co-simulated logic | 4.53 % |
-| wakeup_us: analog wake-up, 100 kOhm | ≤ 8 µs | 6.18 µs | ss (tt 4.51, ff 5.59) | extracted | 1.82 µs |
+| wakeup_us: analog wake-up, 100 kOhm | ≤ 8 µs | 6.55 µs | ss (tt 4.29, ff 5.30) | extracted | 1.45 µs |
 | gain_error_pct: 256 cycles at 20 kOhm | ±5 % | +0.83 % | ss (tt +0.63, ff +0.45) | extracted | 4.17 % |
-| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +3.40 % | ss (−2.02 to +3.40; tt −1.70 to +2.96, ff −1.69 to +2.85) | extracted | 1.60 % |
+| gain_error_mismatch_pct: mean ± 3 sigma, 10 samples | ±5 % | +3.35 % | ss (−1.87 to +3.35; tt −1.71 to +2.98, ff −1.71 to +2.88) | extracted | 1.65 % |
 | iref_ua: reference current | ≥ 10 µA | 12.61 µA | ss (tt 13.96, ff 15.74) | extracted | 2.61 µA |
 | open_count: open-input count from the input's own charge, 2048 cycles | ≥ 1 | 6 | ss (tt 7, ff 8) | model | 5 counts |
 | cal_error_pct: calibrated error, 20 to 100 kOhm | ±1 % | −0.20 % | ff (tt −0.19, ss +0.16) | model | 0.80 % |
 | drive_pm_deg: drive loop, 20 k and 100 k | ≥ 55° | 63.6° | ff, 100 kOhm (lowest elsewhere 70.2° tt, 72.0° ss) | extracted | 8.6° |
-| active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 µA | 76.8 µA | tt | extracted | 33.2 µA |
+| active_current_ua: 256-cycle count at 20 kOhm | ≤ 110 µA | 76.7 µA | tt | extracted | 33.3 µA |
 | powerdown_na | ≤ 200 nA | 10.3 nA | ff, 85 °C | extracted | 190 nA |
 | model_agreement_counts: 256 cycles at 20 kOhm | ±2 | 0 (184 against 184) | tt | model and extracted | 2 counts |
 | code_sigma_counts (stretch): .noise estimate at 100 kOhm | ≤ 0.5 | 0.021 | ss (tt 0.019, ff 0.017) | model | 0.48 |
 | vtoi_pm_deg: V-to-I loop | ≥ 55° | 62.1° | ff (tt 63.7, ss 65.7) | extracted | 7.1° |
-| integ_pm_deg: integrator loop | ≥ 55° | 62.6° | ff (tt 72.1, ss 83.1) | extracted | 7.6° |
+| integ_pm_deg: integrator loop | ≥ 55° | 62.1° | ff (tt 71.9, ss 83.0) | extracted | 7.1° |
 | startup_us: bias within 1 % after a slow supply ramp | ≤ 8 µs | 5.77 µs | ss (tt 1.17, ff 0.77) | extracted | 2.23 µs |
 | logic_failures, logic_reset_unknowns | 0 | 0 | | RTL (Verilator, Icarus) | |
-| flow_setup_slack_ns, flow_hold_slack_ns | ≥ 0 ns | 17.708 ns, 0.102 ns | slow and fast Liberty | routed sky130hd | |
+| flow_setup_slack_ns, flow_hold_slack_ns | ≥ 0 ns | 18.537 ns, 0.110 ns | slow and fast Liberty | routed sky130hd | |
 | flow_violations | 0 | 0 | | routed sky130hd | |
 | sequence and sequence256 periods and count matches (own rows) | 0 | 0 | every corner | extracted, co-simulated logic | |
-| sum_excursion_mv (own row): SUM at the end of a cycle, open input | ≤ 10 mV | 9.41 mV | ff (tt 8.58, ss 8.50) | extracted | 0.59 mV |
-| sum_excursion_ff_1v62_mv (own row) | ≤ 10 mV | 9.16 mV | ff, 1.62 V | extracted | 0.84 mV |
-| vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 2.94 mV | ff (tt 2.35, ss 1.94) | extracted | 2.06 mV |
-| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 24.5 mV | ff (tt 15.7, ss 10.6) | extracted | missed, open |
+| sum_excursion_mv (own row): SUM at the end of a cycle, open input | ≤ 10 mV | 9.40 mV | ff (tt 8.47, ss 8.41) | extracted | 0.60 mV |
+| sum_excursion_ff_1v62_mv (own row) | ≤ 10 mV | 9.03 mV | ff, 1.62 V | extracted | 0.97 mV |
+| vcm_deviation_mv (own row): VCM peak to peak, open input | ≤ 5 mV | 3.05 mV | ff (tt 2.46, ss 2.02) | extracted | 1.95 mV |
+| dump_deviation_mv (own row): dump node against VCM, open input | ≤ 5 mV | 24.4 mV | ff (tt 15.0, ss 10.6) | extracted | missed, open |
 | core configuration: DRC, LVS and extraction of the seven cells | 0 errors, match | 0, match | | layout | |
-| core: fbsw_charge_fc, charge per steering transition | ±3 fC | +0.70 fC | tt (ss +0.56, ff −0.53) | extracted | 2.30 fC |
-| core: channel_change_us, settling after a channel change | ≤ 12.8 µs | 5.71 µs | ss (tt 4.15, ff 4.29) | extracted | 7.1 µs |
+| core: fbsw_charge_fc, charge per steering transition | ±3 fC | +0.70 fC | tt (ss +0.55, ff −0.51) | extracted | 2.30 fC |
+| core: channel_change_us, settling after a channel change | ≤ 12.8 µs | 5.72 µs | ss (tt 4.15, ff 4.29) | extracted | 7.1 µs |
 | core: comp_decide_ns, decision time at 1 mV | ≤ 5 ns | 4.13 ns | ss (tt 2.47, ff 1.76) | extracted | 0.87 ns |
+| pad_short_sns_ua (own row): VDDA over any 1 µs, sensor pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted | 2.4 µA |
+| pad_short_ext_ua (own row): the same, REXT pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted | 2.4 µA |
+| sum_reset_mv (own row): SUM against VCM at the end of SETTLE, 20 kOhm | ±10 mV | +0.40 mV | ff (tt −0.25, ss −0.19) | extracted | 9.6 mV |
+| short_sensor_flag (own row): OVRSNS of a 256-cycle sequence with the sensor shorted | 1 | 1 (N0 1, NEXT 74, NSNS 255, READY) | tt | extracted, co-simulated logic | |
 
-Since that run the integrator gained its output source limit and the sequencer its over-range flags. The rows
-that the change could move were run again on the extracted cells at every corner, on the tree committed as
-5dc7284: integ_pm_deg 62.1° at ff (tt 71.9, ss 83.0), powerdown_na 10.3 nA, sum_excursion_mv 9.40 mV and
-sum_excursion_ff_1v62_mv 9.03 mV at ff. The logic bench gave 0 failures and 0 unknown outputs at CYCLES of 39,
-256 and 2048, and the flow 18.537 ns of setup and 0.110 ns of hold slack with no violations, on the tree
-committed as c0052b8. The rows of bad pads are these, from runs on the same trees:
-
-| Row (own) | Limit | Worst | Where (other corners) | Source |
-|---|---|---|---|---|
-| pad_short_sns_ua: VDDA over any 1 µs, sensor pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted |
-| pad_short_ext_ua: the same, REXT pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted |
-| sum_reset_mv: SUM against VCM at the end of SETTLE, 20 kOhm | ±10 mV | +0.40 mV | ff (tt −0.25, ss −0.19) | extracted |
-| short_sensor_flag: OVRSNS of a 256-cycle sequence with the sensor shorted | 1 | 1 (N0 1, NEXT 74, NSNS 255, READY) | tt | extracted, co-simulated logic |
-
-Before the limit the same pad benches gave 405.7, 282.6 and 529.9 µA (tt, ss, ff). What the host reads from each
-bad input is in the datasheet's section on bad inputs.
+The integrator's output source limit took the shorted-pad current from 405.7, 282.6 and 529.9 µA (tt, ss, ff,
+the same benches on the cell without it) to the figures above. The wake-up bench holds the integrator in reset,
+where its source is now limited, and its figure at ss grew from 6.18 to 6.55 µs (tt 4.51 to 4.29, ff 5.59 to
+5.30). What the host reads from each bad input is in the datasheet's section on bad pads.
 
 The datasheet (doc/datasheet.md) has every figure at each corner, the wake-up timing and the main curves. The
 crossings of process, supply, temperature and passives are in doc/crossings.md, and the drawn cells' figures
@@ -120,21 +115,21 @@ rows, the SUM excursion keeps less than a tenth of its 10 mV (9.41 mV at ff).
 
 ### Run times
 
-The CI run of 3298138 took 63.1 minutes of wall time on eight cores and 428.3 minutes of CPU time (424.8 user,
-3.5 system), which `.ci/run` prints at its end. Both are far over the 30 minutes and 150 minutes that CI aims at,
+The CI run of 9d5ab83 took 67.6 minutes of wall time on eight cores and 454.6 minutes of CPU time (451.5 user,
+3.1 system), which `.ci/run` prints at its end. Both are far over the 30 minutes and 150 minutes that CI aims at,
 and most of that is the machine: the stock flow's routing of armos_seq, a fixed single-threaded job, took 374 s
 on it against about 105 s on the machine of the 43e8b0b run (35.5 and 156.9 minutes), and each accepted time point
-of the 2048-cycle sequence took about 13 ms of CPU time against about 4.3 ms there. The channel configuration took 56 minutes, of which 47 were its
-benches and 9 its planted faults, and the core configuration 7 minutes.
+of the 2048-cycle sequence took about 13 ms of CPU time against about 4.3 ms there. The channel configuration took
+60 minutes, of which 52 were its benches and 8 its planted faults, and the core configuration 7 minutes.
 
-The 2048-cycle sequence now runs as three concurrent segments, each one conversion from EN to its count, so its
-wall time is that of one conversion. In the CI run its segments took 1589, 1850 and 1859 s of CPU time and 42
-minutes of wall time beside the other runs, against the bench's limit of 110 minutes. The uninterrupted run
-stays available as `make sequence-whole`. The 33 runs of the 20 kOhm channel bench (three corners and ten
-mismatch samples at each, about 5 minutes each here) are the largest share of the CPU time, followed by the
-sequence's 88 minutes and the four open-input runs at 1 ns steps (about 14 minutes each). The benches of bad
-pads add about 35 CPU minutes: the six shorted-pad runs take about a minute and a half each, their planted fault
-as long again, and the shorted-sensor sequence took 982 s at tt when run alone, against its limit of 45 minutes.
+The 2048-cycle sequence runs as three concurrent segments, each one conversion from EN to its count, so its wall
+time is that of one conversion. In that CI run its segments ran for 2276, 2572 and 2560 s beside the other runs,
+and the bench for 42.9 minutes against its limit of 110 minutes. The uninterrupted run stays available as
+`make sequence-whole`. The 33 runs of the 20 kOhm channel bench (three corners and ten mismatch samples at each,
+about 5 minutes each here) are the largest share of the CPU time, followed by the sequence and the four
+open-input runs at 1 ns steps (about 14 minutes each). The benches of bad pads add about 30 CPU minutes: the six
+shorted-pad runs take about a minute and a half each, their planted fault as long again, and the shorted-sensor
+sequence took 536 s in the CI run (982 s in an earlier run beside the bad-input runs), against its limit of 45 minutes.
 
 ## Layout
 

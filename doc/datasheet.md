@@ -114,7 +114,7 @@ doc/linearity.md), where the sensor channel at 49.9 kOhm stands in for Rext. The
 its parameters from that corner's block simulations, gives the same counts within 2 (doc/linearity.md). As an
 example at tt, R = 49.9 kOhm × (595 − 9)/(1474 − 9) = 19.96 kOhm for the 20 kOhm sensor.
 
-Offset and gain before and after calibration come from the model in CI run A, as a straight-line fit of the count against
+Offset and gain before and after calibration come from the model in CI run B, as a straight-line fit of the count against
 K·Rref/R over the sweep of 20 to 100 kOhm (offset in counts of a 2048-cycle conversion) and of the calibrated R
 against the true R (gain).
 
@@ -183,28 +183,28 @@ kit's buffer cells that stand for the logic's outputs from their schematics.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.03 % | | | extracted, co-simulated logic | CI run A |
-| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | −0.47 % | −0.45 % | +0.11 % | extracted, co-simulated logic | CI run A |
-| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | −0.19 % | +0.16 % | −0.20 % | model | CI run A |
-| Open-input count N0 from the input's own charge | 2048 cycles | ≥ 1 | 7 | 6 | 8 | model | CI run A |
-| Model count less transistor count | 256 cycles, 20 kOhm | ±2 | 0 (184, 184) | | | model and extracted | CI run A |
-| Code noise sigma (estimate from .noise) | 100 kOhm, 2048 cycles | ≤ 0.5 count (goal) | 0.019 | 0.021 | 0.017 | model | CI run A |
-| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.63 % | +0.83 % | +0.45 % | extracted | CI run A |
-| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −1.70 to +2.96 % | −2.02 to +3.40 % | −1.69 to +2.85 % | extracted | CI run A |
-| Reference current Iref | | ≥ 10 µA | 13.96 µA | 12.61 µA | 15.74 µA | extracted | CI run A |
-| Analog wake-up to 0.5 % | 100 kOhm, 10 pF | ≤ 8 µs | 4.51 µs | 6.18 µs | 5.59 µs | extracted | CI run A |
-| Start-up of the bias | slow supply ramp | ≤ 8 µs | 1.17 µs | 5.77 µs | 0.77 µs | extracted | CI run A |
-| Channel change settled to 0.05 % | open to Rext, Rext to 100 kOhm | ≤ 12.8 µs | | 5.71 µs (worst) | | extracted | CI run A, core |
-| Comparator decision time | 1 mV past the trip point | ≤ 5 ns | 2.47 ns | 4.13 ns | 1.76 ns | extracted | CI run A, core |
-| Drive loop phase margin | 20 and 100 kOhm | ≥ 55° | 70.2° | 72.0° | 63.6° | extracted | CI run A |
-| V-to-I loop phase margin | | ≥ 55° | 63.7° | 65.7° | 62.1° | extracted | CI run A |
-| Integrator loop phase margin | | ≥ 55° | 72.1° | 83.1° | 62.6° | extracted | CI run A |
-| Active analog current | 256 cycles, 20 kOhm | ≤ 110 µA | 76.8 µA | | | extracted | CI run A |
+| Resistance error, whole sequence | 2048 cycles, 20 kOhm | ±1 % | −0.03 % | | | extracted, co-simulated logic | CI run B |
+| Resistance error, whole sequence | 256 cycles, 20 kOhm | ±5 % | −0.47 % | −0.45 % | +0.11 % | extracted, co-simulated logic | CI run B |
+| Calibrated error, 20 to 100 kOhm | 2048 cycles, worst of 1,601 points | ±1 % | −0.19 % | +0.16 % | −0.20 % | model | CI run B |
+| Open-input count N0 from the input's own charge | 2048 cycles | ≥ 1 | 7 | 6 | 8 | model | CI run B |
+| Model count less transistor count | 256 cycles, 20 kOhm | ±2 | 0 (184, 184) | | | model and extracted | CI run B |
+| Code noise sigma (estimate from .noise) | 100 kOhm, 2048 cycles | ≤ 0.5 count (goal) | 0.019 | 0.021 | 0.017 | model | CI run B |
+| Uncalibrated gain error | 256 cycles, 20 kOhm | ±5 % | +0.63 % | +0.83 % | +0.45 % | extracted | CI run B |
+| Uncalibrated gain error, mean ± 3 sigma | 10 mismatch samples | ±5 % | −1.71 to +2.98 % | −1.87 to +3.35 % | −1.71 to +2.88 % | extracted | CI run B |
+| Reference current Iref | | ≥ 10 µA | 13.96 µA | 12.61 µA | 15.74 µA | extracted | CI run B |
+| Analog wake-up to 0.5 % | 100 kOhm, 10 pF | ≤ 8 µs | 4.29 µs | 6.55 µs | 5.30 µs | extracted | CI run B |
+| Start-up of the bias | slow supply ramp | ≤ 8 µs | 1.17 µs | 5.77 µs | 0.77 µs | extracted | CI run B |
+| Channel change settled to 0.05 % | open to Rext, Rext to 100 kOhm | ≤ 12.8 µs | | 5.72 µs (worst) | | extracted | CI run B, core |
+| Comparator decision time | 1 mV past the trip point | ≤ 5 ns | 2.47 ns | 4.13 ns | 1.76 ns | extracted | CI run B, core |
+| Drive loop phase margin | 20 and 100 kOhm | ≥ 55° | 70.2° | 72.0° | 63.6° | extracted | CI run B |
+| V-to-I loop phase margin | | ≥ 55° | 63.7° | 65.7° | 62.1° | extracted | CI run B |
+| Integrator loop phase margin | | ≥ 55° | 71.9° | 83.0° | 62.1° | extracted | CI run B |
+| Active analog current | 256 cycles, 20 kOhm | ≤ 110 µA | 76.7 µA | | | extracted | CI run B |
 | VDDA over any 1 µs, one pad shorted | SETTLE and 64 counted cycles | ≤ 110 µA (own row) | 92.2 µA | 80.2 µA | 107.6 µA | extracted | pad runs P |
-| Power-down current | ENA low, clock running | ≤ 200 nA | | | 10.3 nA | extracted | CI run A |
-| Charge per feedback transition | | ±3 fC | +0.70 fC | +0.56 fC | −0.53 fC | extracted | CI run A, core |
-| VCM peak to peak | open input, 256 cycles | ≤ 5 mV (goal) | 2.35 mV | 1.94 mV | 2.94 mV | extracted | CI run A |
-| Dump node from VCM | open input, 256 cycles | ≤ 5 mV (goal) | 15.7 mV | 10.6 mV | 24.5 mV | extracted | CI run A |
+| Power-down current | ENA low, clock running | ≤ 200 nA | | | 10.3 nA | extracted | CI run B |
+| Charge per feedback transition | | ±3 fC | +0.70 fC | +0.55 fC | −0.51 fC | extracted | CI run B, core |
+| VCM peak to peak | open input, 256 cycles | ≤ 5 mV (goal) | 2.46 mV | 2.02 mV | 3.05 mV | extracted | CI run B |
+| Dump node from VCM | open input, 256 cycles | ≤ 5 mV (goal) | 15.0 mV | 10.6 mV | 24.4 mV | extracted | CI run B |
 | Logic testbench failures | CYCLES of 39, 256 and 2048 | 0 | 0 | | | RTL, Verilator | logic run L2 |
 | Logic outputs unknown after EN low | 45 output bits | 0 | 0 | | | RTL, Icarus | logic run L2 |
 | Logic setup slack, 5 % derate | slow and fast Liberty | ≥ 0 ns | 18.54 ns (worst) | | | routed sky130hd | flow run F2 |
@@ -216,14 +216,14 @@ The drive loop's phase margin is the lower of the two sensor values at each corn
 
 | Run | What was run |
 |---|---|
-| CI run A | `bash .ci/run` on a fresh clone of commit 3298138 (verdicts SIGNOFF OPEN for armos, with its one failure on the open list, and SIGNOFF PASS for the drawn cells, "core"); the logic and flow figures came out as quoted from runs L and F |
+| CI run B | `bash .ci/run` on a fresh clone of commit 9d5ab83 (every specification row met but the dump node's, which is on the open list, and SIGNOFF PASS for the drawn cells, "core"; the armos configuration ended SIGNOFF FAIL because the planted fault chsel_open_source_on_rext left the model without a figure, which the model's sweep now gives) |
 | model runs M | `signoff sim signoff/armos.toml model --corner C` at each corner on commit 8bdd3b7, by `make linearity`, for the model's counts beside the linearity runs |
 | pad runs P | `signoff sim signoff/armos.toml pad_short_sns pad_short_ext --corner tt_027C_1v80,ss_n20C_1v62,ff_085C_1v98` on the tree committed as 5dc7284 |
 | flow run F | `signoff sim signoff/armos.toml flow` on commit 01369bb, before the over-range flags, whose report_power gives the logic's power |
 | logic run L2 | `python3 tb/logic_bench.py` on the tree committed as c0052b8 |
 | flow run F2 | `make flow` on the tree committed as c0052b8, with the flags and their output constraints |
 
-One of the project's own figures is not met. The dump node of the feedback switch moves up to 24.5 mV from VCM on
+One of the project's own figures is not met. The dump node of the feedback switch moves up to 24.4 mV from VCM on
 the open input, against a 5 mV goal, after a cycle with Q high. Its current never enters SUM, so the count sees
 it only through the charge per transition above. VCM itself now moves by less than 3 mV, because the comparator
 and the dump regulator take it through filtered taps of their own.

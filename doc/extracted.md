@@ -206,4 +206,4 @@ same benches. The schematic figure is from the same bench with `--schematic`.
 
 The REXT pad gives the same currents to within 0.01 µA, as the three cascodes of armos_chsel are drawn alike. The
 bypass adds about 1 kOhm under the output PMOS in the count, which cost 0.5° of margin at ff. The loop figures
-without the limit are those of the CI run of 3298138.
+without the limit are those of the CI run of 3298138, and the extracted ones with it match the CI run of 9d5ab83.

@@ -47,3 +47,15 @@ way, and it says nothing about whether the offset is measured. The open count of
 count that the input's own charge buys from one step below the threshold. It is 8 at ss and ff with the
 pedestal and 0 without, so the fault is caught. The count from the simulated reset state is still printed as
 n0_reset_state_counts, and calibration uses it.
+
+## Planted selector fault not caught after the host's rules
+
+With the host's rules in the model, the calibration sweep called the host's own computation, which refuses a
+sequence whose calibration lies outside its window. The planted fault chsel_open_source_on_rext (the open
+input's cascode on the REXT pad) makes N0 read 2047 of 2048, so the model bench stopped with "invalid
+calibration" at every corner, cal_error_pct had no value, and signoff counted the fault as not caught (CI run of
+9d5ab83). A part that the host rejects should fail the row, not leave it empty. The sweep now keeps the ratio
+Rext·(NEXT − N0)/(NSNS − N0) of its own counts beside the host's verdict on each point, so the fault gives a
+calibrated error of 531 % at tt, and row model_host_rejections counts the points that the host rejects (1601 of
+1601 with the fault, 0 without, `signoff sim signoff/armos.toml model --corner tt_027C_1v80` on a patched copy and
+on the tree itself).
