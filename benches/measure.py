@@ -10,6 +10,7 @@ import numpy as np
 
 CLOCK_PERIOD = 200e-9
 PAD_LEVEL = 0.2
+SHORTED_PAD_DENSITY = 0.9
 
 
 class MeasureError(Exception):
@@ -258,6 +259,11 @@ def pad_short(folder):
     time, current = waves["time"], 1e6 * waves["idd"]
     figures = {"idd_1us_max_ua": window_average_max(time, current, 1e-6), "idd_peak_ua": float(np.max(current))}
     figures.update({name: value for name, value in channel(folder).items() if name in ("n_counts", "sum_reset_mv")})
+    # A low current means nothing unless the pad really was shorted and selected: then the loop saturates, which
+    # no sensor in range does (at most 0.89 of the cycles).
+    cycles = int(scalar(read_waves(folder / "channel.txt"), "cycles"))
+    if figures["n_counts"] < SHORTED_PAD_DENSITY * cycles:
+        raise MeasureError(f"{figures['n_counts']} ones in {cycles} cycles, so the selected pad was not shorted")
     return figures
 
 

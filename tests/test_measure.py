@@ -819,8 +819,8 @@ def test_window_average_needs_rising_time():
         measure.window_average_max(time, np.ones_like(time), 1e-6)
 
 
-def write_pad_run(folder, current_time, current):
-    bits = [1] * 64
+def write_pad_run(folder, current_time, current, bits=None):
+    bits = bits or [1] * 64
     start = 13e-6
     time, q = latch_wave([0] + bits, start - PERIOD, points=20)
     vcm = np.full_like(time, 0.9)
@@ -855,4 +855,12 @@ def test_pad_short_rejects_a_garbled_supply_file(tmp_path):
     write_pad_run(tmp_path, time, np.full_like(time, 70e-6))
     (tmp_path / "supply.txt").write_text("time idd\n0 1e-5\n1e-6 x\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.pad_short(tmp_path)
+
+
+def test_pad_short_needs_a_saturated_count(tmp_path):
+    # a 20 kOhm sensor's density at tt: the pad was not shorted, so the low current proves nothing
+    time = np.linspace(0, 26e-6, 2601)
+    write_pad_run(tmp_path, time, np.full_like(time, 70e-6), bits=[1, 1, 1, 0] * 16)
+    with pytest.raises(measure.MeasureError, match="not shorted"):
         measure.pad_short(tmp_path)

@@ -27,7 +27,7 @@ The figures in the tables below are from the schematic, from before the integrat
 
 | Failure | Cause | Fix |
 |---|---|---|
-| A shorted sensor or REXT pad drew 406 uA from VDDA averaged over 1 us at tt, 283 uA at ss and 530 uA at ff, with peaks up to 1.01 mA, during that pad's settling (benches `pad_short_sns` and `pad_short_ext` on the extracted cells, before the fix) | While INT_RST is high the integrator is in unity gain through its reset switch and sources whatever the selected cascode pulls from SUM. The drive amplifier raises the cascode gate to about 1.6 V when its pad is at 0 V, so the cascode pulls hundreds of uA. A clamp on that gate cannot help, because the cascode is in weak inversion and a level that passes 10 uA at 0.2 V passes about ten times as much into a short. | The output PMOS takes its source current through a copy of the PMOS bias unit (10 units, 1.25 Iref) while INT_RST is high, and a bypass switch restores the full drive for the count. The same runs now give 92.2, 80.2 and 107.6 uA. A 20 kOhm sensor needs 10 uA, and at the lowest reference current (11.76 uA, ff at 85 C with high resistors) the limit starts to act between 15 and 20 kOhm (`pad_short_sns` in the crossings configuration with `--at rsens`: SUM 0.7 mV under VCM at the end of settling at 20 kOhm, 642 mV at 15 kOhm). |
+| A shorted sensor or REXT pad drew 406 uA from VDDA averaged over 1 us at tt, 283 uA at ss and 530 uA at ff, with peaks up to 1.01 mA, during that pad's settling (benches `pad_short_sns` and `pad_short_ext` on the extracted cells, before the fix) | While INT_RST is high the integrator is in unity gain through its reset switch and sources whatever the selected cascode pulls from SUM. The drive amplifier raises the cascode gate to about 1.6 V when its pad is at 0 V, so the cascode pulls hundreds of uA. A clamp on that gate cannot help, because the cascode is in weak inversion and a level that passes 10 uA at 0.2 V passes about ten times as much into a short. | The output PMOS takes its source current through a copy of the PMOS bias unit (10 units, 1.25 Iref) while INT_RST is high, and a bypass switch restores the full drive for the count. The same runs now give 92.2, 80.2 and 107.6 uA. A 20 kOhm sensor needs 10 uA, and at the lowest reference current (11.76 uA, ff at 85 C with high resistors) the limit starts to act between 15 and 20 kOhm (`pad_short_sns` in the crossings configuration with `--at rsens`, before its measurement refused a count that shows no short: SUM 0.7 mV under VCM at the end of settling at 20 kOhm, 642 mV at 15 kOhm). |
 | The 1 us average at ff stays within 2.4 uA of the 110 uA limit | About 17 pC flows when reset is released and the output swings from near VSSA to VDDA across Cint, and this falls in the same 1 us as the end of the limited settling. A lower limit leaves less headroom for a 20 kOhm sensor at the lowest reference current. | Left as is. The limit of 1.25 Iref keeps 20 kOhm clear of it at every crossing, and 1.1 Iref would have given back only about 2 uA. |
 
 ## Comparator
