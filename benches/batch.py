@@ -5,7 +5,6 @@ import os
 import re
 import signal
 import subprocess
-import threading
 
 
 class BenchError(Exception):
@@ -35,27 +34,19 @@ def end_with_parent():
     ctypes.CDLL(None, use_errno=True).prctl(1, signal.SIGKILL)  # PR_SET_PDEATHSIG
 
 
-def run_ngspice(deck, timeout):
-    """Runs one batch ngspice and returns its output and CPU seconds; any error in the log voids the run."""
+def run_ngspice(deck):
+    """Runs one batch ngspice and returns its output and CPU seconds; any error in the log voids the run.
+
+    The run has no limit of its own in seconds: the bench that calls it is stopped at its `minutes`, and the
+    child goes with it."""
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
                                    stderr=subprocess.STDOUT, preexec_fn=end_with_parent)
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout, stop)
-        timer.start()
         _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     output = log.read_text()
-    if expired.is_set():
-        raise BenchError(f"{deck.name} ran past {timeout} s")
     if process.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {process.returncode}, see {log}")
     failure = FAILURES.search(output)

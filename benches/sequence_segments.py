@@ -15,7 +15,6 @@ CYCLES = 2048
 # open input, Rext and sensor, in the logic's order of channels
 SEGMENTS = ("n0", "next", "nsns")
 # a guard against a hung run only; the bench's own limit in the configuration is the one that counts
-TIMEOUT = 7200
 
 # Each segment is the whole channel with the sequencer, started by EN as in the uninterrupted bench. The common
 # body's supplies and length are those of the whole sequence, so the corner's supplies and one settling and
@@ -49,7 +48,7 @@ def main():
     folders = {name: folder / f"segment_{name}" for name in SEGMENTS}
     decks = [write_segment(folders[name], index, name) for index, name in enumerate(SEGMENTS)]
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        results = list(pool.map(lambda deck: run_ngspice(deck, TIMEOUT), decks))
+        results = list(pool.map(lambda deck: run_ngspice(deck), decks))
     print("ngspice CPU: " + ", ".join(f"{name} {cpu:.1f} s" for name, (_, cpu) in zip(SEGMENTS, results)),
           file=sys.stderr)
     for name, value in measure.sequence_segments(folders).items():

@@ -34,8 +34,6 @@ TYPICAL = "tt"
 # The comparator's threshold is not simulated: a slow ramp at its input moved VCM by its own kickback more than
 # the ramp moved INP, so the threshold is taken at VCM. Only the reset state less this threshold enters a count.
 COMPARATOR_OFFSET = 0.0
-CHANNEL_TIMEOUT = 900
-BLOCK_TIMEOUT = 300
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -267,10 +265,10 @@ def main():
     # The channel transient is the longest run, so it starts first, and the mismatch copies wait for the nominal
     # Rext network's operating point. At most three simulations run at once.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {name: pool.submit(run_ngspice, deck, CHANNEL_TIMEOUT if name == "channel" else BLOCK_TIMEOUT)
+        futures = {name: pool.submit(run_ngspice, deck)
                    for name, deck in decks.items()}
         ext_output, _ = futures["ext"].result()
-        futures["mismatch"] = pool.submit(run_ngspice, network_mismatch(folder, ext_output), BLOCK_TIMEOUT)
+        futures["mismatch"] = pool.submit(run_ngspice, network_mismatch(folder, ext_output))
         results = {name: future.result() for name, future in futures.items()}
     outputs = {name: output for name, (output, _) in results.items()}
     print("ngspice CPU: " + ", ".join(f"{name} {cpu:.1f} s" for name, (_, cpu) in results.items()), file=sys.stderr)
