@@ -2,12 +2,14 @@
 
 CONFIG := signoff/armos.toml
 CORE_CONFIG := signoff/armos_core.toml
+MACRO_CONFIG := signoff/armos_macro.toml
+TOP_CONFIG := signoff/armos_top.toml
 TT := tt_027C_1v80
 CYCLE_COUNTS := 2048 256
 SEQ_VVP := $(foreach n,$(CYCLE_COUNTS),build/rtl/armos_seq_$(n).vvp)
 SEGMENT_VVP := $(foreach channel,0 1 2,build/rtl/armos_seq_segment_$(channel).vvp)
 
-.PHONY: all deps rtl layout sequence sequence-whole logic test sim linearity bad-inputs plots flow clean
+.PHONY: all deps rtl layout top sequence sequence-whole logic test sim linearity bad-inputs plots flow clean
 
 all: deps sequence
 
@@ -43,12 +45,23 @@ PYTHON_EXE ?= python3
 
 layout: deps
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/macro.py
+
+# The routed sequencer beside the analog macro, and the netlist of both that armos_top is checked against. The
+# flow runs first where build/flow holds no routed block yet.
+FLOW_RESULTS := build/flow/results/sky130hd/armos_seq/base
+top: layout
+	@[ -f $(FLOW_RESULTS)/6_final.def ] || bash flow/run.sh
+	bash flow/gds.sh
+	$(PYTHON_EXE) layout/top.py
+	$(PYTHON_EXE) layout/top_netlist.py
 
 doc/layout_%.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 700
 
 build/layout/%.gds: layout/*.py
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/macro.py
 
 # Whole channel with the sequencer at typical: prints N0, NEXT, NSNS and R. The sign-off runs the three
 # conversions as concurrent segments cut at the integrator resets; sequence-whole runs them as one transient.
@@ -80,16 +93,20 @@ bad-inputs: deps layout
 plots: deps rtl layout
 	@python3 -c "import matplotlib" 2>/dev/null || $(PIP) matplotlib
 	python3 doc/plots.py
-	$(MAKE) $(foreach cell,vtoi fbsw integ drive_amp chsel comp bias,doc/layout_armos_$(cell).png)
+	$(MAKE) $(foreach cell,vtoi fbsw integ drive_amp chsel comp bias channel,doc/layout_armos_$(cell).png)
+	$(MAKE) top
+	$(PYTHON_EXE) layout/snapshot.py build/layout/armos_top.gds doc/layout_armos_top.png 700
 
 # Sequencer through the stock OpenROAD flow: worst slacks at the slow and fast corners, and violations
 flow:
 	bash flow/run.sh
 
-# Both configurations run whole, the second even when the first fails.
-test: deps rtl layout
+# Every configuration runs whole, each even when one before it fails.
+test: deps rtl layout top
 	python3 -m pytest -q tests
-	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE_CONFIG) || status=$$?; exit $$status
+	status=0; \
+	for config in $(CONFIG) $(CORE_CONFIG) $(MACRO_CONFIG) $(TOP_CONFIG); do signoff run $$config || status=$$?; done; \
+	exit $$status
 
 clean:
 	rm -rf build

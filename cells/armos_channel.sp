@@ -9,19 +9,4 @@ XINTEG VDDA VSSA ENA ib_int vcm sum out INT_RST armos_integ
 XCOMP VDDA VSSA ENA CLK out vcm_comp Q qb armos_comp
 XFBSW VDDA VSSA vcm_dump iref Q qb sum armos_fbsw
 
-* wire load estimate
-* Routes between cells across a core of about 250 um by 200 um, 0.1 fF/um on metal 2.
-CWSUM sum VSSA 30f
-CWVCM vcm VSSA 40f
-CWVCMC vcm_comp VSSA 20f
-CWVCMD vcm_dump VSSA 20f
-CWIREF iref VSSA 15f
-CWGATE gate VSSA 20f
-CWSENSE sense VSSA 20f
-CWOUT out VSSA 15f
-CWQ Q VSSA 10f
-CWQB qb VSSA 10f
-CWIBD ib_drv VSSA 20f
-CWIBV ib_vi VSSA 20f
-CWIBI ib_int VSSA 20f
 .ends armos_channel
