@@ -20,7 +20,7 @@ GAP = 6.0              # between neighbouring cells
 GAP_INTEG = 16.0       # reference to integrator: the integrator's bias, enable and supply lines rise here
 CHANNEL = 14.0         # between the rows: SUM, its shields, IREF and the reference input
 LEFT, BOTTOM = 20.0, 20.0
-RIGHT, TOP = 36.0, 30.0
+RIGHT, TOP = 41.0, 30.0
 
 # Supply rings: VSSA outer on met4, VDDA inner on met5, so that a strap of either crosses the other ring
 RING = 5.0
@@ -356,7 +356,8 @@ def route(macro, outline, inner):
         macro.wire("met4", [(x, y), (tracks[net], y)])
 
     # bias outputs: the integrator's VCM, the comparator's and the dump regulator's each run alone
-    corridor = [dev.snap(max(integ.right, comp.right) + 3.0 + 3.8 * index) for index in range(4)]
+    # VCM_COMP keeps 6.8 um from VCM_DUMP, which runs beside it from the bias to the corridor
+    corridor = [dev.snap(max(integ.right, comp.right) + 3.0 + offset) for offset in (0.0, 8.8, 12.6, 16.4)]
     # The three leave the bias on lines 3.8 um apart, each passing under the pads of those east of it.
     vcm = macro.access("armos_bias", "VCM", "met5")
     west_hop = dev.snap(gap[0] - 2.0)
@@ -369,17 +370,20 @@ def route(macro, outline, inner):
     macro.via(tracks["VCM"], vcm_y, "met4", "met5")
     macro.wire("met4", [(tracks["VCM"], vcm_y), (tracks["VCM"], integ_pins["VCM"][1])])
     macro.label("met4", tracks["VCM"], vcm_y, "vcm")
-    for net, column, lift in (("VCM_COMP", 0, 3.8), ("VCM_DUMP", 1, 10.75)):
+    # The comparator's and the regulator's lines pass above the integrator rather than over Cint, whose top
+    # plate is SUM: across it they coupled 15 fF into SUM.
+    for net, column, lift, rise, over in (("VCM_COMP", 0, 3.8, 12.0, 4.0), ("VCM_DUMP", 1, 10.75, 3.0, 13.0)):
         start = macro.access("armos_bias", net, "met5")
         y = dev.snap(vcm_y + lift)
         macro.wire("met5", [start, (start[0], y), (west_hop, y)])
         macro.via(west_hop, y, "met4", "met5")
         macro.wire("met4", [(west_hop, y), (hop_x, y)])
         macro.via(hop_x, y, "met4", "met5")
-        macro.wire("met5", [(hop_x, y), (corridor[column], y)])
-        macro.label("met5", corridor[column], y, net.lower())
-    vcm_comp_y = dev.snap(vcm_y + 3.8)
-    vcm_dump_y = dev.snap(vcm_y + 10.75)
+        x, above = dev.snap(integ.left + rise), dev.snap(integ.top + over)
+        macro.wire("met5", [(hop_x, y), (x, y), (x, above), (corridor[column], above)])
+        macro.label("met5", corridor[column], above, net.lower())
+    vcm_comp_y = dev.snap(integ.top + 4.0)
+    vcm_dump_y = dev.snap(integ.top + 13.0)
     inn = macro.access("armos_comp", "INN", "met4")
     low = dev.snap(comp.bottom + 4.3)
     macro.wire("met5", [(corridor[0], vcm_comp_y), (corridor[0], low)])
