@@ -76,6 +76,17 @@ Each row gives the worst value over the corners it is held at, and the margin is
 | pad_short_ext_ua (own row): the same, REXT pad shorted | ≤ 110 µA | 107.6 µA | ff (tt 92.2, ss 80.2) | extracted | 2.4 µA |
 | sum_reset_mv (own row): SUM against VCM at the end of SETTLE, 20 kOhm | ±10 mV | +0.40 mV | ff (tt −0.25, ss −0.19) | extracted | 9.6 mV |
 | short_sensor_flag (own row): OVRSNS of a 256-cycle sequence with the sensor shorted | 1 | 1 (N0 1, NEXT 74, NSNS 255, READY) | tt | extracted, co-simulated logic | |
+| macro configuration: DRC, LVS, extraction and LEF of armos_channel | 0 errors, match | 0, match | | layout | |
+| macro: macro_wakeup_us, on the full extraction | ≤ 8 µs | 6.68 µs | ss (tt 4.36, ff 5.37) | full extraction | 1.32 µs |
+| macro: macro_gain_error_pct, on the full extraction | ±5 % | +0.83 % | ss (tt +0.63, ff +0.45) | full extraction | 4.17 % |
+| macro: macro_drive_pm_deg, closed-loop estimate | ≥ 55° | 63.7° | ff, 100 kOhm (lowest elsewhere 70.4° tt, 72.2° ss) | full extraction | 8.7° |
+| armos_top: DRC and LVS of the macro beside the routed sequencer | 0 errors, match | 0, match | | layout, gate-level netlist | |
+
+The macro rows come from `signoff run signoff/armos_macro.toml --only spec` on commit 8c3645f, the layout checks
+of the macro from `signoff run signoff/armos_macro.toml` on aa62fb6 (SIGNOFF PASS) and those of armos_top from
+`signoff run signoff/armos_top.toml --only lock,drc,lvs,pex` on 8c3645f (SIGNOFF PARTIAL, every check run passed). doc/extracted.md sets the macro's
+figures beside the cell-by-cell ones. The netlist cells/armos_channel.sp no longer carries estimated wire loads,
+so the channel configuration's benches, which wire the separately extracted cells by it, now run without them.
 
 The integrator's output source limit took the shorted-pad current from 405.7, 282.6 and 529.9 µA (tt, ss, ff,
 the same benches on the cell without it) to the figures above. The wake-up bench holds the integrator in reset,
@@ -134,8 +145,10 @@ sequence took 536 s in the CI run (982 s in an earlier run beside the bad-input 
 ## Layout
 
 Every cell of the channel is drawn by layout/core.py, which calls one script a cell on the device primitives in
-layout/devices.py. No router or generator library is used: every device and wire is placed where the script
-says. The analog top (cells/armos_channel.sp) is still a netlist with estimated wire loads between the cells.
+layout/devices.py, and layout/macro.py places the seven cells from their drawn outlines and wires them as the
+analog macro armos_channel (405.46 µm by 292.50 µm), with its LEF. No router or generator library is used: every
+device and wire is placed where the script says. layout/top.py puts the sequencer, as the stock flow routes it,
+beside the macro in armos_top. The datasheet's layout section gives the macro's floorplan, pins and views.
 
 | Cell | Matching | Area |
 |---|---|---|
@@ -154,13 +167,15 @@ says. The analog top (cells/armos_channel.sp) is still a netlist with estimated 
 ![armos_chsel](doc/layout_armos_chsel.png)
 ![armos_comp](doc/layout_armos_comp.png)
 ![armos_bias](doc/layout_armos_bias.png)
+![armos_channel](doc/layout_armos_channel.png)
+![armos_top](doc/layout_armos_top.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit a block, and armos_channel.sp, the analog top that wires them |
-| layout/ | klayout.db scripts that draw the seven cells, and their device primitives; `make layout` writes build/layout/CELL.gds |
+| layout/ | klayout.db scripts that draw the seven cells, the macro that wires them (macro.py, with its LEF) and armos_top (top.py, with top_netlist.py for its LVS netlist), and their device primitives; `make layout` writes build/layout/CELL.gds and the macro, `make top` armos_top |
 | rtl/ | armos_seq.sv, the wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
 | model/ | armos_model.py, the behavioural model of full conversions and calibration, and model_bench.py with its decks, which take the model's parameters from block simulations at each corner |
 | tb/ | the sequencer's self-checking testbench (Verilator), its reset test (Icarus) and logic_bench.py, which builds and runs both |
@@ -177,7 +192,7 @@ Two commands do everything on a fresh machine of this project's kind:
 | Command | What it does |
 |---|---|
 | `make` | makes a Python virtual environment under build/venv with the packages the project imports, builds the sequencer for co-simulation and the seven drawn cells, and runs the whole channel through a 2048-cycle wake-up sequence at typical as three concurrent segments, printing N0, NEXT, NSNS and R (35 minutes on a machine that routes the sequencer in about 6 minutes) |
-| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement and model tests (pytest) and both sign-off configurations whole, and prints the open items and the run's CPU time |
+| `bash .ci/run` | installs what the build uses, then runs `make test`: builds everything from source, runs the measurement and model tests (pytest) and the four sign-off configurations, and prints the open items and the run's CPU time |
 
 The virtual environment takes the system's packages where they are there and installs the rest with pip, so both
 commands work with a Debian python3, which refuses pip installs into its own site. Its bin/ leads PATH for every
@@ -190,17 +205,20 @@ doc/bad_inputs.md. `make flow` takes the
 sequencer through the stock OpenROAD flow on sky130hd (flow/run.sh, two to six minutes on one thread) and prints
 the worst setup and hold slacks over the slow and fast corners and the routing and antenna violations. The flow
 bench of signoff/armos.toml runs the same script. `make logic` runs the sequencer's testbench and reset test
-alone, in under a minute.
+alone, in under a minute. `make top` writes the routed sequencer's GDS (flow/gds.sh, after the flow where
+build/flow has no routed block) and armos_top with its LVS netlist.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make test` runs two
-configurations whole:
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make test` runs four
+configurations:
 
 | Configuration | Kind | What it holds |
 |---|---|---|
 | signoff/armos.toml | models | every bench of the channel at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, against the specification's limits (copied unchanged into signoff/armos.limits.toml) and the project's own rows; all seven cells are simulated from their extraction |
 | signoff/armos_core.toml | analog | the seven drawn cells: DRC (KLayout's deck and Magic's full rules), LVS with Magic and netgen, extraction, and one row on each cell alone at the three corners |
+| signoff/armos_macro.toml | analog | the macro armos_channel alone: DRC, LVS, extraction, its LEF, and the wake-up, the 256-cycle gain error and the drive loop's margin at the three corners on its full extraction |
+| signoff/armos_top.toml | analog | armos_top, the macro beside the routed sequencer: DRC and LVS, run with `--only lock,drc,lvs,pex` because it has no row to simulate, so its verdict is SIGNOFF PARTIAL |
 
 The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 is on the list of open items in signoff/pending, which also names every part of the specification that is not

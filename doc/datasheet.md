@@ -232,7 +232,64 @@ and the dump regulator take it through filtered taps of their own.
 
 Every cell of the channel is drawn by a klayout.db script (layout/). Each cell is checked by the kit's KLayout deck
 and Magic's full rules with no error, matched to its schematic by Magic and netgen, and simulated from its
-extraction in every bench. The analog top that wires them is still a netlist with estimated wire loads.
+extraction in every bench. layout/macro.py places the seven cells and wires them as the analog macro
+armos_channel, which is checked the same way as one cell, with its LEF, and simulated whole from its extraction.
+
+### Macro
+
+armos_channel is 405.46 µm by 292.50 µm (118,600 µm²). The lower row holds the drive amplifier, the channel
+select, the feedback switch and the comparator, and the upper row the V-to-I reference with the bias above it and
+the integrator. The feedback switch sits under the integrator so that their SUM pins line up, and SUM runs on met4
+alone, from the integrator down to the switch and along the channel between the rows to the selector and the
+pedestal, with grounded met4 runs on both sides. The clock, Q and QB stay in the comparator's corner, at least
+10 µm from SUM. VCM, VCM_COMP and VCM_DUMP each run alone from the bias to their one user. VSSA is a met4 ring and
+VDDA a met5 ring inside it, with straps into every cell, and p+ substrate taps ring the integrator, the drive
+amplifier and the V-to-I reference.
+
+Pins lie on met3 at the bottom and right edges, 16 µm long, and pass under both supply rings. Positions are the
+pin's centre along its edge, from the lower left corner.
+
+| Pin | Side | Layer | Position | Width |
+|---|---|---|---|---|
+| VREF | bottom | met3 | x = 45.01 µm | 0.6 µm |
+| SEL_EXT | bottom | met3 | x = 176.00 µm | 0.6 µm |
+| SEL_OPEN | bottom | met3 | x = 183.00 µm | 0.6 µm |
+| REXT | bottom | met3 | x = 193.14 µm | 3.0 µm |
+| SNS | bottom | met3 | x = 200.82 µm | 3.0 µm |
+| SEL_SNS | bottom | met3 | x = 208.00 µm | 0.6 µm |
+| VDDA | bottom, and the ring | met5 | x = 325.56 µm, ring 9 to 14 µm in from every edge | 10 µm |
+| VSSA | bottom, and the ring | met4 | x = 341.56 µm, ring 2 to 7 µm in from every edge | 10 µm |
+| Q | right | met3 | y = 67.73 µm | 0.6 µm |
+| CLK | right | met3 | y = 79.88 µm | 0.6 µm |
+| ENA | right | met3 | y = 120.76 µm | 0.6 µm |
+| INT_RST | right | met3 | y = 140.76 µm | 0.6 µm |
+
+The LEF obstructs li1 to met2 over the whole macro, met3 and met5 inside the rings and met4 inside the VSSA ring.
+
+![armos_channel](layout_armos_channel.png)
+
+armos_top places the sequencer as routed by the stock OpenROAD flow 40 µm to the right of the macro and wires
+ENA, INT_RST, SEL_OPEN, SEL_EXT, SEL_SNS, CLK and Q between them (layout/top.py). It is 618.2 µm by 332.5 µm. The
+logic keeps its own VDDD and VSSD, a p+ tap ring tied to VSSA surrounds the macro, and the kit's marker 81/53 over
+the sequencer keeps the two grounds apart for LVS, which matches armos_top to the sequencer's gate-level netlist in
+the kit's cells beside the macro's schematic.
+
+![armos_top](layout_armos_top.png)
+
+### Views
+
+| View | Source | Command |
+|---|---|---|
+| schematic | cells/*.sp, one subcircuit a block, and cells/armos_channel.sp | |
+| cell layouts | layout/*.py | `make layout` writes build/layout/CELL.gds |
+| macro layout and LEF | layout/macro.py | `make layout` writes build/layout/armos_channel.gds and .lef |
+| extraction | Magic, through signoff | `signoff extract signoff/armos_macro.toml armos_channel` |
+| behavioural model | model/armos_model.py | `signoff sim signoff/armos.toml model --corner CORNER` |
+| sequencer RTL | rtl/armos_seq.sv | `make logic` runs its testbench |
+| routed sequencer | flow/config.mk, flow/armos_seq.sdc | `make flow`, and flow/gds.sh for its GDS |
+| armos_top | layout/top.py, layout/top_netlist.py | `make top` |
+
+### Cells
 
 | Cell | Contents | Area |
 |---|---|---|

@@ -207,3 +207,46 @@ same benches. The schematic figure is from the same bench with `--schematic`.
 The REXT pad gives the same currents to within 0.01 µA, as the three cascodes of armos_chsel are drawn alike. The
 bypass adds about 1 kOhm under the output PMOS in the count, which cost 0.5° of margin at ff. The loop figures
 without the limit are those of the CI run of 3298138, and the extracted ones with it match the CI run of 9d5ab83.
+
+## Assembled macro
+
+layout/macro.py wires the seven drawn cells into armos_channel, and signoff/armos_macro.toml simulates the macro
+from its full extraction, the cells and every wire between them in one netlist. The cell-by-cell column has each
+cell extracted alone and wired by the netlist cells/armos_channel.sp, which then carried estimated wire loads
+(30 fF on SUM, 40 fF on VCM, 20 fF on each bias line). Those estimates are gone from the netlist now.
+
+Runs:
+- Cell by cell: the CI run of 03c6098 (signoff/armos.toml).
+- Full extraction: `signoff run signoff/armos_macro.toml --only spec` on commit 8c3645f, whose macro is that of the
+  CI run at the end of this work.
+
+| Figure | Corner | Cell by cell | Full extraction |
+|---|---|---|---|
+| wake-up to 0.5 % of the sensor current, 100 kOhm | tt | 4.29 µs | 4.36 µs |
+| | ss | 6.55 µs | 6.68 µs |
+| | ff | 5.30 µs | 5.37 µs |
+| gain error, 256 cycles at 20 kOhm | tt | +0.63 % (184 counts) | +0.63 % (184 counts) |
+| | ss | +0.83 % (204) | +0.83 % (204) |
+| | ff | +0.45 % (163) | +0.45 % (163) |
+| drive loop phase margin, lower of 20 k and 100 k | tt | 70.2° | 70.4° |
+| | ss | 72.0° | 72.2° |
+| | ff | 63.6° | 63.7° |
+| SUM from VCM in the count, bench peak | tt | 5.15 mV | 5.72 mV |
+| | ff | 6.79 mV | 6.33 mV |
+
+The drive loop cannot be opened inside the extracted macro, so its bench there (benches/drive_loop_macro.sp) takes
+the loop gain as H/(1 − H) from the closed-loop response H of SENSE to VREF, which neglects the amplifier's
+common-mode gain. Its figures above are within 0.3° of the cell-by-cell bench, which breaks the loop at the
+amplifier's input, at every corner.
+
+The wake-up moves most, by 0.13 µs at ss, and most of it comes from IB_DRV, the drive amplifier's bias line. It
+runs 250 µm from the bias over the V-to-I reference and the drive amplifier and carries 31 fF of wire, as much
+again as the two cells' own 32 fF on it, so the amplifier's bias starts later. A scratch run of the cell-by-cell
+bench at ss with 31 fF added on IB_DRV alone gave 6.62 µs against 6.51 µs with no wire load, while 41 fF on VCM
+or 23 fF on SENSE with 30 fF on VREF left it at 6.51 µs.
+
+The wires add 25 fF to SUM (464 fF in the cells), 11 fF to OUT, 11 fF to GATE and 23 fF to SENSE, per net summed
+over Magic's capacitances in `signoff extract` of the macro and of each cell on commit aa62fb6. SUM's coupling to
+the clock, Q and QB is below 0.02 fF, and to VCM_COMP and VCM_DUMP 0.9 and 0.09 fF. The three VCM lines couple
+17.6 fF (VCM to VCM_COMP), 10.5 fF (VCM to VCM_DUMP) and 28.9 fF (VCM_COMP to VCM_DUMP) where they leave the bias
+together, against 1.25 pF on each tap and 5 pF on VCM.
