@@ -48,8 +48,7 @@ layout: deps
 	$(PYTHON_EXE) layout/macro.py
 
 # The routed sequencer beside the analog macro, and the netlist of both that armos_top is checked against. The
-# flow runs first where build/flow holds no routed block yet. It takes the macro as make layout left it, and
-# never redraws it, because the test runs it beside configurations that read the cells' GDS.
+# flow runs first where build/flow holds no routed block yet. It takes the macro as make layout left it.
 FLOW_RESULTS := build/flow/results/sky130hd/armos_seq/base
 top:
 	@[ -f build/layout/armos_channel.gds ] || { echo "top: no build/layout/armos_channel.gds, run make layout" >&2; exit 1; }
@@ -103,25 +102,15 @@ plots: deps rtl layout
 flow:
 	bash flow/run.sh
 
-# Every configuration runs, each even when another fails. The core, the macro and armos_top run beside the channel's
-# configuration, whose 2048-cycle sequence leaves most cores idle for its last half hour, and their reports follow
-# its own. armos_top has no row to simulate, so it runs its layout checks alone. A configuration that leaves no
-# status fails the test.
-SIDE_RUNS := armos_core armos_macro armos_top
+# Every configuration runs, each even when one before it fails, one at a time: run beside the channel's
+# configuration, the core's comparator bench passed its 15 minutes on eight loaded cores. armos_top has no row to
+# simulate, so it runs its layout checks alone.
 test: deps rtl layout
 	python3 -m pytest -q tests
-	@rm -f $(foreach name,$(SIDE_RUNS),build/$(name).status)
 	status=0; \
-	(signoff run $(CORE_CONFIG) > build/armos_core.log 2>&1; echo $$? > build/armos_core.status) & \
-	(signoff run $(MACRO_CONFIG) > build/armos_macro.log 2>&1; echo $$? > build/armos_macro.status) & \
-	(($(MAKE) top && signoff run $(TOP_CONFIG) --only lock,drc,lvs,pex) > build/armos_top.log 2>&1; \
-	 echo $$? > build/armos_top.status) & \
-	signoff run $(CONFIG) || status=$$?; \
-	wait; \
-	for name in $(SIDE_RUNS); do \
-	  cat build/$$name.log; \
-	  [ "$$(cat build/$$name.status 2>/dev/null)" = 0 ] || { echo "$$name: failed or left no status"; status=1; }; \
-	done; \
+	for config in $(CONFIG) $(CORE_CONFIG) $(MACRO_CONFIG); do signoff run $$config || status=$$?; done; \
+	$(MAKE) top || status=$$?; \
+	signoff run $(TOP_CONFIG) --only lock,drc,lvs,pex || status=$$?; \
 	exit $$status
 
 clean:
