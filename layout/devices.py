@@ -190,6 +190,32 @@ def tap(cell, area, kind):
     return rect(cell, "met1", _at_least(met1, "met1"))
 
 
+def tap_ring(cell, around, width, metal):
+    """A p+ substrate tap ring centred on a box's outline, with met1 of its own width over it."""
+    def band(layer, across):
+        outer, inner = grow(around, across / 2), grow(around, -across / 2)
+        region = db.Region(outer.to_itype(cell.layout().dbu)) - db.Region(inner.to_itype(cell.layout().dbu))
+        cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(region)
+
+    band("tap", width)
+    band("psdm", width + 2 * IMPLANT)
+    band("li", width)
+    band("met1", metal)
+
+    # cuts along each side, stopped short of the corners so that two sides' rows never meet
+    clear = 1.0
+    for x1, y1, x2, y2 in ((around.left + clear, around.bottom, around.right - clear, around.bottom),
+                           (around.left + clear, around.top, around.right - clear, around.top),
+                           (around.left, around.bottom + clear, around.left, around.top - clear),
+                           (around.right, around.bottom + clear, around.right, around.top - clear)):
+        length = max(x2 - x1, y2 - y1)
+        for cut, pitch in (("licon", 0.34), ("mcon", 0.36)):
+            for index in range(int(length / pitch)):
+                offset = snap(index * pitch)
+                x, y = (snap(x1) + offset, snap(y1)) if y1 == y2 else (snap(x1), snap(y1) + offset)
+                rect(cell, cut, box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+
+
 def _row(area, size, space):
     """The extent of the cuts that cuts() places in an area."""
     nx, ny = _count(area.width(), size, space), _count(area.height(), size, space)

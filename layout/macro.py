@@ -217,31 +217,7 @@ def rings(macro, outline):
 def tap_ring(macro, name):
     """A substrate tap around a cell, its met1 wide enough to carry the cell's ground."""
     around = dev.grow(macro.box(name), TAP_SPACE + TAP_WIDTH / 2)
-
-    def band(layer, width):
-        outer = dev.grow(around, width / 2)
-        inner = dev.grow(around, -width / 2)
-        region = db.Region(outer.to_itype(macro.layout.dbu)) - db.Region(inner.to_itype(macro.layout.dbu))
-        macro.top.shapes(macro.layout.layer(*dev.LAYERS[layer])).insert(region)
-
-    band("tap", TAP_WIDTH)
-    band("psdm", TAP_WIDTH + 2 * dev.IMPLANT)
-    band("li", TAP_WIDTH)
-    band("met1", RING_METAL)
-
-    # cuts side by side, stopped short of the corners so that two sides' rows never meet
-    half = TAP_WIDTH / 2
-    clear = 1.0
-    for x1, y1, x2, y2 in ((around.left + clear, around.bottom, around.right - clear, around.bottom),
-                           (around.left + clear, around.top, around.right - clear, around.top),
-                           (around.left, around.bottom + clear, around.left, around.top - clear),
-                           (around.right, around.bottom + clear, around.right, around.top - clear)):
-        length = max(x2 - x1, y2 - y1)
-        for cut, pitch in (("licon", 0.34), ("mcon", 0.36)):
-            for index in range(int(length / pitch)):
-                offset = dev.snap(index * pitch)
-                x, y = (dev.snap(x1) + offset, dev.snap(y1)) if y1 == y2 else (dev.snap(x1), dev.snap(y1) + offset)
-                dev.rect(macro.top, cut, dev.box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+    dev.tap_ring(macro.top, around, TAP_WIDTH, RING_METAL)
     return around
 
 

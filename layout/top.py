@@ -10,7 +10,7 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from devices import LABELS, LAYERS, METALS, box, cuts, grow, snap, stack_at  # noqa: E402
+from devices import LABELS, LAYERS, METALS, box, grow, snap, stack_at, tap_ring  # noqa: E402
 
 ROOT = HERE.parent
 MACRO_GDS = ROOT / "build/layout/armos_channel.gds"
@@ -169,25 +169,10 @@ def load(layout, path):
     return tops[0]
 
 
-def tap_ring(cell, inner):
+def guard_ring(cell, inner):
     """A p+ substrate tap ring just outside an area, contacted up to met1 along each side. Returns its outer edge."""
-    outer = grow(inner, GUARD_WIDTH)
-    layout = cell.layout()
-    dbu = layout.dbu
-    ring = db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
-    for layer in ("tap", "li", "met1"):
-        cell.shapes(layout.layer(*LAYER[layer])).insert(ring)
-    psdm = db.Region(grow(outer, 0.125).to_itype(dbu)) - db.Region(grow(inner, -0.125).to_itype(dbu))
-    cell.shapes(layout.layer(*LAYER["psdm"])).insert(psdm)
-    sides = [box(outer.left + 0.6, inner.bottom - GUARD_WIDTH, outer.right - 0.6, inner.bottom),
-             box(outer.left + 0.6, inner.top, outer.right - 0.6, inner.top + GUARD_WIDTH),
-             box(inner.left - GUARD_WIDTH, outer.bottom + 0.6, inner.left, outer.top - 0.6),
-             box(inner.right, outer.bottom + 0.6, inner.right + GUARD_WIDTH, outer.top - 0.6)]
-    for side in sides:
-        row = grow(side, -0.12, -0.165) if side.width() > side.height() else grow(side, -0.165, -0.12)
-        cuts(cell, "licon", row, 0.17, 0.17)
-        cuts(cell, "mcon", row, 0.17, 0.19)
-    return outer
+    tap_ring(cell, grow(inner, GUARD_WIDTH / 2), GUARD_WIDTH, GUARD_WIDTH)
+    return grow(inner, GUARD_WIDTH)
 
 
 def keep_out(cell, blocks, allowed):
@@ -274,7 +259,7 @@ def main():
     around = grow(macro_box, GUARD)
     guard_inner = db.DBox(*(round(value * 100 + sign * 0.5) / 100 for value, sign in
                             ((around.left, -1), (around.bottom, -1), (around.right, 1), (around.top, 1))))
-    guard_outer = tap_ring(top, guard_inner)
+    guard_outer = guard_ring(top, guard_inner)
 
     def out_from(block, side, distance):
         area = blocks[block]
