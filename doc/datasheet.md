@@ -116,7 +116,9 @@ example at tt, R = 49.9 kOhm × (595 − 9)/(1474 − 9) = 19.96 kOhm for the 20
 
 Offset and gain before and after calibration come from the model in CI run B, as a straight-line fit of the count against
 K·Rref/R over the sweep of 20 to 100 kOhm (offset in counts of a 2048-cycle conversion) and of the calibrated R
-against the true R (gain).
+against the true R (gain). The last row is the spread of the transistors instead: one sixth of the mean ± 3 sigma
+range of the uncalibrated gain error over 10 mismatch samples of the extracted cells (256 cycles, 20 kOhm, CI run
+B), from the electrical table below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -124,7 +126,7 @@ against the true R (gain).
 | offset after calibration | −0.25 counts | −0.05 counts | −0.37 counts |
 | gain error before calibration | +0.21 % | +0.34 % | +0.11 % |
 | gain error after calibration | +0.09 % | −0.02 % | +0.16 % |
-| gain error sigma from mismatch, before calibration | 0.61 % | 0.65 % | 0.58 % |
+| gain error sigma from mismatch, before calibration (10 samples, extracted) | 0.78 % | 0.87 % | 0.77 % |
 
 The offset before calibration is mostly the pedestal of Iref/256, which puts about 8 counts on the open input on
 purpose, so that the channel's offset is measured and never clipped. Calibration removes offset and gain, and the
